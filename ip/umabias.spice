@@ -1,0 +1,26 @@
+* umabias: PTAT core, tracking OTA, start-up, cascode mirror, eight outputs, replica and comparator
+.subckt umabias vdd vss out0 out1 out2 out3 out4 out5 out6 out7 rext vref
++ trim0 trim1 trim2 trim3 trim4 trim5 rep_en cmp_clk cmp_out
+
+* PTAT loop
+xcore vdd vss vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 umabias_core
+xota vdd vss c1 c2 vb c1 umabias_ota
+xstart vdd vss vb nbias umabias_startup
+
+* bias distribution
+xmirror vdd vss c1 nbias ncas umabias_mirror
+
+* outputs, enable tied on
+xout0 vdd vss out0 nbias ncas vdd umabias_sink
+xout1 vdd vss out1 nbias ncas vdd umabias_sink
+xout2 vdd vss out2 nbias ncas vdd umabias_sink
+xout3 vdd vss out3 nbias ncas vdd umabias_sink
+xout4 vdd vss out4 nbias ncas vdd umabias_sink
+xout5 vdd vss out5 nbias ncas vdd umabias_sink
+xout6 vdd vss out6 nbias ncas vdd umabias_sink
+xout7 vdd vss out7 nbias ncas vdd umabias_sink
+
+* replica and comparator
+xreplica vdd vss rext nbias ncas rep_en umabias_sink
+xcmp vdd vss rext vref cmp_clk cmp_out umabias_comparator
+.ends umabias
