@@ -1,0 +1,48 @@
+tempco: one output at the reset code, DC at 0 C and 85 C
+.include ip/umabias.spice
+.include benches/cml_load.spice
+
+vdd vdd 0 {vdd}
+vdig vdig 0 1.2
+vlane lane 0 1.2
+vgate vgate 0 1.0
+vrextref rextref 0 {vref_rext}
+rpin rextref rext 5k
+vrefsrc vref 0 {vref_cmp}
+
+* reset code 40, replica off, strobe low
+vhigh high 0 1.2
+xb0 trim0 0 vdig 0 sg13g2_buf_2
+xb1 trim1 0 vdig 0 sg13g2_buf_2
+xb2 trim2 0 vdig 0 sg13g2_buf_2
+xb3 trim3 high vdig 0 sg13g2_buf_2
+xb4 trim4 0 vdig 0 sg13g2_buf_2
+xb5 trim5 high vdig 0 sg13g2_buf_2
+xbrep rep_en 0 vdig 0 sg13g2_buf_2
+xbclk cmp_clk 0 vdig 0 sg13g2_buf_2
+
+vmeas tail out0 0
+xload tail lane vgate 0 cml_load
+xload1 tail1 lane vgate 0 cml_load
+xload2 tail2 lane vgate 0 cml_load
+xload3 tail3 lane vgate 0 cml_load
+xload4 tail4 lane vgate 0 cml_load
+xload5 tail5 lane vgate 0 cml_load
+xload6 tail6 lane vgate 0 cml_load
+xload7 tail7 lane vgate 0 cml_load
+xdut vdd 0 out0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 rext vref
++ trim0 trim1 trim2 trim3 trim4 trim5 rep_en cmp_clk cmp_out umabias
+
+.control
+option temp=0
+op
+let cold = i(vmeas) * 1e6
+option temp=85
+op
+let hot = i(vmeas) * 1e6
+echo "cold_ua = $&cold"
+echo "hot_ua = $&hot"
+let ratio = hot / cold
+echo "ratio = $&ratio"
+.endc
+.end
