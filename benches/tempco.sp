@@ -36,13 +36,13 @@ xdut vdd 0 out0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 rext vref
 .control
 option temp=0
 op
-let cold = i(vmeas) * 1e6
 option temp=85
 op
-let hot = i(vmeas) * 1e6
+let cold = op1.i(vmeas) * 1e6
+let hot = op2.i(vmeas) * 1e6
+let ratio = hot / cold
 echo "cold_ua = $&cold"
 echo "hot_ua = $&hot"
-let ratio = hot / cold
 echo "ratio = $&ratio"
 .endc
 .end

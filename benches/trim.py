@@ -14,11 +14,14 @@ sys.path.insert(0, str(ROOT))
 
 from measure.figures import error_pct, spread_pct, trim_steps_pct  # noqa: E402
 from measure.search import replay_search  # noqa: E402
+from measure.waveform import read_wrdata  # noqa: E402
 
 TARGET = 100e-6
 OUTPUTS = 8
 CODES = 64
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
 def reset_code():
@@ -30,7 +33,7 @@ def reset_code():
 
 
 def spiceinit(folder):
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = KIT / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {models / name}" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -52,6 +55,7 @@ def sweep_deck(header, netlist):
         "trim sweep",
         f".include {header}",
         f".include {netlist}",
+        f".include {STDCELLS}",
         f".include {ROOT / 'ip' / 'umabias.spice'}",
         f".include {ROOT / 'benches' / 'cml_load.spice'}",
         "vdd vdd 0 {vdd}",
@@ -67,8 +71,12 @@ def sweep_deck(header, netlist):
         "xbrep rep_en rep_in vdig 0 sg13g2_buf_2",
         "xbstrobe cmp_clk strobe_in vdig 0 sg13g2_buf_2",
     ]
+    # One DC sweep of the code, so each point starts from the last one's solution. The bench's
+    # behavioural sources only turn the code into logic levels ahead of the kit buffers.
+    lines.append("vcode code 0 0")
     for bit in range(6):
-        lines.append(f"vbit{bit} bit{bit} 0 0")
+        lines.append(f"bbit{bit} bit{bit} 0 v = 1.2 * (floor(v(code) / {1 << bit} + 0.01)"
+                     f" - 2 * floor(v(code) / {2 << bit} + 0.005))")
         lines.append(f"xbuf{bit} trim{bit} bit{bit} vdig 0 sg13g2_buf_2")
     for index in range(OUTPUTS):
         lines.append(f"vmeas{index} tail{index} out{index} 0")
@@ -77,12 +85,10 @@ def sweep_deck(header, netlist):
     trims = " ".join(f"trim{bit}" for bit in range(6))
     lines.append(f"xdut vdd 0 {outs} rext vref {trims} rep_en cmp_clk cmp_out umabias")
     lines.append(".control")
-    for code in range(CODES):
-        for bit in range(6):
-            lines.append(f"alter vbit{bit} = {1.2 if code >> bit & 1 else 0.0}")
-        lines.append("op")
-        values = " ".join(f"$&i(vmeas{index})" for index in range(OUTPUTS))
-        lines.append(f"echo sweep {code} $&v(rext) {values}")
+    lines.append(f"dc vcode 0 {CODES - 1} 1")
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    currents = " ".join(f"i(vmeas{index})" for index in range(OUTPUTS))
+    lines.append(f"wrdata sweep.txt v(code) v(rext) {currents}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -90,21 +96,17 @@ def sweep_deck(header, netlist):
 def comparator_deck(header, netlist):
     text = (ROOT / "benches" / "comparator.sp").read_text().splitlines()
     body = [line for line in text[1:] if not re.match(r"\s*\.(include|lib)\b", line, re.IGNORECASE)]
-    return "\n".join(["comparator offset", f".include {header}", f".include {netlist}"] + body + [""])
+    return "\n".join(["comparator offset", f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
+                     + body + [""])
 
 
-def parse_sweep(text):
-    rows = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:1] == ["sweep"]:
-            if len(fields) != 3 + OUTPUTS:
-                raise SystemExit(f"trim: unparsed sweep line: {line}")
-            rows[int(fields[1])] = [float(value) for value in fields[2:]]
-    if sorted(rows) != list(range(CODES)):
-        raise SystemExit(f"trim: sweep gave {len(rows)} of {CODES} codes")
-    data = np.array([rows[code] for code in range(CODES)])
-    return data[:, 0], data[:, 1:]
+def parse_sweep(path):
+    names = ["v(code)", "v(rext)"] + [f"i(vmeas{index})" for index in range(OUTPUTS)]
+    data = read_wrdata(path, names, scale="v-sweep")
+    if not np.allclose(data["v(code)"], np.arange(CODES), atol=1e-6):
+        raise SystemExit(f"trim: sweep gave {data['v(code)'].size} points, not codes 0 to {CODES - 1}")
+    outputs = np.column_stack([data[name] for name in names[2:]])
+    return data["v(rext)"], outputs
 
 
 def parse_offset(text):
@@ -119,7 +121,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     spiceinit(folder)
 
-    pin, outputs = parse_sweep(run(folder, "sweep", sweep_deck(header, netlist)))
+    run(folder, "sweep", sweep_deck(header, netlist))
+    pin, outputs = parse_sweep(folder / "sweep.txt")
     offset_mv = parse_offset(run(folder, "comparator", comparator_deck(header, netlist)))
     vref = float(os.environ["SIGNOFF_VREF_CMP"])
 

@@ -3,10 +3,10 @@
 import numpy as np
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of arrays, "time" and each requested vector.
+    Returns a dict of arrays, the scale and each requested vector.
     """
     with open(path) as handle:
         header = handle.readline().split()
@@ -24,13 +24,13 @@ def read_wrdata(path, names):
         raise ValueError(f"{path}: rows do not match the {len(columns)} columns of the header")
 
     result = {}
-    for name in ["time"] + list(names):
+    for name in [scale] + list(names):
         key = name.lower()
         if key not in columns:
             raise ValueError(f"{path}: no column {name}")
         result[name] = data[:, columns.index(key)]
-    if np.any(np.diff(result["time"]) < 0):
-        raise ValueError(f"{path}: time goes backwards")
+    if np.any(np.diff(result[scale]) < 0):
+        raise ValueError(f"{path}: {scale} goes backwards")
     return result
 
 

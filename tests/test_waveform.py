@@ -62,3 +62,12 @@ def test_missing_column_or_file_fails(tmp_path):
         read_wrdata(path, ["v(b)"])
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_reads_a_dc_sweep_scale(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep v(rext)\n 0 0.9\n 1 0.8\n")
+    data = read_wrdata(path, ["v(rext)"], scale="v-sweep")
+    assert data["v-sweep"] == pytest.approx([0, 1])
+    with pytest.raises(ValueError):
+        read_wrdata(path, ["v(rext)"])
