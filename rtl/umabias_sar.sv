@@ -1,0 +1,100 @@
+// Power-up trim search for the Umabias bias macro. After reset is released and synchronised, the
+// replica is switched on at the reset code for six settling cycles, then each trim bit from the
+// MSB down is tried for three settling cycles and judged in one strobe cycle, keeping it when the
+// comparator says the current is still too low. The final code is then held, the replica is
+// switched off, and done rises two cycles later.
+module umabias_sar #(
+  parameter logic [5:0] RESET_CODE = 6'd40
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp_out,
+  output logic [5:0] trim,
+  output logic       rep_en,
+  output logic       cmp_clk,
+  output logic       done
+);
+
+  typedef enum logic [1:0] {
+    SETTLE,
+    SEARCH,
+    RECOVER,
+    FINISHED
+  } state_t;
+
+  localparam int SETTLE_CYCLES  = 6;
+  localparam int RECOVER_CYCLES = 2;
+
+  logic [1:0] reset_sync;
+  logic       rst_sync_n;
+  state_t     state;
+  logic [2:0] timer;
+  logic [1:0] phase;
+  logic [5:0] mask;
+  logic [5:0] kept;
+
+  // reset synchroniser
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = reset_sync[1];
+
+  // The comparator's SR latch has held its decision since early in the strobe cycle, so cmp_out
+  // is sampled directly at the edge that ends it.
+  assign kept = cmp_out ? trim : (trim & ~mask);
+
+  // search sequence
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      state   <= SETTLE;
+      timer   <= '0;
+      phase   <= '0;
+      mask    <= 6'b100000;
+      trim    <= RESET_CODE;
+      rep_en  <= 1'b0;
+      cmp_clk <= 1'b0;
+      done    <= 1'b0;
+    end else begin
+      case (state)
+        SETTLE: begin
+          rep_en <= 1'b1;
+          if (timer == 3'(SETTLE_CYCLES)) begin
+            trim  <= mask;
+            timer <= '0;
+            state <= SEARCH;
+          end else begin
+            timer <= timer + 3'd1;
+          end
+        end
+
+        SEARCH: begin
+          phase <= phase + 2'd1;
+          if (phase == 2'd2) cmp_clk <= 1'b1;
+          if (phase == 2'd3) begin
+            cmp_clk <= 1'b0;
+            trim    <= kept | (mask >> 1);
+            mask    <= mask >> 1;
+            if (mask[0]) begin
+              rep_en <= 1'b0;
+              state  <= RECOVER;
+            end
+          end
+        end
+
+        RECOVER: begin
+          if (timer == 3'(RECOVER_CYCLES)) begin
+            done  <= 1'b1;
+            state <= FINISHED;
+          end else begin
+            timer <= timer + 3'd1;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+endmodule
