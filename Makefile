@@ -1,13 +1,18 @@
 BUILD := build
 VLNGGEN_DIR := $(BUILD)/vlnggen
+LIBRARY := $(BUILD)/umabias_sar_cosim.so
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
 
-.PHONY: all clean
+.PHONY: all library calibrate test pytest signoff plots clean
 
-all: $(BUILD)/umabias_sar_cosim.so
+all: calibrate
+
+library: $(LIBRARY)
 
 # vlnggen names its library after the first source that ends in .v, so the sources are linked
 # under that suffix and read as SystemVerilog with -sv.
-$(BUILD)/umabias_sar_cosim.so: rtl/umabias_sar_cosim.sv rtl/umabias_sar.sv
+$(LIBRARY): rtl/umabias_sar_cosim.sv rtl/umabias_sar.sv
 	rm -rf $(VLNGGEN_DIR)
 	mkdir -p $(VLNGGEN_DIR)
 	ln -s $(CURDIR)/rtl/umabias_sar_cosim.sv $(VLNGGEN_DIR)/umabias_sar_cosim.v
@@ -15,5 +20,22 @@ $(BUILD)/umabias_sar_cosim.so: rtl/umabias_sar_cosim.sv rtl/umabias_sar.sv
 	cd $(VLNGGEN_DIR) && ngspice vlnggen -- -sv --top-module umabias_sar_cosim umabias_sar_cosim.v umabias_sar.v
 	mv $(VLNGGEN_DIR)/umabias_sar_cosim.so $@
 
+calibrate: $(LIBRARY)
+	signoff sim signoff/umabias.toml calibrate --corner typical
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration is run whole; the pending list is printed after the verdicts.
+signoff: $(LIBRARY)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+plots:
+	$(PYTHON) scripts/plot_calibrate.py $(BUILD)/signoff/umabias.sim.calibrate/spec/calibrate/typical/calibrate.txt \
+	  doc/calibrate_typical.png --title "calibrate, typical corner"
+
 clean:
-	rm -rf $(VLNGGEN_DIR) $(BUILD)/umabias_sar_cosim.so
+	rm -rf $(VLNGGEN_DIR) $(LIBRARY)

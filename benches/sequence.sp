@@ -1,4 +1,4 @@
-Umabias search logic in d_cosim against a patterned comparator
+sequence: the search logic in d_cosim against a patterned comparator
 
 vsupply vdd 0 {vdd}
 
