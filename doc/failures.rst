@@ -4,3 +4,79 @@ Design failures
 Each note gives what failed, why, and what was changed. Notes are added as failures are met and are
 never removed once the design has moved on.
 
+Operating point lost in the HBT thermal node
+--------------------------------------------
+
+With the kit's self-heating on, the first operating point of the whole loop often failed. The
+thermal node of an npn13G2 received NaN, gmin and source stepping both gave up, and ngspice fell
+back on a transient operating point that stopped with "timestep too small". In mismatch runs the
+solve also landed on the zero-current state in 2 to 6 of 15 samples. Every core npn now has
+``selft=0``. At about 6 uW a unit, self-heating moves the current by 0.13%, well inside the trim
+step. The extracted core will not carry that parameter, so the drawn core must solve this again.
+
+Systematic OTA offset from the NMOS mirror
+------------------------------------------
+
+The OTA output sits about 0.3 V above its mirror diode, and even a long NMOS of this kit changes
+its current by about 8% per volt of VDS. That gave 3 to 7 mV of systematic offset, which is a 2.5%
+to 5.5% mismatch between the core branches. The output-side mirror device is now 8% narrower
+than the diode side (1.84 um against 2 um at L = 6 um), which leaves +1.3, +0.5 and -0.9 mV at
+the slow, typical and fast corners.
+
+Phase margin lost through the tail
+----------------------------------
+
+The OTA tail takes its gate from c1, so its current moves about as much as the differential
+signal, and that change reaches the output uncancelled above the mirror's pole. With a 10 um
+mirror and a 60 um capacitor the margin was 40 to 54 degrees. A 6 um mirror and an 80 um by 80 um
+MIM capacitor (about 9.6 pF) on ``vb`` give 69 to 77 degrees.
+
+A false high-current state
+--------------------------
+
+While the OTA was sized, mirror-load devices too small to carry the whole tail current let the
+operating point settle with c1 collapsed and the core near 100 uA. The chosen sizes do not show
+it, and runs started from bad initial conditions recover to 20 uA.
+
+Comparator hysteresis from the SR latch
+---------------------------------------
+
+The first comparator hung NAND SR gates directly on the StrongARM latch nodes. Their gate load
+depended on the latch state, so equal input devices showed -5 to -9 mV of offset. Equal inverters
+now buffer both latch nodes into a NOR SR latch, and equal input devices give about 0.1 mV.
+
+Comparator offset at the slow corner
+------------------------------------
+
+A strong tail (4 um by 0.13 um) finished integrating in under a nanosecond, and at the slow corner
+a threshold error in the regenerative NMOS reached the input at 0.64 of its size (0.04 at
+typical). This was found by putting 10 mV in series with one gate. The sigma was 3.3 to 4.4 mV. A
+weak tail (0.5 um by 2 um), a larger regenerative NMOS pair (8 um by 1 um) and long PMOS (2 um by
+2 um) bring it to 1.1 to 1.2 mV.
+
+Timestep too small at the pin in the comparator bench
+-----------------------------------------------------
+
+With zero-impedance sources on the inputs, the comparator bench stopped with "timestep too small"
+at ``rext`` during regeneration at the slow and fast corners. The bench now caps the step at
+0.5 ns and its "ideal" sources are 1 ohm. This is a numerical workaround, not a circuit change.
+
+Redirection in ngspice control blocks
+-------------------------------------
+
+``>`` and ``<`` inside a ``.control`` block are file redirections, not comparisons. A first bench
+wrote its decision quietly into a file named after the vector. The benches use ``gt`` and ``lt``.
+
+vlnggen library name
+--------------------
+
+vlnggen names its library after the first source that ends in ``.v``. With ``.sv`` sources it wrote
+a library called ``.so``. The Makefile links the sources under a ``.v`` name and passes ``-sv``
+and the top module.
+
+trim sweep too slow as separate operating points
+------------------------------------------------
+
+The first trim bench ran 64 separate operating points, each needing gmin and source stepping, and
+took 6 minutes a sample. One DC sweep of the code, where each point starts from the last, gives the
+same currents in 25 seconds.
