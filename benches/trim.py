@@ -71,12 +71,14 @@ def sweep_deck(header, netlist):
         "xbrep rep_en rep_in vdig 0 sg13g2_buf_2",
         "xbstrobe cmp_clk strobe_in vdig 0 sg13g2_buf_2",
     ]
-    # One DC sweep of the code, so each point starts from the last one's solution. The bench's
-    # behavioural sources only turn the code into logic levels ahead of the kit buffers.
-    lines.append("vcode code 0 0")
+    # One DC sweep, so each point starts from the last one's solution. The sweep visits the codes
+    # in Gray order, so one bit flips between points; the sweep from 31 to 32 in binary order flips
+    # all six at once and fails to converge in some samples. The behavioural sources only make
+    # logic levels ahead of the kit buffers.
+    lines.append("vstep step 0 0")
     for bit in range(6):
-        lines.append(f"bbit{bit} bit{bit} 0 v = 1.2 * (floor(v(code) / {1 << bit} + 0.01)"
-                     f" - 2 * floor(v(code) / {2 << bit} + 0.005))")
+        table = [f"{index},{1.2 if gray(index) >> bit & 1 else 0}" for index in range(CODES)]
+        lines.append(f"bbit{bit} bit{bit} 0 v = pwl(v(step), {', '.join(table)})")
         lines.append(f"xbuf{bit} trim{bit} bit{bit} vdig 0 sg13g2_buf_2")
     for index in range(OUTPUTS):
         lines.append(f"vmeas{index} tail{index} out{index} 0")
@@ -85,10 +87,10 @@ def sweep_deck(header, netlist):
     trims = " ".join(f"trim{bit}" for bit in range(6))
     lines.append(f"xdut vdd 0 {outs} rext vref {trims} rep_en cmp_clk cmp_out umabias")
     lines.append(".control")
-    lines.append(f"dc vcode 0 {CODES - 1} 1")
+    lines.append(f"dc vstep 0 {CODES - 1} 1")
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     currents = " ".join(f"i(vmeas{index})" for index in range(OUTPUTS))
-    lines.append(f"wrdata sweep.txt v(code) v(rext) {currents}")
+    lines.append(f"wrdata sweep.txt v(step) v(rext) {currents}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -100,13 +102,20 @@ def comparator_deck(header, netlist):
                      + body + [""])
 
 
+def gray(index):
+    return index ^ (index >> 1)
+
+
 def parse_sweep(path):
-    names = ["v(code)", "v(rext)"] + [f"i(vmeas{index})" for index in range(OUTPUTS)]
+    """Pin voltage and output currents by code, from the Gray-ordered sweep."""
+    names = ["v(step)", "v(rext)"] + [f"i(vmeas{index})" for index in range(OUTPUTS)]
     data = read_wrdata(path, names, scale="v-sweep")
-    if not np.allclose(data["v(code)"], np.arange(CODES), atol=1e-6):
-        raise SystemExit(f"trim: sweep gave {data['v(code)'].size} points, not codes 0 to {CODES - 1}")
-    outputs = np.column_stack([data[name] for name in names[2:]])
-    return data["v(rext)"], outputs
+    if data["v(step)"].size != CODES or not np.allclose(data["v(step)"], np.arange(CODES), atol=1e-6):
+        raise SystemExit(f"trim: sweep gave {data['v(step)'].size} points, not steps 0 to {CODES - 1}")
+    order = np.argsort([gray(index) for index in range(CODES)])
+    pin = data["v(rext)"][order]
+    outputs = np.column_stack([data[name] for name in names[2:]])[order]
+    return pin, outputs
 
 
 def parse_offset(text):

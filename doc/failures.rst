@@ -80,3 +80,12 @@ trim sweep too slow as separate operating points
 The first trim bench ran 64 separate operating points, each needing gmin and source stepping, and
 took 6 minutes a sample. One DC sweep of the code, where each point starts from the last, gives the
 same currents in 25 seconds.
+
+trim sweep stopped where six bits flip
+--------------------------------------
+
+The DC sweep of the code in binary order stopped in one slow-corner sample at the step from 31 to
+32, where all six bypass switches change at once: Newton lost the HBTs, and gmin and source
+stepping failed too. Spreading that step over half a code did not help. The sweep now visits the
+codes in Gray order, so exactly one switch changes between points, and the bench sorts the
+results back by code.
