@@ -7,19 +7,21 @@ vsupply vdd 0 {vdd}
 xdut vdd 0 out0 out1 out2 out3 out4 out5 out6 out7 rext vref
 + trim0 trim1 trim2 trim3 trim4 trim5 rep_en cmp_clk cmp_out umabias
 
-* trim code, each bit a fraction 0 or 1 of the supply
-ecode0 code0 0 vdd 0 0
-ecode1 code1 0 vdd 0 0
-ecode2 code2 0 vdd 0 0
-ecode3 code3 0 vdd 0 0
-ecode4 code4 0 vdd 0 0
-ecode5 code5 0 vdd 0 0
-xbuf0 trim0 code0 vdd 0 sg13g2_buf_2
-xbuf1 trim1 code1 vdd 0 sg13g2_buf_2
-xbuf2 trim2 code2 vdd 0 sg13g2_buf_2
-xbuf3 trim3 code3 vdd 0 sg13g2_buf_2
-xbuf4 trim4 code4 vdd 0 sg13g2_buf_2
-xbuf5 trim5 code5 vdd 0 sg13g2_buf_2
+* Trim code as one voltage, so a single DC sweep steps through every code. The
+* behavioural sources only turn it into logic levels ahead of the kit buffers.
+vcode code_level 0 0
+bbit0 bit0 0 v = v(vdd) * (floor(v(code_level) / 1 + 0.01) - 2 * floor(v(code_level) / 2 + 0.005))
+bbit1 bit1 0 v = v(vdd) * (floor(v(code_level) / 2 + 0.005) - 2 * floor(v(code_level) / 4 + 0.0025))
+bbit2 bit2 0 v = v(vdd) * (floor(v(code_level) / 4 + 0.0025) - 2 * floor(v(code_level) / 8 + 0.00125))
+bbit3 bit3 0 v = v(vdd) * (floor(v(code_level) / 8 + 0.00125) - 2 * floor(v(code_level) / 16 + 0.000625))
+bbit4 bit4 0 v = v(vdd) * (floor(v(code_level) / 16 + 0.000625) - 2 * floor(v(code_level) / 32 + 0.0003125))
+bbit5 bit5 0 v = v(vdd) * (floor(v(code_level) / 32 + 0.0003125) - 2 * floor(v(code_level) / 64 + 0.00015625))
+xbuf0 trim0 bit0 vdd 0 sg13g2_buf_2
+xbuf1 trim1 bit1 vdd 0 sg13g2_buf_2
+xbuf2 trim2 bit2 vdd 0 sg13g2_buf_2
+xbuf3 trim3 bit3 vdd 0 sg13g2_buf_2
+xbuf4 trim4 bit4 vdd 0 sg13g2_buf_2
+xbuf5 trim5 bit5 vdd 0 sg13g2_buf_2
 
 * replica off and comparator idle
 xbufrep rep_en 0 vdd 0 sg13g2_buf_2
@@ -55,201 +57,158 @@ xload7 out7 lane vgate 0 cml_load
 .control
 set num_threads=1
 
-* Results live in the constant plot, so they outlive each analysis.
-let supply = 0
+* Results are declared in the constant plot, so they outlive each analysis. Their
+* names must differ from every node, which would hide them in a sweep's plot.
 let code = 0
-let step = 32
-let trial = 0
-let bits = 0
-let bit = 0
-let current = 0
-let below = 0
-let above = 0
-let cold_ua = 0
-let hot_ua = 0
-let load_pct = 0
-let line_pct = 0
-let spread = 0
-let force = 0
+let best = 1
+let error = 0
+let k = 0
+let search = 0
+let drive = 0
+let supply = 0
+let step = 0
+let steps = 0
+let stop = 0
 let low = 0
 let high = 0
-let target = 0
 let sample = 0
-let cold_min = 1
-let cold_max = 0
-let cold_sum = 0
-let hot_min = 1
-let hot_max = 0
-let hot_sum = 0
-let n = 0
-let k = 0
+let nominal = 0
 let side = 0
-compose targets values 0.5 0.6 0.7 0.9 1.0
-compose supplies values 1.14 1.2 1.26 1.32
+let pass = 0
+let swept = 0
+let temperature = 0
+let change = 0
+let cold_ua = 0
+let hot_ua = 0
+let load_cold_pct = 0
+let load_hot_pct = 0
+let line_cold_pct = 0
+let line_hot_pct = 0
+let load_pct = 0
+let line_pct = 0
 
+* code nearest 100 uA at 0 C, out0 near 0.7 V
 option temp=0
-op
-let supply = v(vdd)
-
-* Search from the strongest bit down, keeping each bit that leaves out0 below 100 uA.
-while step >= 1
-  let trial = code + step
-  let bits = trial
-  foreach source ecode0 ecode1 ecode2 ecode3 ecode4 ecode5
-    let bit = bits - 2*floor(bits/2)
-    alter $source gain = $&bit
-    let bits = floor(bits/2)
+dc vcode 0 63 1
+let search = -i(vforce)
+while k < 64
+  let error = abs(search[k] - 100e-6)
+  if error < best
+    let best = error
+    let code = k
   end
-  op
-  let current = -i(vforce)
-  if current < 100e-6
-    let code = trial
-  end
-  let step = floor(step/2)
+  let k = k + 1
 end
 
-* nearest of the last code below and the next one up
-let trial = code
-while trial <= code + 1
-  let bits = trial
-  foreach source ecode0 ecode1 ecode2 ecode3 ecode4 ecode5
-    let bit = bits - 2*floor(bits/2)
-    alter $source gain = $&bit
-    let bits = floor(bits/2)
+* A second analysis in one circuit can settle in a wrong state (at the slow corner
+* 103 uA instead of 99.4 uA, with c1 and c2 3 mV apart), so the circuit is reset
+* before each one and the code, drive and temperature are applied again. Every
+* sweep starts at 0.7 V and the corner supply and runs away from there.
+let drive = 0.7 + 1e3*search[code]
+while side < 2
+  if side = 1
+    let temperature = 85
   end
-  op
-  if trial = code
-    let below = abs(-i(vforce) - 100e-6)
-  else
-    let above = abs(-i(vforce) - 100e-6)
-  end
-  let trial = trial + 1
-end
-if code < 63
-  if above < below
-    let code = code + 1
-  end
-end
-let bits = code
-foreach source ecode0 ecode1 ecode2 ecode3 ecode4 ecode5
-  let bit = bits - 2*floor(bits/2)
-  alter $source gain = $&bit
-  let bits = floor(bits/2)
-end
+  let pass = 0
+  while pass < 5
+    let swept = 0
+    reset
+    option temp=$&temperature
+    alter vcode dc = $&code
+    alter vforce dc = $&drive
 
-* A fresh operating point at 85 C fails in the HBT self-heating model, so every point
-* at 85 C is reached from 0 C by a temperature sweep. The forcing resistor
-* drop is taken out with the current at each end.
-alter vforce dc = 0.8
-option temp=0
-op
-let force = 0.7 - 1e3*i(vforce)
-alter vforce dc = $&force
-op
-let cold_ua = -i(vforce)*1e6
-dc temp 0 85 5
-let current = -i(vforce)
-let hot_ua = current[17]*1e6
-
-* out0 from 0.5 V to the supply
-let targets[4] = supply
-let n = 0
-while n < 5
-  let side = 0
-  while side < 2
-    let target = targets[n]
-    if side = 0
-      let force = target + cold_ua*1e-3
-    else
-      let force = target + hot_ua*1e-3
-    end
-    alter vforce dc = $&force
-    if side = 0
+    * operating point, forcing drop taken out with its current
+    if pass = 0
       op
-      let sample = -i(vforce)
-      let cold_sum = cold_sum + sample
-      if sample > cold_max
-        let cold_max = sample
-      end
-      if sample < cold_min
-        let cold_min = sample
-      end
-    else
-      dc temp 0 85 5
-      let current = -i(vforce)
-      let sample = current[17]
-      let hot_sum = hot_sum + sample
-      if sample > hot_max
-        let hot_max = sample
-      end
-      if sample < hot_min
-        let hot_min = sample
+      let nominal = -i(vforce)
+      let supply = v(vdd)
+      let drive = 0.7 + 1e3*nominal
+      let low = nominal
+      let high = nominal
+    end
+
+    * out0 down to 0.5 V and up to the supply, 2 mV past both ends. Each stop lies
+    * half a step beyond the last point, so rounding never drops that point.
+    if pass = 1
+      let step = -0.202/20
+      let stop = drive - 0.202 + step/2
+      dc vforce $&drive $&stop $&step
+      let swept = 1
+    end
+    if pass = 2
+      let steps = ceil((supply + 0.002 - 0.7)/0.01)
+      let step = (supply + 0.002 - 0.7)/steps
+      let stop = drive + step*(steps + 0.5)
+      dc vforce $&drive $&stop $&step
+      let swept = 1
+    end
+
+    * supply down to 1.14 V and up to 1.32 V, skipped where the corner is at that end
+    if pass = 3
+      if supply > 1.145
+        dc vsupply $&supply 1.139999 -0.01
+        let swept = 1
       end
     end
-    let side = side + 1
+    if pass = 4
+      if supply < 1.315
+        dc vsupply $&supply 1.320001 0.01
+        let swept = 1
+      end
+    end
+
+    if swept = 1
+      let sample = vecmin(-i(vforce))
+      if sample < low
+        let low = sample
+      end
+      let sample = vecmax(-i(vforce))
+      if sample > high
+        let high = sample
+      end
+    end
+    if pass = 2
+      let change = 100*(high - low)/nominal
+      if side = 0
+        let cold_ua = nominal*1e6
+        let load_cold_pct = change
+      else
+        let hot_ua = nominal*1e6
+        let load_hot_pct = change
+      end
+      let low = nominal
+      let high = nominal
+    end
+    if pass = 4
+      let change = 100*(high - low)/nominal
+      if side = 0
+        let line_cold_pct = change
+      else
+        let line_hot_pct = change
+      end
+    end
+    let pass = pass + 1
   end
-  let n = n + 1
-end
-let load_pct = 100*(cold_max - cold_min)/(cold_sum/5)
-let spread = 100*(hot_max - hot_min)/(hot_sum/5)
-if spread > load_pct
-  let load_pct = spread
+  let side = side + 1
 end
 
-* supply from 1.14 V to 1.32 V with out0 at 0.7 V
-let cold_min = 1
-let cold_max = 0
-let cold_sum = 0
-let hot_min = 1
-let hot_max = 0
-let hot_sum = 0
-let n = 0
-while n < 4
-  let target = supplies[n]
-  alter vsupply dc = $&target
-  let side = 0
-  while side < 2
-    if side = 0
-      let force = 0.7 + cold_ua*1e-3
-    else
-      let force = 0.7 + hot_ua*1e-3
-    end
-    alter vforce dc = $&force
-    if side = 0
-      op
-      let sample = -i(vforce)
-      let cold_sum = cold_sum + sample
-      if sample > cold_max
-        let cold_max = sample
-      end
-      if sample < cold_min
-        let cold_min = sample
-      end
-    else
-      dc temp 0 85 5
-      let current = -i(vforce)
-      let sample = current[17]
-      let hot_sum = hot_sum + sample
-      if sample > hot_max
-        let hot_max = sample
-      end
-      if sample < hot_min
-        let hot_min = sample
-      end
-    end
-    let side = side + 1
-  end
-  let n = n + 1
+* worse of the two temperatures
+let load_pct = load_cold_pct
+if load_hot_pct > load_pct
+  let load_pct = load_hot_pct
 end
-let line_pct = 100*(cold_max - cold_min)/(cold_sum/4)
-let spread = 100*(hot_max - hot_min)/(hot_sum/4)
-if spread > line_pct
-  let line_pct = spread
+let line_pct = line_cold_pct
+if line_hot_pct > line_pct
+  let line_pct = line_hot_pct
 end
 
 echo code = $&code
 echo cold_ua = $&cold_ua
 echo hot_ua = $&hot_ua
+echo load_cold_pct = $&load_cold_pct
+echo load_hot_pct = $&load_hot_pct
+echo line_cold_pct = $&line_cold_pct
+echo line_hot_pct = $&line_hot_pct
 echo load_pct = $&load_pct
 echo line_pct = $&line_pct
 .endc
