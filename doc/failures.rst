@@ -89,3 +89,46 @@ The DC sweep of the code in binary order stopped in one slow-corner sample at th
 stepping failed too. Spreading that step over half a code did not help. The sweep now visits the
 codes in Gray order, so exactly one switch changes between points, and the bench sorts the
 results back by code.
+
+Load regulation 2.5% on the first sinks
+---------------------------------------
+
+The first sinks had 12 um by 1 um cascodes over a stacked ``ncas`` bias, and the bottom drains sat
+at 0.16 V, below the bottom devices' saturation voltage. The short cascode's gain of about 25
+could not hide their output conductance, and an output moved 2.5% from 0.5 V to the supply. The
+cascodes are now 40 um by 2 um, and ``ncas`` comes from one long diode-connected device, which
+puts the bottom drains at 0.25 V cold and 0.33 V hot. Load regulation is now about 0.5%.
+
+Stacked cascode bias drifting with temperature
+----------------------------------------------
+
+A diode-connected cascode copy over a bottom device in triode moved the bottom drains from
+0.31 V to 0.42 V between 0 C and 85 C, so the cascodes fell into triode at 0.5 V when hot. One
+diode-connected device (0.9 um by 3 um at 5 uA) replaced the stack.
+
+Line regulation misses 1%
+-------------------------
+
+An output moves 1.50% (typical), 1.77% (slow) and 1.35% (fast) as the supply goes from 1.14 V to
+1.32 V at a fixed code. This is not fixed yet. About 1% comes from the OTA's offset, which falls
+from 1.13 mV to 0.47 mV over the sweep because the output-side input device has only about
+0.14 V across it at the low supply. MP3's channel-length modulation adds about 0.5% and the trim
+switches about 0.15%. Three attempts were made and reverted:
+
+* a PMOS cascode on MP3 biased from ``nbias``, which made a second zero-current state at the slow
+  corner (core running, mirror dead);
+* a PMOS cascode on MP3 biased from an rppd divider, which followed the supply only 60% of the way
+  and made line regulation worse (1.63%);
+* longer loads and copy (MP1, MP2 and MP3 at 32 um by 4 um and 64 um by 4 um, tail and bias leg
+  scaled), which gave 1.45% and 1.31% at the slow corner and, at 64 um, a loop below 2 MHz.
+
+The remaining fix needs more voltage across the OTA's input pair or a cascoded pair, and a
+cascoded copy device.
+
+Second analysis landing in a false state
+----------------------------------------
+
+In the output bench, an analysis that followed another one sometimes started from a state that is
+no DC solution (103.2 uA with c1 - c2 = -1.41 mV at the slow corner, against 99.43 uA and
++1.34 mV). Tighter tolerances did not help, and the cause inside ngspice was not isolated. The
+bench resets the circuit before every analysis.
