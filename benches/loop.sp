@@ -12,7 +12,7 @@ xb5 trim5 vdd vdd 0 sg13g2_buf_2
 
 xcore vdd 0 vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 umabias_core
 xota vdd 0 c1 c2 drive c1 umabias_ota
-xstart vdd 0 vb nbias umabias_startup
+xstart vdd 0 vb c1 umabias_startup
 xmirror vdd 0 c1 nbias ncas umabias_mirror
 
 * nine sinks on the bias lines, outputs held at the supply

@@ -14,7 +14,7 @@ xb5 trim5 vdd vdd 0 sg13g2_buf_2
 vcore vdd core_vdd 0
 xcore core_vdd 0 vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 umabias_core
 xota vdd 0 c1 c2 vb c1 umabias_ota
-xstart vdd 0 vb nbias umabias_startup
+xstart vdd 0 vb c1 umabias_startup
 xmirror vdd 0 c1 nbias ncas umabias_mirror
 
 * nine sinks on the bias lines, outputs held at the supply
@@ -28,19 +28,56 @@ xsink6 vdd 0 vdd nbias ncas vdd umabias_sink
 xsink7 vdd 0 vdd nbias ncas vdd umabias_sink
 xsink8 vdd 0 vdd nbias ncas vdd umabias_sink
 
+* The current is read 2 us after t0, the moment the ramp passes 1.14 V, which is the
+* end of the logic's settling wait at the reset code. The final value is the last point.
 .control
-save vcore#branch
+save vdd vcore#branch
 
-* 1 us ramp, read 10 us after it ends
-tran 10n 11u
-let core_ua = vcore#branch[length(time) - 1] / 2 * 1e6
-echo "core_ua = $&core_ua"
+* 1 us ramp, final value 8 us after it ends
+tran 5n 9u 0 5n
+let supply = v(vdd)[length(time) - 1]
+let t0 = 1u * 1.14 / supply
+let core = vcore#branch / 2 * 1e6
+let final = core[length(time) - 1]
+let read_time = t0 + 2u
+meas tran wait_ua find core at=$&read_time
+let outside = abs(core - final) gt 0.02 * final
+let settle_us = (vecmax(outside * time) - t0) * 1e6
+let overshoot_pct = (vecmax(core) / final - 1) * 100
+set first_wait = "$&wait_ua"
+set first_settle = "$&settle_us"
+set first_overshoot = "$&overshoot_pct"
 
-* 100 us ramp, read 20 us after it ends
+* 100 us ramp, final value 20 us after it ends
 alterparam ramp=100u
 reset
-tran 100n 120u
-let core_ua = vcore#branch[length(time) - 1] / 2 * 1e6
+tran 20n 120u 0 20n
+let supply = v(vdd)[length(time) - 1]
+let t0 = 100u * 1.14 / supply
+let core = vcore#branch / 2 * 1e6
+let final = core[length(time) - 1]
+let read_time = t0 + 2u
+meas tran wait_ua find core at=$&read_time
+let outside = abs(core - final) gt 0.02 * final
+let settle_us = (vecmax(outside * time) - t0) * 1e6
+let overshoot_pct = (vecmax(core) / final - 1) * 100
+
+* worse of the two ramps
+let core_ua = wait_ua
+if $first_wait < core_ua
+  let core_ua = $first_wait
+end
+if $first_settle > settle_us
+  let settle_us = $first_settle
+end
+if settle_us < 0
+  let settle_us = 0
+end
+if $first_overshoot > overshoot_pct
+  let overshoot_pct = $first_overshoot
+end
 echo "core_ua = $&core_ua"
+echo "settle_us = $&settle_us"
+echo "overshoot_pct = $&overshoot_pct"
 .endc
 .end

@@ -1,18 +1,20 @@
-* umabias_startup: pulls vb up until the mirror's nbias line carries current
-.subckt umabias_startup vdd vss vb nbias
+* umabias_startup: pulls vb up until a copy of the core current flows from c1
+.subckt umabias_startup vdd vss vb c1
 
-* sense: nbias against a weak pull-up, well under 1 uA once released
-xmsense sense nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
-xmpull sense vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.83u pd=0.83u
+* sense, one finger of MP1, so it follows the core without the mirror's lag
+xmsense sense c1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* inverter to the injector gate
-xmip kick sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=0.98u pd=0.98u
-xmin kick sense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=0.98u pd=0.98u
+* Weak pull-down, 0.5 uA to 0.7 uA. The sense outweighs it above about a tenth of the
+* final core current, and it is all the cell draws after release.
+xmpull1 sense vdd stack1 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpull2 stack1 vdd stack2 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpull3 stack2 vdd stack3 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpull4 stack3 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* injector, long so it gives a few uA and leaves the OTA in charge once the core runs
-xminj vb kick vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
+* Injector, 30 uA to 37 uA into the 9.6 pF on vb. Its gate is the sense node itself, so
+* it throttles as the core comes up. Twice as wide doubled the overshoot on a 1 us ramp.
+xminj vb sense vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire estimates
+* wire estimate
 cws sense vss 5f
-cwk kick vss 5f
 .ends umabias_startup
