@@ -132,3 +132,31 @@ In the output bench, an analysis that followed another one sometimes started fro
 no DC solution (103.2 uA with c1 - c2 = -1.41 mV at the slow corner, against 99.43 uA and
 +1.34 mV). Tighter tolerances did not help, and the cause inside ngspice was not isolated. The
 bench resets the circuit before every analysis.
+
+Start-up too slow for the settling wait
+---------------------------------------
+
+The first start-up cell sensed ``nbias`` and injected about 4 uA into ``vb``, which carries the
+OTA's 9.6 pF. At the slow corner the core stayed at zero current until 2 us after the supply had
+reached 1.14 V, then overshot to 127% just as the first strobe came, so bit 5 was rejected and
+calibration ended at code 31 with the outputs 25% low. The ``startup`` bench had read the current
+only after the ramp had long settled, so it passed. The cell now senses the core through a PMOS
+the size of one MP1 finger on ``c1``, against a 0.5 uA pull-down, and drives a 1 um by 0.5 um
+injector (30 uA to 37 uA) straight from that node. The core settles within 0.16 us of the supply
+passing 1.14 V at every corner, and the bench reads the current at the end of the settling wait.
+
+Injector held on after release
+------------------------------
+
+A single 0.15 um by 10 um pull-down in the new start-up sank about 1.4 uA, more than a small sense
+device gives at full current. The sense node settled at 0.6 V with the injector still giving
+5 uA, and the slow-corner core sat at 23 uA instead of 16.65 uA. Four such devices in series and
+a sense of one MP1 finger let the sense node reach the rail, so the injector turns fully off.
+
+Overshoot from a late release
+-----------------------------
+
+With a sense device of 1/16 of MP1, the sense only outweighed the pull-down near the final
+current, and a 1 us ramp overshot by 118% at the slow corner. A full MP1 finger as the sense and
+an injector of half the width bring it to 26%. An inverter pair between the sense node and the
+injector gate did not help, because the lag was not in the sense node.
