@@ -39,18 +39,20 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(folder, name, body):
+def run(folder, name, body, check=True):
     deck = folder / f"{name}.sp"
     deck.write_text(body)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted", result.stdout + result.stderr,
-                                           re.IGNORECASE | re.MULTILINE):
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted", log,
+                                                 re.IGNORECASE | re.MULTILINE)
+    if failed and check:
         raise SystemExit(f"trim: ngspice failed on {name}, see {folder / (name + '.log')}")
-    return result.stdout
+    return log
 
 
-def sweep_deck(header, netlist):
+def sweep_deck(header, netlist, first, last):
     lines = [
         "trim sweep",
         f".include {header}",
@@ -86,11 +88,16 @@ def sweep_deck(header, netlist):
     outs = " ".join(f"out{index}" for index in range(OUTPUTS))
     trims = " ".join(f"trim{bit}" for bit in range(6))
     lines.append(f"xdut vdd 0 {outs} rext vref {trims} rep_en cmp_clk cmp_out umabias")
+    # A switch that flips can take Newton past the default 50 iterations of a sweep point, and
+    # ngspice then restarts from gmin stepping, which fails in some samples. At the default
+    # tolerances some points also stop up to 2.7% away from the fresh operating point of the same
+    # code, because vb is a high-gain node, so the sweep converges 100 times tighter.
+    lines.append(".option itl1=400 itl2=400 gmin=1e-15")
     lines.append(".control")
-    lines.append(f"dc vstep 0 {CODES - 1} 1")
+    lines.append(f"dc vstep {first} {last} {1 if last >= first else -1}")
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     currents = " ".join(f"i(vmeas{index})" for index in range(OUTPUTS))
-    lines.append(f"wrdata sweep.txt v(step) v(rext) {currents}")
+    lines.append(f"wrdata sweep_{first}_{last}.txt v(step) v(rext) {currents}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -106,16 +113,91 @@ def gray(index):
     return index ^ (index >> 1)
 
 
-def parse_sweep(path):
-    """Pin voltage and output currents by code, from the Gray-ordered sweep."""
-    names = ["v(step)", "v(rext)"] + [f"i(vmeas{index})" for index in range(OUTPUTS)]
-    data = read_wrdata(path, names, scale="v-sweep")
-    if data["v(step)"].size != CODES or not np.allclose(data["v(step)"], np.arange(CODES), atol=1e-6):
-        raise SystemExit(f"trim: sweep gave {data['v(step)'].size} points, not steps 0 to {CODES - 1}")
+SWEEP_NAMES = ["v(step)", "v(rext)"] + [f"i(vmeas{index})" for index in range(OUTPUTS)]
+
+
+def read_segment(path, first, last):
+    """Rows of one sweep segment by step, or None when it did not run to its end."""
+    try:
+        data = read_wrdata(path, SWEEP_NAMES, scale="v-sweep")
+    except (OSError, ValueError):
+        return None
+    steps = np.arange(first, last + (1 if last >= first else -1), 1 if last >= first else -1)
+    if data["v(step)"].size != steps.size or not np.allclose(data["v(step)"], steps, atol=1e-6):
+        return None
+    return {int(step): [data[name][row] for name in SWEEP_NAMES[1:]] for row, step in enumerate(steps)}
+
+
+def sweep(folder, header, netlist, limit=12):
+    """Sweep every step, restarting from a fresh operating point where a segment stops.
+
+    A segment that stops at step k is split there, and one whose first point fails is run
+    again from its other end.
+    """
+    rows, queue, tried = {}, [(0, CODES - 1)], set()
+    while queue:
+        first, last = queue.pop(0)
+        if (first, last) in tried or len(tried) >= limit:
+            raise SystemExit(f"trim: the sweep from step {first} to {last} does not converge")
+        tried.add((first, last))
+        name = f"sweep_{first}_{last}"
+        log = run(folder, name, sweep_deck(header, netlist, first, last), check=False)
+        segment = read_segment(folder / f"{name}.txt", first, last)
+        if segment is not None:
+            rows.update(segment)
+            continue
+        stopped = re.findall(r"vstep = ([0-9.]+)", log)
+        step = int(float(stopped[0])) if stopped else first
+        direction = 1 if last >= first else -1
+        if step != first:
+            queue += [(first, step - direction), (step, last)]
+        else:
+            queue.append((last, first))
+    return rows
+
+
+def suspects(currents, low=0.3, high=2.0, span=3):
+    """Codes next to a step that is out of line with its neighbours' steps.
+
+    A sweep point can stop short of the operating point (a few percent off), which shows as a
+    step that is negative or far from the steps around it.
+    """
+    currents = np.asarray(currents, dtype=float)
+    steps = np.diff(currents) / currents[:-1]
+    codes = set()
+    for index, step in enumerate(steps):
+        around = np.r_[steps[max(index - span, 0):index], steps[index + 1:index + 1 + span]]
+        typical = np.median(around)
+        if not low * typical <= step <= high * typical:
+            codes.update((index, index + 1))
+    return sorted(codes)
+
+
+def resolve(folder, header, netlist, rows, rounds=2):
+    """Solve each suspect code again from a fresh operating point."""
+    inverse = {gray(step): step for step in range(CODES)}
+    for _ in range(rounds):
+        _, outputs = by_code(rows)
+        codes = suspects(outputs.mean(axis=1))
+        if not codes:
+            break
+        for code in codes:
+            step = inverse[code]
+            name = f"sweep_{step}_{step}"
+            run(folder, name, sweep_deck(header, netlist, step, step), check=False)
+            segment = read_segment(folder / f"{name}.txt", step, step)
+            if segment is not None:
+                rows.update(segment)
+    return rows
+
+
+def by_code(rows):
+    """Pin voltage and output currents by code, from rows taken by Gray-ordered step."""
+    if sorted(rows) != list(range(CODES)):
+        raise SystemExit(f"trim: sweep gave {len(rows)} of {CODES} steps")
+    data = np.array([rows[step] for step in range(CODES)])
     order = np.argsort([gray(index) for index in range(CODES)])
-    pin = data["v(rext)"][order]
-    outputs = np.column_stack([data[name] for name in names[2:]])[order]
-    return pin, outputs
+    return data[order, 0], data[order, 1:]
 
 
 def parse_offset(text):
@@ -130,8 +212,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     spiceinit(folder)
 
-    run(folder, "sweep", sweep_deck(header, netlist))
-    pin, outputs = parse_sweep(folder / "sweep.txt")
+    rows = resolve(folder, header, netlist, sweep(folder, header, netlist))
+    pin, outputs = by_code(rows)
     offset_mv = parse_offset(run(folder, "comparator", comparator_deck(header, netlist)))
     vref = float(os.environ["SIGNOFF_VREF_CMP"])
 

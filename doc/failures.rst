@@ -160,3 +160,15 @@ With a sense device of 1/16 of MP1, the sense only outweighed the pull-down near
 current, and a 1 us ramp overshot by 118% at the slow corner. A full MP1 finger as the sense and
 an injector of half the width bring it to 26%. An inverter pair between the sense node and the
 injector gate did not help, because the lag was not in the sense node.
+
+trim sweep points stopping short of the operating point
+-------------------------------------------------------
+
+In a few mismatch samples a point of the DC code sweep converged 1% to 3% away from the fresh
+operating point of the same code (sample 15 at the slow corner read 74.9 uA at code 34, where a
+fresh operating point gives 73.9 uA), so the current was not monotonic in the code. Other
+samples stopped with "timestep too small" after a switch flipped, at the first point or in the
+middle. Tighter tolerances made more samples fail. The sweep now runs with gmin at 1e-15 and 400
+iterations a point, restarts from a fresh operating point where a segment stops (from its other
+end where its first point fails), and solves each code next to an out-of-line step once more from
+a fresh operating point. All 30 slow-corner samples then give monotonic sweeps.
