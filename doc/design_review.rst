@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the kit's model cards and working
+each case by arithmetic. Nine findings changed it. The table carries each one forward with the
+run that now shows the fix. The corners column says where that run has been made so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1
+     - An NMOS-input OTA cannot pull ``vb`` about 0.3 V below the collectors at the fast corner,
+       so the loop cannot close there.
+     - serious
+     - PMOS input pair in weak inversion, its VSG below the loads' VSG.
+     - ``calibrate`` and ``loop`` at all three corners. At the fast corner the loop closes with
+       ``vb`` at 0.657 V under collectors at 0.755 V, calibrates to code 11 and has 68 degrees of
+       phase margin.
+   * - R2
+     - At the slow corner the ramp ends exactly at 1.14 V, so a release at that level rests on a
+       floating-point equality.
+     - serious
+     - Reset is released at t0, when the programmed ramp passes 1.14 V, by the bench's own timing.
+     - ``calibrate`` at the slow corner gives 36 cycles.
+   * - R3
+     - One Q1 against eight Q2 gives the untrimmed current about 5% sigma, and the old span left
+       too little range at both ends.
+     - serious
+     - Two Q1 and sixteen Q2 units, OTA offset near 1 mV sigma, span about 0.67 to 1.41 of
+       nominal at the typical corner.
+     - ``trim`` with 30 samples at the slow corner (``reach_weak``, ``reach_strong``,
+       ``untrimmed``). The same run at the fast corner is not made yet and is on the pending list.
+   * - R4
+     - Equal bypass switches make the carry steps larger where the slow corner trims.
+     - serious
+     - Bit i's switch is 2^(5-i) copies of one device, so its on-resistance scales with its
+       segment. The comparator trips about 4 mV below ``vref``.
+     - ``trim`` prints the largest and smallest step. At the typical corner they are 1.74% and
+       0.85%, the ratio of the end resistances, with no carry step standing out.
+   * - R5
+     - A comparator sized for exactly 2.0 mV sigma fails the 30-sample row about half the time.
+     - serious
+     - Sized for about 1.1 mV to 1.5 mV sigma.
+     - ``comparator`` with 30 samples at the slow corner.
+   * - R6
+     - Kickback through the 5 kohm pin moves the trip by several mV while a stiff ``vref``
+       recovers at once.
+     - serious
+     - Equal on-chip RC at each comparator input, ``vref`` onto a 5 pF pad, and the comparator
+       bench behind the same sources as ``calibrate``.
+     - ``comparator`` prints the offset behind the real sources and behind 1 ohm sources. They
+       differ by 0.6 mV to 0.8 mV at the three corners.
+   * - R7
+     - Two cycles of settling leave 2% to 3% of a step before the strobe.
+     - minor
+     - Three settling cycles and one strobe a bit, a loop of at least 2 MHz at the slow corner.
+     - ``loop`` gives 2.41 MHz at the slow corner, and the ``calibrate`` waveform settles before
+       each strobe (``doc/calibrate_typical.png``).
+   * - R8
+     - Switching the replica's cascode gate off disturbs ``nbias`` on the edge that raises
+       ``done``.
+     - minor
+     - Replica off with the final code, two cycles of wait, then ``done``.
+     - ``calibrate`` reads the outputs from one cycle after ``done``. The dip at the switch-off is
+       visible in the waveform and is over before ``done``.
+   * - R9
+     - The worst of 240 outputs was budgeted at 2.3 sigma instead of about 2.8 sigma.
+     - minor
+     - Budget recomputed with the fixes above.
+     - ``trim`` with 30 samples at the slow corner (``trim_mismatch``).
+   * - O1
+     - Slow devices calibrated at 0 C and 1.14 V carry about 1.32 times the current at 85 C,
+       which raises the sinks' saturation voltage while the output must hold 1% from 0.5 V.
+     - serious
+     - Sinks with 40 um by 2 um cascodes and bottom drains near 0.33 V when hot. The ``output``
+       bench finds the 0 C code at each process corner and prints the worse of 0 C and 85 C.
+     - ``output`` at the three corners, and the project row ``load_regulation_hot`` at the slow
+       corner.
+
+The serious findings have runs at every corner where their benches run today. What still waits:
+the fast-corner mismatch run of ``trim`` (R3), the extracted core, and the crossings of the
+ranges (slow and cold, fast and hot at low supply, passives against transistors).

@@ -29,7 +29,47 @@ the replica is switched off and the comparator clock stops.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is extracted yet), made by one whole run of
+`signoff run signoff/umabias.toml` from a clean clone on 2026-12-24, the run that `.ci/run`
+makes. Mismatch rows use 30 fixed-seed samples at the slow corner (ss, 1.14 V, 0 C). The other
+corners are typical (tt, 1.2 V, 27 C) and fast (ff, 1.32 V, 85 C).
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Worst output error after calibration (`calibrate.err_pct`) | at most 3% | 0.017% | 0.75% | 0.071% | met |
+| Calibration time (`calibrate.cal_cycles`) | at most 40 cycles | 36 | 36 | 36 | met |
+| Calibrated code (`calibrate.code`) | | 39 | 53 | 11 | |
+| Supply current after calibration (`calibrate.idd_ua`) | at most 150 uA at typical | 70.1 uA | 69.9 uA | 69.6 uA | met |
+| Worst output error, mismatch run (`trim.err_pct`) | at most 3% | | 0.32% to 2.03% | | met |
+| Error before trim, mismatch run (`trim.untrimmed_pct`) | reported only | | 10.0% to 23.7% | | |
+| Output at code 0, mismatch run (`trim.weakest_ua`) | at most 100 uA | | 51.7 to 60.6 uA | | met |
+| Output at code 63, mismatch run (`trim.strongest_ua`) | at least 100 uA | | 107.4 to 125.4 uA | | met |
+| Spread of the eight outputs, mismatch run (`trim.spread_pct`) | at most 1.5% (stretch 0.8%) | | 0.20% to 1.00% | | met, stretch missed in 5 of 30 |
+| Comparator offset sigma, mismatch run (`comparator.offset_mv`) | at most 2 mV | | 1.11 mV | | met |
+| Branch current at the end of the settling wait (`startup.core_ua`) | at least 10 uA | 20.1 uA | 16.7 uA (15.8 uA worst sample) | 26.6 uA | met |
+| I(85 C) / I(0 C) at the reset code (`tempco.ratio`) | 1.20 to 1.42 | 1.338 | 1.329 | 1.343 | met |
+| Output change from 0.5 V to the supply (`output.load_pct`) | at most 1% | 0.54% | 0.51% | 0.60% | met |
+| The same at 85 C after a 0 C calibration (`output.load_hot_pct`) | at most 1% | | 0.47% | | met |
+| Output change from 1.14 V to 1.32 V (`output.line_pct`) | at most 1% | 1.50% | 1.77% | 1.35% | missed, pending |
+| Loop phase margin (`loop.pm_deg`) | at least 55 degrees | 72.8 | 76.1 | 68.3 | met |
+| Loop unity-gain frequency (`loop.ugf_hz`) | | 3.01 MHz | 2.41 MHz | 3.79 MHz | |
+| Verilog-A model against the transistors, logic bench, reset test, OpenROAD flow | | | | | not built, pending |
+
+The operating point at the reset code (40), from the start-up runs of the core:
+
+| Node | Typical | Slow | Fast |
+|---|---|---|---|
+| `vb` | 0.727 V | 0.761 V | 0.657 V |
+| `c1` | 0.614 V | 0.525 V | 0.755 V |
+| `c2` | 0.613 V | 0.524 V | 0.756 V |
+| Branch current | 20.09 uA | 16.63 uA | 26.68 uA |
+
+The calibration transient at the typical corner, from the same run, is below. The core starts
+as the supply ramp ends, the replica turns on after the reset synchroniser, and each trial code
+settles before its strobe. The replica turns off with the final code, the outputs recover from
+the dip, and `done` rises two cycles later.
+
+![calibrate at the typical corner](doc/calibrate_typical.png)
 
 ## Set-up
 
