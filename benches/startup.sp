@@ -31,7 +31,7 @@ xsink8 vdd 0 vdd nbias ncas vdd umabias_sink
 * The current is read 2 us after t0, the moment the ramp passes 1.14 V, which is the
 * end of the logic's settling wait at the reset code. The final value is the last point.
 .control
-save vdd vcore#branch
+save vdd vcore#branch vb c1 c2
 
 * 1 us ramp, final value 8 us after it ends
 tran 5n 9u 0 5n
@@ -61,6 +61,13 @@ meas tran wait_ua find core at=$&read_time
 let outside = abs(core - final) gt 0.02 * final
 let settle_us = (vecmax(outside * time) - t0) * 1e6
 let overshoot_pct = (vecmax(core) / final - 1) * 100
+let last = length(time) - 1
+let vb_v = vb[last]
+let c1_v = c1[last]
+let c2_v = c2[last]
+echo "vb_v = $&vb_v"
+echo "c1_v = $&c1_v"
+echo "c2_v = $&c2_v"
 
 * worse of the two ramps
 let core_ua = wait_ua

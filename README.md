@@ -55,14 +55,15 @@ corners are typical (tt, 1.2 V, 27 C) and fast (ff, 1.32 V, 85 C).
 | Loop unity-gain frequency (`loop.ugf_hz`) | | 3.01 MHz | 2.41 MHz | 3.79 MHz | |
 | Verilog-A model against the transistors, logic bench, reset test, OpenROAD flow | | | | | not built, pending |
 
-The operating point at the reset code (40), from the start-up runs of the core:
+The operating point at the reset code (40), 20 us after a 100 us supply ramp, from
+`signoff sim signoff/umabias.toml startup` at each corner (schematic):
 
 | Node | Typical | Slow | Fast |
 |---|---|---|---|
-| `vb` | 0.727 V | 0.761 V | 0.657 V |
+| `vb` | 0.727 V | 0.761 V | 0.658 V |
 | `c1` | 0.614 V | 0.525 V | 0.755 V |
 | `c2` | 0.613 V | 0.524 V | 0.756 V |
-| Branch current | 20.09 uA | 16.63 uA | 26.68 uA |
+| Branch current | 20.09 uA | 16.65 uA | 26.64 uA |
 
 The calibration transient at the typical corner, from the same run, is below. The core starts
 as the supply ramp ends, the replica turns on after the reset synchroniser, and each trial code
