@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading the kit's model cards and working
-each case by arithmetic. Nine findings changed it. The table carries each one forward with the
-run that now shows the fix. The corners column says where that run has been made so far.
+The plan went through a design review before any circuit was drawn, in which each case was worked
+by arithmetic from the kit's model cards. Nine findings changed it. The table carries each one
+forward with the run that now shows the fix, and a case found later (O1). Unless a row names
+another command, its figures come from the whole `signoff run signoff/umabias.toml` on the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +43,9 @@ run that now shows the fix. The corners column says where that run has been made
      - serious
      - Bit i's switch is 2^(5-i) copies of one device, so its on-resistance scales with its
        segment. The comparator trips about 4 mV below ``vref``.
-     - ``trim`` prints the largest and smallest step. At the typical corner they are 1.74% and
-       0.85%, the ratio of the end resistances, with no carry step standing out.
+     - ``trim`` prints the largest and smallest step. At the typical corner without mismatch
+       (``signoff sim signoff/umabias.toml trim --corner typical --samples 0``) they are 1.74%
+       and 0.85%, the ratio of the end resistances, with no carry step standing out.
    * - R5
      - A comparator sized for exactly 2.0 mV sigma fails the 30-sample row about half the time.
      - serious
@@ -54,8 +57,9 @@ run that now shows the fix. The corners column says where that run has been made
      - serious
      - Equal on-chip RC at each comparator input, ``vref`` onto a 5 pF pad, and the comparator
        bench behind the same sources as ``calibrate``.
-     - ``comparator`` prints the offset behind the real sources and behind 1 ohm sources. They
-       differ by 0.6 mV to 0.8 mV at the three corners.
+     - ``comparator`` prints the offset behind the real sources and behind 1 ohm sources. In
+       ``signoff sim signoff/umabias.toml comparator`` at the three corners they differ by
+       0.6 mV to 0.8 mV (-4.09 mV against -3.41 mV at typical).
    * - R7
      - Two cycles of settling leave 2% to 3% of a step before the strobe.
      - minor
