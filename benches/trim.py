@@ -89,9 +89,9 @@ def sweep_deck(header, netlist, first, last):
     trims = " ".join(f"trim{bit}" for bit in range(6))
     lines.append(f"xdut vdd 0 {outs} rext vref {trims} rep_en cmp_clk cmp_out umabias")
     # A switch that flips can take Newton past the default 50 iterations of a sweep point, and
-    # ngspice then restarts from gmin stepping, which fails in some samples. At the default
-    # tolerances some points also stop up to 2.7% away from the fresh operating point of the same
-    # code, because vb is a high-gain node, so the sweep converges 100 times tighter.
+    # ngspice then restarts from gmin stepping, which fails in some samples. At the default gmin
+    # some points also stop up to 2.7% away from the fresh operating point of the same code.
+    # Tighter tolerances made more samples fail, so gmin is lowered instead.
     lines.append(".option itl1=400 itl2=400 gmin=1e-15")
     lines.append(".control")
     lines.append(f"dc vstep {first} {last} {1 if last >= first else -1}")
@@ -176,11 +176,13 @@ def suspects(currents, low=0.3, high=2.0, span=3):
 def resolve(folder, header, netlist, rows, rounds=2):
     """Solve each suspect code again from a fresh operating point."""
     inverse = {gray(step): step for step in range(CODES)}
+    solved = set()
     for _ in range(rounds):
         _, outputs = by_code(rows)
-        codes = suspects(outputs.mean(axis=1))
+        codes = [code for code in suspects(outputs.mean(axis=1)) if code not in solved]
         if not codes:
             break
+        solved.update(codes)
         for code in codes:
             step = inverse[code]
             name = f"sweep_{step}_{step}"
