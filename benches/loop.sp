@@ -2,9 +2,9 @@ loop: tracking loop gain broken at vb by Tian's double injection
 * The supply ramps only in the settling transient, and stands at vdd for the AC runs.
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 
-* reset code 40 through kit buffers
+* reset code 42 through kit buffers
 xb0 trim0 0 vdd 0 sg13g2_buf_2
-xb1 trim1 0 vdd 0 sg13g2_buf_2
+xb1 trim1 vdd vdd 0 sg13g2_buf_2
 xb2 trim2 0 vdd 0 sg13g2_buf_2
 xb3 trim3 vdd vdd 0 sg13g2_buf_2
 xb4 trim4 0 vdd 0 sg13g2_buf_2

@@ -2,9 +2,9 @@ startup: PTAT loop, start-up and mirror under supply ramps of 1 us and 100 us
 .param ramp=1u
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 
-* reset code 40 through kit buffers on the ramping supply
+* reset code 42 through kit buffers on the ramping supply
 xb0 trim0 0 vdd 0 sg13g2_buf_2
-xb1 trim1 0 vdd 0 sg13g2_buf_2
+xb1 trim1 vdd vdd 0 sg13g2_buf_2
 xb2 trim2 0 vdd 0 sg13g2_buf_2
 xb3 trim3 vdd vdd 0 sg13g2_buf_2
 xb4 trim4 0 vdd 0 sg13g2_buf_2

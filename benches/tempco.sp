@@ -10,10 +10,10 @@ vrextref rextref 0 {vref_rext}
 rpin rextref rext 5k
 vrefsrc vref 0 {vref_cmp}
 
-* reset code 40, replica off, strobe low
+* reset code 42, replica off, strobe low
 vhigh high 0 1.2
 xb0 trim0 0 vdig 0 sg13g2_buf_2
-xb1 trim1 0 vdig 0 sg13g2_buf_2
+xb1 trim1 high vdig 0 sg13g2_buf_2
 xb2 trim2 0 vdig 0 sg13g2_buf_2
 xb3 trim3 high vdig 0 sg13g2_buf_2
 xb4 trim4 0 vdig 0 sg13g2_buf_2

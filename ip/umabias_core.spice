@@ -5,40 +5,42 @@
 xmp1 c1 c1 vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.08p ad=2.72p ps=10.04u pd=1.36u
 xmp2 c2 c2 vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.08p ad=2.72p ps=10.04u pd=1.36u
 
-* Self-heating is off on every npn. At 6 uW a unit it moves the current by about
-* 0.13%, and with it on the operating point often fails to converge.
-
 * Q1, two units
-xq1a c1 vb vss vss npn13G2 Nx=1 selft=0
-xq1b c1 vb vss vss npn13G2 Nx=1 selft=0
+xq1a c1 vb vss vss npn13G2 Nx=1
+xq1b c1 vb vss vss npn13G2 Nx=1
 
 * Q2, sixteen units, so the ratio is 8 with independent area draws
-xq2a c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2b c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2c c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2d c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2e c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2f c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2g c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2h c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2i c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2j c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2k c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2l c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2m c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2n c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2o c2 vb e2 vss npn13G2 Nx=1 selft=0
-xq2p c2 vb e2 vss npn13G2 Nx=1 selft=0
+xq2a c2 vb e2 vss npn13G2 Nx=1
+xq2b c2 vb e2 vss npn13G2 Nx=1
+xq2c c2 vb e2 vss npn13G2 Nx=1
+xq2d c2 vb e2 vss npn13G2 Nx=1
+xq2e c2 vb e2 vss npn13G2 Nx=1
+xq2f c2 vb e2 vss npn13G2 Nx=1
+xq2g c2 vb e2 vss npn13G2 Nx=1
+xq2h c2 vb e2 vss npn13G2 Nx=1
+xq2i c2 vb e2 vss npn13G2 Nx=1
+xq2j c2 vb e2 vss npn13G2 Nx=1
+xq2k c2 vb e2 vss npn13G2 Nx=1
+xq2l c2 vb e2 vss npn13G2 Nx=1
+xq2m c2 vb e2 vss npn13G2 Nx=1
+xq2n c2 vb e2 vss npn13G2 Nx=1
+xq2o c2 vb e2 vss npn13G2 Nx=1
+xq2p c2 vb e2 vss npn13G2 Nx=1
 
 * R_E from one rppd unit (about 275 ohm), R_u = unit/8 = 34 ohm
-* fixed part, seven units
+* Fixed part, 58 R_u: seven units and four in parallel. The four move the span 3.6% down, so the
+* fast corner's code 0 and the slow corner's code 63 keep about equal margins.
 xrf1 e2 f1 vss rppd w=2u l=1.86u
 xrf2 f1 f2 vss rppd w=2u l=1.86u
 xrf3 f2 f3 vss rppd w=2u l=1.86u
 xrf4 f3 f4 vss rppd w=2u l=1.86u
 xrf5 f4 f5 vss rppd w=2u l=1.86u
 xrf6 f5 f6 vss rppd w=2u l=1.86u
-xrf7 f6 s5 vss rppd w=2u l=1.86u
+xrf7 f6 f7 vss rppd w=2u l=1.86u
+xrf8 f7 s5 vss rppd w=2u l=1.86u
+xrf9 f7 s5 vss rppd w=2u l=1.86u
+xrf10 f7 s5 vss rppd w=2u l=1.86u
+xrf11 f7 s5 vss rppd w=2u l=1.86u
 
 * bit 5, 32 R_u: four units in series
 xr5a s5 r5a vss rppd w=2u l=1.86u
@@ -82,9 +84,4 @@ xsw2 s2 trim2 s1 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=8 as=10.2p ad=6.8p ps=22.
 xsw1 s1 trim1 s0 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=16 as=10.2p ad=6.8p ps=22.04u pd=1.36u
 xsw0 s0 trim0 vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=32 as=10.2p ad=6.8p ps=22.04u pd=1.36u
 
-* wire estimates
-cw1 c1 vss 30f
-cw2 c2 vss 30f
-cwb vb vss 40f
-cwe e2 vss 20f
 .ends umabias_core

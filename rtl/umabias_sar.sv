@@ -4,7 +4,7 @@
 // comparator says the current is still too low. The final code is then held, the replica is
 // switched off, and done rises two cycles later.
 module umabias_sar #(
-  parameter logic [5:0] RESET_CODE = 6'd40
+  parameter logic [5:0] RESET_CODE = 6'd42
 ) (
   input  logic       clk,
   input  logic       rst_n,
