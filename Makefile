@@ -4,7 +4,7 @@ LIBRARY := $(BUILD)/umabias_sar_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all library calibrate test pytest signoff plots clean
+.PHONY: all library calibrate test pytest signoff plots crossings clean
 
 all: calibrate
 
@@ -36,6 +36,10 @@ signoff: $(LIBRARY)
 plots:
 	$(PYTHON) scripts/plot_calibrate.py $(BUILD)/signoff/umabias.sim.calibrate/spec/calibrate/typical/calibrate.txt \
 	  doc/calibrate_typical.png --title "calibrate, typical corner"
+
+# Outside CI: every bench once at the crossings of the ranges, recorded in doc/crossings.rst
+crossings: $(LIBRARY)
+	$(PYTHON) scripts/crossings.py --cores 4
 
 clean:
 	rm -rf $(VLNGGEN_DIR) $(LIBRARY)
