@@ -4,7 +4,7 @@ LIBRARY := $(BUILD)/umabias_sar_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all library calibrate test pytest signoff plots crossings clean
+.PHONY: all library calibrate test pytest layout rules signoff plots crossings clean
 
 all: calibrate
 
@@ -23,15 +23,24 @@ $(LIBRARY): rtl/umabias_sar_cosim.sv rtl/umabias_sar.sv
 calibrate: $(LIBRARY)
 	signoff sim signoff/umabias.toml calibrate --corner typical
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole; the pending list is printed after the verdicts.
-signoff: $(LIBRARY)
+signoff: $(LIBRARY) layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# The drawn core, which the drawn sign-off in signoff/umabias_core.toml reads
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+layout:
+	$(KLAYOUT_PYTHON) layout/umabias_core.py $(BUILD)/layout/umabias_core.gds
+
+# Our own measurement of LU.b and the wide-metal space rules on the drawn core
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py $(BUILD)/layout/umabias_core.gds --cell umabias_core
 
 plots:
 	$(PYTHON) scripts/plot_calibrate.py $(BUILD)/signoff/umabias.sim.calibrate/spec/calibrate/typical/calibrate.txt \

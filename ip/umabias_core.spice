@@ -1,9 +1,11 @@
 * umabias_core: npn PTAT pair with trimmed emitter resistor and PMOS diode loads
 .subckt umabias_core vdd vss vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5
 
-* diode loads, VSG near 0.6 V at the slow corner keeps Q1 out of saturation
-xmp1 c1 c1 vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.08p ad=2.72p ps=10.04u pd=1.36u
-xmp2 c2 c2 vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.08p ad=2.72p ps=10.04u pd=1.36u
+* Diode loads, VSG near 0.6 V at the slow corner keeps Q1 out of saturation. Each is drawn as
+* four single-finger units interdigitated with the other load, so both sides have four outer
+* diffusions of 0.34 um by 4 um.
+xmp1 c1 c1 vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=18.72u pd=18.72u
+xmp2 c2 c2 vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=18.72u pd=18.72u
 
 * Q1, two units
 xq1a c1 vb vss vss npn13G2 Nx=1
@@ -77,11 +79,13 @@ xr0h s0 vss vss rppd w=2u l=1.86u
 
 * Bypass switches. Bit i uses 2^(5-i) copies of one 40 um switch, so its on-resistance
 * is 2^i times bit 0's (about 0.5 ohm at the slow corner) and every code step is the same.
-xsw5 s5 trim5 s4 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1 as=10.2p ad=6.8p ps=22.04u pd=1.36u
-xsw4 s4 trim4 s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=2 as=10.2p ad=6.8p ps=22.04u pd=1.36u
-xsw3 s3 trim3 s2 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4 as=10.2p ad=6.8p ps=22.04u pd=1.36u
-xsw2 s2 trim2 s1 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=8 as=10.2p ad=6.8p ps=22.04u pd=1.36u
-xsw1 s1 trim1 s0 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=16 as=10.2p ad=6.8p ps=22.04u pd=1.36u
-xsw0 s0 trim0 vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=32 as=10.2p ad=6.8p ps=22.04u pd=1.36u
+* Junctions as drawn: the source takes both outer diffusions (0.34 um) and the middle one, the
+* drain the two inner ones, which are 0.38 um wide between fingers.
+xsw5 s5 trim5 s4 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1 as=10.6p ad=7.6p ps=22.12u pd=1.52u
+xsw4 s4 trim4 s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=2 as=10.6p ad=7.6p ps=22.12u pd=1.52u
+xsw3 s3 trim3 s2 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4 as=10.6p ad=7.6p ps=22.12u pd=1.52u
+xsw2 s2 trim2 s1 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=8 as=10.6p ad=7.6p ps=22.12u pd=1.52u
+xsw1 s1 trim1 s0 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=16 as=10.6p ad=7.6p ps=22.12u pd=1.52u
+xsw0 s0 trim0 vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=32 as=10.6p ad=7.6p ps=22.12u pd=1.52u
 
 .ends umabias_core
