@@ -172,3 +172,46 @@ middle. Tighter tolerances made more samples fail. The sweep now runs with gmin 
 iterations a point, restarts from a fresh operating point where a segment stops (from its other
 end where its first point fails), and solves each code next to an out-of-line step once more from
 a fresh operating point. All 30 slow-corner samples then give monotonic sweeps.
+
+Resistor taps shorted to vss in the first drawing
+-------------------------------------------------
+
+LVS found 28 rppd groups against 8. The tie strip above the resistor row overlapped the top
+heads of the units, because the npn array had been placed from its own edge and not from the
+resistor's. The tie now sits 0.6 um above the rppd implant, with the array above the tie.
+
+Dummy npn collectors left floating
+----------------------------------
+
+The collector straps of the dummy npns stopped 0.03 um short of the Metal1 over the shared
+substrate rings, whose lines sit on the cell boundary and not on the ring centre. The straps now
+reach past the boundary, so every dummy is shorted and LVS drops it.
+
+Half of MP1 unconnected
+-----------------------
+
+The ``c1`` Metal2 line started at the ``c1`` riser and missed the two left MP1 units. It now spans
+the whole row of loads.
+
+Implant gaps between rppd units and between load units
+------------------------------------------------------
+
+At a 2.5 um pitch the rppd units left 0.1 um to 0.3 um gaps in pSD, EXTBlock and the salicide
+block (pSD.b, EXTB.b, EXTB.c and Sal.b). At 2.3 um they merge, with 0.3 um between the poly
+bodies. The load units had the same fault in pSD at a 3.2 um pitch, and are now at 3.4 um.
+
+Collector and base stubs too close to the npn's emitter pad
+-----------------------------------------------------------
+
+The kit's npn13G2 cell carries its own Metal2 emitter pad, 1.85 um wide. Our collector and base
+stubs on Metal2 were 0.215 um and 0.22 um from it, below the 0.24 um that a line wider than
+0.39 um needs on Metal2. The kit's DRC deck did not flag it, because the edge of the wide pad
+itself shields its check, but our own rule script (``layout/rules.py``) did, at 36 places. The
+stubs now keep 0.25 um.
+
+Core bench solved at the wrong temperature
+------------------------------------------
+
+The ``core`` bench seeds each operating point from a start-up transient. After ``reset`` the
+operating point ran at 27 C while its seeding transient had run at 0 C or 85 C, because ``reset``
+reloads the deck's own temperature. ``option temp`` is now given again after every reset.
