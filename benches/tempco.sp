@@ -1,4 +1,4 @@
-tempco: one output at the reset code, DC at 0 C and 85 C
+tempco: one output at the reset code, operating point at one temperature
 .include ip/umabias.spice
 .include benches/cml_load.spice
 
@@ -33,16 +33,15 @@ xload7 tail7 lane vgate 0 cml_load
 xdut vdd 0 out0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 rext vref
 + trim0 trim1 trim2 trim3 trim4 trim5 rep_en cmp_clk cmp_out umabias
 
+* The bench runs this deck at 0 C and at 85 C, each time with every node seeded from a
+* start-up transient at that temperature, and takes the ratio.
 .control
-option temp=0
 op
-option temp=85
-op
-let cold = op1.i(vmeas) * 1e6
-let hot = op2.i(vmeas) * 1e6
-let ratio = hot / cold
-echo "cold_ua = $&cold"
-echo "hot_ua = $&hot"
-echo "ratio = $&ratio"
+let output_ua = vmeas#branch * 1e6
+let vb_v = v(xdut.vb)
+let c1_v = v(xdut.c1)
+echo "output_ua = $&output_ua"
+echo "vb_v = $&vb_v"
+echo "c1_v = $&c1_v"
 .endc
 .end

@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,17 +10,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from measure.figures import error_pct, spread_pct, trim_steps_pct  # noqa: E402
 from measure.search import replay_search  # noqa: E402
-from measure.waveform import read_wrdata  # noqa: E402
+from seeded import NO_FALLBACK, node_values, read_columns, run, settle, spiceinit, stdcells  # noqa: E402
 
 TARGET = 100e-6
 OUTPUTS = 8
 CODES = 64
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
 def reset_code():
@@ -32,35 +29,16 @@ def reset_code():
     return int(match.group(1))
 
 
-def spiceinit(folder):
-    models = KIT / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {models / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run(folder, name, body, check=True):
-    deck = folder / f"{name}.sp"
-    deck.write_text(body)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted", log,
-                                                 re.IGNORECASE | re.MULTILINE)
-    if failed and check:
-        raise SystemExit(f"trim: ngspice failed on {name}, see {folder / (name + '.log')}")
-    return log
-
-
-def sweep_deck(header, netlist, first, last):
+def netlist(header, cells, step, ramp=False):
+    """The bench around the macro, at one step of the Gray-ordered code sweep."""
+    supply = "vdd vdd 0 pwl(0 0 1u {vdd})" if ramp else "vdd vdd 0 {vdd}"
     lines = [
-        "trim sweep",
         f".include {header}",
-        f".include {netlist}",
-        f".include {STDCELLS}",
+        f".include {cells}",
+        f".include {stdcells()}",
         f".include {ROOT / 'ip' / 'umabias.spice'}",
         f".include {ROOT / 'benches' / 'cml_load.spice'}",
-        "vdd vdd 0 {vdd}",
+        supply,
         "vdig vdig 0 1.2",
         "vlane lane 0 1.2",
         "vgate vgate 0 1.0",
@@ -77,7 +55,7 @@ def sweep_deck(header, netlist, first, last):
     # in Gray order, so one bit flips between points; the sweep from 31 to 32 in binary order flips
     # all six at once and fails to converge in some samples. The behavioural sources only make
     # logic levels ahead of the kit buffers.
-    lines.append("vstep step 0 0")
+    lines.append(f"vstep step 0 {step}")
     for bit in range(6):
         table = [f"{index},{1.2 if gray(index) >> bit & 1 else 0}" for index in range(CODES)]
         lines.append(f"bbit{bit} bit{bit} 0 v = pwl(v(step), {', '.join(table)})")
@@ -88,12 +66,18 @@ def sweep_deck(header, netlist, first, last):
     outs = " ".join(f"out{index}" for index in range(OUTPUTS))
     trims = " ".join(f"trim{bit}" for bit in range(6))
     lines.append(f"xdut vdd 0 {outs} rext vref {trims} rep_en cmp_clk cmp_out umabias")
-    # A switch that flips can take Newton past the default 50 iterations of a sweep point, and
-    # ngspice then restarts from gmin stepping, which fails in some samples. At the default gmin
-    # some points also stop up to 2.7% away from the fresh operating point of the same code.
-    # Tighter tolerances made more samples fail, so gmin is lowered instead.
+    return lines
+
+
+def sweep_deck(header, cells, first, last, seeds):
+    """DC sweep from step first to last, its first point solved from the seeds."""
+    lines = ["trim sweep", *netlist(header, cells, first), *seeds]
+    # A switch that flips can take Newton past the default 50 iterations of a sweep point. At the
+    # default gmin some points also stopped up to 2.7% away from the fresh operating point of the
+    # same code, and tighter tolerances made more samples fail, so gmin is lowered instead.
     lines.append(".option itl1=400 itl2=400 gmin=1e-15")
     lines.append(".control")
+    lines.append(NO_FALLBACK)
     lines.append(f"dc vstep {first} {last} {1 if last >= first else -1}")
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     currents = " ".join(f"i(vmeas{index})" for index in range(OUTPUTS))
@@ -102,10 +86,10 @@ def sweep_deck(header, netlist, first, last):
     return "\n".join(lines)
 
 
-def comparator_deck(header, netlist):
+def comparator_deck(header, cells):
     text = (ROOT / "benches" / "comparator.sp").read_text().splitlines()
     body = [line for line in text[1:] if not re.match(r"\s*\.(include|lib)\b", line, re.IGNORECASE)]
-    return "\n".join(["comparator offset", f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
+    return "\n".join(["comparator offset", f".include {header}", f".include {cells}", f".include {stdcells()}"]
                      + body + [""])
 
 
@@ -117,22 +101,41 @@ SWEEP_NAMES = ["v(step)", "v(rext)"] + [f"i(vmeas{index})" for index in range(OU
 
 
 def read_segment(path, first, last):
-    """Rows of one sweep segment by step, or None when it did not run to its end."""
+    """Rows by step of the points that a sweep segment solved, in order from its first step."""
     try:
-        data = read_wrdata(path, SWEEP_NAMES, scale="v-sweep")
-    except (OSError, ValueError):
-        return None
-    steps = np.arange(first, last + (1 if last >= first else -1), 1 if last >= first else -1)
-    if data["v(step)"].size != steps.size or not np.allclose(data["v(step)"], steps, atol=1e-6):
-        return None
-    return {int(step): [data[name][row] for name in SWEEP_NAMES[1:]] for row, step in enumerate(steps)}
+        data = read_columns(path, SWEEP_NAMES)
+    except FileNotFoundError:
+        return {}
+    except ValueError as error:
+        if "no data rows" in str(error):
+            return {}
+        raise SystemExit(f"trim: {error}") from None
+    direction = 1 if last >= first else -1
+    steps = np.arange(first, last + direction, direction)
+    solved = data["v(step)"].size
+    if solved > steps.size or not np.allclose(data["v(step)"], steps[:solved], atol=1e-6):
+        raise SystemExit(f"trim: {path} holds steps that the sweep from {first} to {last} never visits")
+    return {int(step): [data[name][row] for name in SWEEP_NAMES[1:]] for row, step in enumerate(steps[:solved])}
 
 
-def sweep(folder, header, netlist, limit=12):
-    """Sweep every step, restarting from a fresh operating point where a segment stops.
+def segment(folder, header, cells, first, last):
+    """Rows of one sweep segment from a settled start-up at its first step, up to where it stopped."""
+    seeds = settle(folder, f"settle_{first}", netlist(header, cells, first, ramp=True), None, bench="trim")
+    name = f"sweep_{first}_{last}"
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    run(folder, name, sweep_deck(header, cells, first, last, seeds), check=False, bench="trim")
+    rows = read_segment(folder / f"{name}.txt", first, last)
+    if first in rows and abs(rows[first][0] - node_values(seeds)["rext"]) > 2e-3:
+        raise SystemExit(f"trim: the first point of {name} left the start-up state, see {folder / (name + '.log')}")
+    return rows
 
-    A segment that stops at step k is split there, and one whose first point fails is run
-    again from its other end.
+
+def sweep(folder, header, cells, limit=24):
+    """Sweep every step, starting again from a fresh start-up where a segment stops.
+
+    Each point is solved by Newton from the point before, and a point that fails ends its
+    segment. The rest of the segment is then swept from a start-up at that step, or from its
+    other end where a segment's first point fails.
     """
     rows, queue, tried = {}, [(0, CODES - 1)], set()
     while queue:
@@ -140,17 +143,13 @@ def sweep(folder, header, netlist, limit=12):
         if (first, last) in tried or len(tried) >= limit:
             raise SystemExit(f"trim: the sweep from step {first} to {last} does not converge")
         tried.add((first, last))
-        name = f"sweep_{first}_{last}"
-        log = run(folder, name, sweep_deck(header, netlist, first, last), check=False)
-        segment = read_segment(folder / f"{name}.txt", first, last)
-        if segment is not None:
-            rows.update(segment)
-            continue
-        stopped = re.findall(r"vstep = ([0-9.]+)", log)
-        step = int(float(stopped[0])) if stopped else first
+        found = segment(folder, header, cells, first, last)
+        rows.update(found)
         direction = 1 if last >= first else -1
-        if step != first:
-            queue += [(first, step - direction), (step, last)]
+        if len(found) == abs(last - first) + 1:
+            continue
+        if found:
+            queue.append((first + len(found) * direction, last))
         else:
             queue.append((last, first))
     return rows
@@ -173,8 +172,8 @@ def suspects(currents, low=0.3, high=2.0, span=3):
     return sorted(codes)
 
 
-def resolve(folder, header, netlist, rows, rounds=2):
-    """Solve each suspect code again from a fresh operating point."""
+def resolve(folder, header, cells, rows, rounds=2):
+    """Solve each suspect code again from a fresh start-up."""
     inverse = {gray(step): step for step in range(CODES)}
     solved = set()
     for _ in range(rounds):
@@ -185,11 +184,7 @@ def resolve(folder, header, netlist, rows, rounds=2):
         solved.update(codes)
         for code in codes:
             step = inverse[code]
-            name = f"sweep_{step}_{step}"
-            run(folder, name, sweep_deck(header, netlist, step, step), check=False)
-            segment = read_segment(folder / f"{name}.txt", step, step)
-            if segment is not None:
-                rows.update(segment)
+            rows.update(segment(folder, header, cells, step, step))
     return rows
 
 
@@ -211,12 +206,12 @@ def parse_offset(text):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     spiceinit(folder)
 
-    rows = resolve(folder, header, netlist, sweep(folder, header, netlist))
+    rows = resolve(folder, header, cells, sweep(folder, header, cells))
     pin, outputs = by_code(rows)
-    offset_mv = parse_offset(run(folder, "comparator", comparator_deck(header, netlist)))
+    offset_mv = parse_offset(run(folder, "comparator", comparator_deck(header, cells), bench="trim"))
     vref = float(os.environ["SIGNOFF_VREF_CMP"])
 
     code = replay_search(pin, vref, offset_mv * 1e-3)

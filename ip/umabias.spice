@@ -4,7 +4,7 @@
 
 * PTAT loop
 xcore vdd vss vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 umabias_core
-xota vdd vss c1 c2 vb c1 umabias_ota
+xota vdd vss c1 c2 vb umabias_ota
 xstart vdd vss vb c1 umabias_startup
 
 * bias distribution

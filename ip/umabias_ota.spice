@@ -1,8 +1,11 @@
 * umabias_ota: five-transistor OTA that holds c1 = c2 and drives the npn bases
-.subckt umabias_ota vdd vss inp inn out pbias
+.subckt umabias_ota vdd vss inp inn out
 
-* tail, a quarter of MP1 on the same gate line, so it follows the core current
-xmt tail pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u
+* Tail, a quarter of MP2 on the c2 line, so it follows the core current. Its gate is the
+* inverting input and not c1: when c1 collapsed with Q1 saturated, a tail on c1 grew to four
+* times its current, pushed the pair's c1 device into triode against the mirror diode, and
+* the output side held vb up. c2 falls far less in that state.
+xmt tail inn vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u
 
 * Input pair in weak inversion, in its own well tied to the tail. Its VSG sits
 * about 0.25 V below the loads', which leaves the tail in saturation.
@@ -12,8 +15,8 @@ xm2 out inn tail tail sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=22.04u pd
 * Mirror load. The output sits near 0.7 V, about 0.3 V above the diode, and these
 * short devices carry more current there. MN2 is 8% narrower to cancel the
 * resulting 4 mV systematic offset (within 1.5 mV at every corner). Keep L at 6 um.
-* The tail follows c1, and its current change reaches the output uncancelled above
-* the mirror pole, so L = 10 um cost 11 degrees of phase margin at the fast corner.
+* The tail's current change reaches the output uncancelled above the mirror pole, so
+* a longer mirror costs phase margin (L = 10 um cost 11 degrees with the tail on c1).
 xmn1 d1 d1 vss vss sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=2.68u pd=2.68u
 xmn2 out d1 vss vss sg13_lv_nmos w=1.84u l=6u ng=1 as=0.6256p ad=0.6256p ps=2.52u pd=2.52u
 

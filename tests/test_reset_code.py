@@ -20,7 +20,7 @@ def deck_code(text):
     return sum(1 << int(bit) for bit, net in bits.items() if net != "0")
 
 
-@pytest.mark.parametrize("deck", ["tempco.sp", "startup.sp", "loop.sp"])
+@pytest.mark.parametrize("deck", ["tempco.sp", "startup.sp", "loop.sp", "recovery.sp", "core.sp"])
 def test_benches_hold_the_logic_reset_code(deck):
     assert deck_code((ROOT / "benches" / deck).read_text()) == rtl_reset_code()
 

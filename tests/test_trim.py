@@ -36,12 +36,89 @@ def test_sweep_is_put_back_in_code_order(tmp_path):
     assert outputs[17, 3] == pytest.approx(67e-6 + 3e-9)
 
 
-def test_short_segment_is_not_taken(tmp_path):
+def test_stopped_segment_keeps_its_solved_points(tmp_path):
     path = tmp_path / "sweep.txt"
     write_sweep(path, lambda code: 0.7, steps=40)
-    assert trim.read_segment(path, 0, 63) is None
-    assert trim.read_segment(tmp_path / "missing.txt", 0, 63) is None
-    assert len(trim.read_segment(path, 0, 39)) == 40
+    rows = trim.read_segment(path, 0, 63)
+    assert sorted(rows) == list(range(40))
+    assert trim.read_segment(tmp_path / "missing.txt", 0, 63) == {}
+
+
+def test_segment_read_in_falling_order(tmp_path):
+    path = tmp_path / "sweep.txt"
+    write_sweep(path, lambda code: 1.0 - code * 0.01, steps=64)
+    text = path.read_text().splitlines()
+    path.write_text("\n".join([text[0]] + text[:0:-1]) + "\n")
+    rows = trim.read_segment(path, 63, 0)
+    assert sorted(rows) == list(range(64))
+    assert rows[5][0] == pytest.approx(1.0 - trim.gray(5) * 0.01)
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:11]) + "\n")
+    assert sorted(trim.read_segment(path, 63, 0)) == list(range(54, 64))
+
+
+def test_segment_with_foreign_steps_or_garbled_rows_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    write_sweep(path, lambda code: 0.7, steps=10, first=5)
+    with pytest.raises(SystemExit):
+        trim.read_segment(path, 0, 63)
+    write_sweep(path, lambda code: 0.7, steps=10)
+    path.write_text(path.read_text().replace("e-05", "e-0x", 1))
+    with pytest.raises(SystemExit, match="unparsed"):
+        trim.read_segment(path, 0, 63)
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    assert trim.read_segment(path, 0, 63) == {}
+
+
+def fake_segments(stops):
+    """A stand-in for one sweep segment: each segment solves up to the step before its stop."""
+    calls = []
+
+    def segment(folder, header, cells, first, last):
+        calls.append((first, last))
+        direction = 1 if last >= first else -1
+        steps = range(first, last + direction, direction)
+        solved = {}
+        for step in steps:
+            if step in stops.get((first, last), ()):
+                break
+            solved[step] = [0.7] + [1e-4] * 8
+        return solved
+
+    return segment, calls
+
+
+def test_sweep_starts_again_where_a_point_fails(monkeypatch):
+    segment, calls = fake_segments({(0, 63): {48}})
+    monkeypatch.setattr(trim, "segment", segment)
+    rows = trim.sweep(None, None, None)
+    assert sorted(rows) == list(range(64))
+    assert calls == [(0, 63), (48, 63)]
+
+
+def test_sweep_turns_round_when_the_first_point_fails(monkeypatch):
+    segment, calls = fake_segments({(48, 63): {48}, (0, 63): {48}})
+    monkeypatch.setattr(trim, "segment", segment)
+    rows = trim.sweep(None, None, None)
+    assert sorted(rows) == list(range(64))
+    assert calls == [(0, 63), (48, 63), (63, 48)]
+
+
+def test_sweep_that_never_converges_fails(monkeypatch):
+    segment, calls = fake_segments({(0, 63): {0}, (63, 0): {63}})
+    monkeypatch.setattr(trim, "segment", segment)
+    with pytest.raises(SystemExit, match="does not converge"):
+        trim.sweep(None, None, None)
+
+
+def test_missing_kit_stops_with_a_message(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
+        trim.netlist("header.spice", "cells.spice", 0)
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SystemExit, match="no ihp-sg13g2"):
+        trim.netlist("header.spice", "cells.spice", 0)
 
 
 def test_segments_join_and_a_gap_fails(tmp_path):
