@@ -215,3 +215,62 @@ Core bench solved at the wrong temperature
 The ``core`` bench seeds each operating point from a start-up transient. After ``reset`` the
 operating point ran at 27 C while its seeding transient had run at 0 C or 85 C, because ``reset``
 reloads the deck's own temperature. ``option temp`` is now given again after every reset.
+
+A collapsed state held up by the OTA's tail
+-------------------------------------------
+
+At ss with bcs passives and HBTs, 85 C and 1.14 V, the loop held a second state with c1 at 26 mV,
+Q1 saturated, ``vb`` at 0.754 V and the core near 100 uA. The OTA's tail took its gate from c1,
+so in that state it saw 1.11 V of drive and carried 27.9 uA instead of about 6.5 uA. The c1 input
+device was pushed into triode against the mirror diode, which passes only 13.9 uA at ss and 85 C,
+and the rest went through the c2 device into ``vb``, enough to cover the mirror's pull-down and
+Q1's base current. Holding ``vb`` with a source and sweeping it showed three zeros of the net
+current into ``vb`` at that corner. The tail now takes its gate from c2, which sits near 0.33 V
+in the collapsed state, and the same sweep at 48 combinations of process, supply, temperature
+and passive and HBT corners shows exactly one zero. The ``recovery`` bench releases the loop
+from the collapsed and from the zero-current state at every corner and holds the current to
+1% of the start-up's.
+
+Operating points that only the transient fallback found
+-------------------------------------------------------
+
+With the HBTs' self-heating on, the operating points of ``tempco``, ``output`` and ``loop`` failed
+from a cold guess or from seeds on a few loop nodes. Newton hit "The temperature limiting
+function received NaN" or ran out of iterations, and ngspice quietly fell back on a transient
+operating point. The fallback is now off everywhere (``optran`` with a zero step), and every DC
+and AC analysis is seeded at every node from a start-up transient at the same settings. The
+``tempco`` and ``output`` benches also check that the solved state lies within 2 mV of the
+start-up at ``vb`` and ``c1``.
+
+A start-up transient that never ramped
+--------------------------------------
+
+The old ``loop`` deck gave its ramped supply a DC value as well. ngspice 45 then starts the
+transient from a full operating point at the DC value, so the "start-up" never started up. The
+ramped supplies now have no DC value.
+
+trim sweeps stopping at the slow corner
+---------------------------------------
+
+Without the fallback, most slow-corner samples stopped at sweep step 48 or 56, where the current
+changes most between neighbouring codes. A segment now ends at the point that fails, and the
+rest is swept from a fresh start-up at that step. Sweeps from code 63 down to 0 could never be
+read before, because the reader wanted a rising sweep. It now reads either direction.
+
+Shorted dummy npns with self-heating
+------------------------------------
+
+The extracted core carries its 22 dummy npns with every terminal on ``vss``, and with the kit's
+self-heating on they stop Newton. At ss, 85 C the ``tempco`` operating point failed from full
+seeds and converged once the dummies were taken out of a copy of the netlist. The seeded
+analyses now allow gmin and source stepping after Newton (still with no transient fallback), and
+the state checks above guard against a wrong solution.
+
+Extracted rppd bodies with no DC path
+-------------------------------------
+
+Magic's extraction gives each of the 34 rppd units' bodies a net of its own that only
+capacitors reach. In DC these nets have no conductance, and the ``output`` operating point at
+ss, 0 C, code 52 stopped with "singular matrix" next to ``f7``. Every simulation now runs with
+``rshunt=1e12``, 1.2 pA at the supply, which gives such nets a path without moving any current
+that a bench reads.
