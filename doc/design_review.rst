@@ -87,6 +87,41 @@ schematic.
      - ``output`` at the three corners, and the project row ``load_regulation_hot`` at the slow
        corner.
 
-The serious findings have runs at every corner where their benches run today. What still waits:
-the fast-corner mismatch run of ``trim`` (R3), the extracted core, and the crossings of the
-ranges (slow and cold, fast and hot at low supply, passives against transistors).
+   * - R10
+     - At ss with bcs passives and HBTs, 85 C and 1.14 V, a second state held with c1 at 26 mV,
+       Q1 saturated, ``vb`` at 0.754 V and an output of 477 uA.
+     - serious
+     - The OTA's tail takes its gate from c2 instead of c1, so it no longer grows when c1
+       collapses. A sweep of ``vb`` at 48 combinations of the ranges shows one state only.
+     - The ``recovery`` bench and its project row at every corner and at the project's own
+       corner ``crossing`` (ss, bcs passives and HBTs, 1.14 V, 85 C), where every row runs.
+   * - R11
+     - DC benches that stop or converge only through ngspice's transient fallback can report a
+       figure from a wrong state, or stop in a mismatch sample that the fixed seeds miss.
+     - serious
+     - The fallback is off in every simulation. Every DC and AC analysis is seeded at every node
+       from a start-up transient, and ``tempco`` and ``output`` check the solved state against
+       it. ``trim`` restarts a stopped sweep from a fresh start-up.
+     - ``tempco``, ``output``, ``loop`` and ``trim`` in the whole run. ``trim`` with 30 samples
+       at the slow and fast corners with the default seed and with ``--seed 7``
+       (``signoff sim signoff/umabias.toml trim --corner slow --samples 30 --seed 7``, schematic
+       core) converged in all 120 samples.
+   * - R12
+     - The start-up overshoots (about 150 uA at the outputs at typical, 42% in the core at ss and
+       1.32 V), and no row limits it.
+     - minor
+     - None. The overshoot is recorded so that the datasheet can state it.
+     - ``startup`` prints ``overshoot_pct`` at every corner, and ``doc/crossings.rst`` at every
+       crossing.
+   * - R13
+     - On a second draw the fast corner's output at code 0 reached 98.6 uA, 1.4% inside the span,
+       while the slow corner kept 7% at code 63.
+     - serious
+     - The fixed part of the emitter resistor grew by 2 R_u (3.6%), and the reset code moved from
+       40 to 42.
+     - The project row ``reach_weak_fast`` (``trim`` with 30 samples at the fast corner). With
+       the schematic core the worst margins were 2.7% at code 0 (fast) and 2.5% at code 63
+       (slow) over two draws of 30 samples.
+
+Every finding has a run at every corner where its bench runs. The crossings of the ranges are
+recorded in ``doc/crossings.rst``.
