@@ -6,13 +6,15 @@ transceiver on IHP SG13G2. It gives eight 100 uA sinks from the 1.2 V analog rai
 
 An npn-only PTAT core (two Q1 units against sixteen Q2 units, so a ratio of 8) sets 20 uA a branch
 across a trimmed rppd emitter resistor. A five-transistor OTA with a PMOS input pair holds the two
-collectors equal on diode-connected PMOS loads and drives the common bases. A PMOS copy of the
+collectors equal on diode-connected PMOS loads and drives the common bases. Its tail takes its
+gate from c2, so it follows the core current without growing when c1 collapses. A PMOS copy of the
 load feeds an NMOS wide-swing cascode mirror, and nine identical legs sink five times the core
 current. Eight legs are the outputs. The ninth is a replica that pulls its current through the
 off-chip resistor from a 1.2 V reference, so its pin sits at 0.7 V when the current is right. At
 power-up a 6-bit successive-approximation search, written in SystemVerilog, trims the emitter
-resistor until a StrongARM comparator finds the pin at the 0.7 V reference. The code is then held,
-the replica is switched off and the comparator clock stops.
+resistor until a StrongARM comparator finds the pin at the 0.7 V reference. The search starts from
+the reset code 42. The code is then held, the replica is switched off and the comparator clock
+stops.
 
 ```
         vdd                                      vdd
@@ -27,48 +29,80 @@ the replica is switched off and the comparator clock stops.
    vref_rext 1.2 V -- 5 kohm (off-chip) -- rext -- comparator (vs vref 0.7 V) -- cmp_out -- SAR logic -- trim[5:0]
 ```
 
+## The drawn core
+
+The core (`umabias_core`: the npn pair, the emitter resistor with its six bypass switches, and the
+loads MP1 and MP2) is drawn by `layout/umabias_core.py` and takes 7565.5 um² (about 94 um by
+81 um). The 18 npns sit in a 3 by 6 array with the two Q1 units at its centre, inside a ring of 22
+shorted dummies. The 32 rppd units of the emitter resistor stand in one row in one orientation,
+with a dummy at each end, above the 63 switch devices. The loads are interdigitated (D A B B A A B
+B A D) on their own n-tap. `signoff run signoff/umabias_core.toml` runs the kit's DRC deck, LVS by
+Magic and netgen, and the core's own row on the extracted netlist. Our own `layout/rules.py` also
+measures LU.b (largest distance from N+ to a substrate tie: 5.95 um) and the wide-metal space
+rules (smallest space beside a wide line: 0.25 um on Metal2, against 0.24 um) on the GDS.
+
+![the drawn core](doc/umabias_core_layout.png)
+
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), made by one whole run of
-`signoff run signoff/umabias.toml` from a clean clone on 2026-12-24, the run that `.ci/run`
-makes. Mismatch rows use 30 fixed-seed samples at the slow corner (ss, 1.14 V, 0 C). The other
-corners are typical (tt, 1.2 V, 27 C) and fast (ff, 1.32 V, 85 C).
+Every figure below comes from one whole `signoff run signoff/umabias.toml` from a clean clone on
+2026-12-24, the run that `.ci/run` makes (19 min 6 s on 8 cores for the whole CI). The core is
+simulated from its extracted layout (capacitance only) and the other blocks from their schematics.
+Mismatch rows use 30 fixed-seed samples. The corners are typical (tt, 1.2 V, 27 C), slow (ss,
+wcs passives and HBTs, 1.14 V, 0 C), fast (ff, bcs passives and HBTs, 1.32 V, 85 C), and our own
+crossing (ss, bcs passives and HBTs, 1.14 V, 85 C), where every row without a corner list runs.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Worst output error after calibration (`calibrate.err_pct`) | at most 3% | 0.017% | 0.75% | 0.071% | met |
-| Calibration time (`calibrate.cal_cycles`) | at most 40 cycles | 36 | 36 | 36 | met |
-| Calibrated code (`calibrate.code`) | | 39 | 53 | 11 | |
-| Supply current after calibration (`calibrate.idd_ua`) | at most 150 uA at typical | 70.1 uA | 69.9 uA | 69.6 uA | met |
-| Worst output error, mismatch run (`trim.err_pct`) | at most 3% | | 0.32% to 2.03% | | met |
-| Error before trim, mismatch run (`trim.untrimmed_pct`) | reported only | | 10.0% to 23.7% | | |
-| Output at code 0, mismatch run (`trim.weakest_ua`) | at most 100 uA | | 51.7 to 60.6 uA | | met |
-| Output at code 63, mismatch run (`trim.strongest_ua`) | at least 100 uA | | 107.4 to 125.4 uA | | met |
-| Spread of the eight outputs, mismatch run (`trim.spread_pct`) | at most 1.5% (stretch 0.8%) | | 0.20% to 1.00% | | met, stretch missed in 5 of 30 |
-| Comparator offset sigma, mismatch run (`comparator.offset_mv`) | at most 2 mV | | 1.11 mV | | met |
-| Branch current at the end of the settling wait (`startup.core_ua`) | at least 10 uA | 20.1 uA | 16.7 uA (15.8 uA worst sample) | 26.6 uA | met |
-| I(85 C) / I(0 C) at the reset code (`tempco.ratio`) | 1.20 to 1.42 | 1.338 | 1.329 | 1.343 | met |
-| Output change from 0.5 V to the supply (`output.load_pct`) | at most 1% | 0.54% | 0.51% | 0.60% | met |
-| The same at 85 C after a 0 C calibration (`output.load_hot_pct`) | at most 1% | | 0.47% | | met |
-| Output change from 1.14 V to 1.32 V (`output.line_pct`) | at most 1% | 1.50% | 1.77% | 1.35% | missed, pending |
-| Loop phase margin (`loop.pm_deg`) | at least 55 degrees | 72.8 | 76.1 | 68.3 | met |
-| Loop unity-gain frequency (`loop.ugf_hz`) | | 3.01 MHz | 2.41 MHz | 3.79 MHz | |
-| Verilog-A model against the transistors, logic bench, reset test, OpenROAD flow | | | | | not built, pending |
+| Row | Limit | Typical | Slow | Fast | Crossing | Status |
+|---|---|---|---|---|---|---|
+| Worst output error after calibration (`calibrate.err_pct`) | at most 3% | 0.14% | 0.87% | 0.12% | 0.08% | met |
+| Calibration time (`calibrate.cal_cycles`) | at most 40 cycles | 36 | 36 | 36 | 36 | met |
+| Calibrated code (`calibrate.code`) | | 41 | 55 | 13 | 14 | |
+| Supply current after calibration (`calibrate.idd_ua`) | at most 150 uA at typical | 70.0 uA | 69.8 uA | 69.5 uA | 69.8 uA | met |
+| Worst output error, mismatch run (`trim.err_pct`) | at most 3% | | 0.35% to 2.26% | 0.31% to 1.58% | | met |
+| Error before trim, mismatch run (`trim.untrimmed_pct`) | reported only | | 10.5% to 24.4% | 25.7% to 47.3% | | |
+| Output at code 0, mismatch run (`trim.weakest_ua`) | at most 100 uA | | 49.6 to 59.0 uA | 82.7 to 96.6 uA | | met |
+| Output at code 63, mismatch run (`trim.strongest_ua`) | at least 100 uA | | 102.8 to 121.3 uA | 168.6 to 198.6 uA | | met |
+| Spread of the eight outputs, mismatch run (`trim.spread_pct`) | at most 1.5% (stretch 0.8%) | | 0.27% to 0.77% | 0.21% to 0.61% | | met, stretch met |
+| Comparator offset sigma, mismatch run (`comparator.offset_mv`) | at most 2 mV | | 1.11 mV | | | met |
+| Branch current at the end of the settling wait (`startup.core_ua`) | at least 10 uA | 20.1 uA | 16.6 uA (15.4 uA worst sample) | 26.6 uA | 26.7 uA | met |
+| Start-up overshoot of the core current (`startup.overshoot_pct`) | reported only | 21% | 42% | 3% | 2% | |
+| Error after release from the collapsed and the zero state (`recovery.error_pct`) | at most 1% | below 1e-6 % | below 1e-6 % | below 1e-6 % | below 1e-6 % | met |
+| I(85 C) / I(0 C) at the reset code (`tempco.ratio`) | 1.20 to 1.42 | 1.337 | 1.329 | 1.343 | 1.341 | met |
+| Output change from 0.5 V to the supply (`output.load_pct`) | at most 1% | 0.54% | 0.51% | 0.60% | 0.51% | met |
+| The same at 85 C after a 0 C calibration (`output.load_hot_pct`) | at most 1% | | 0.47% | | | met |
+| Output change from 1.14 V to 1.32 V (`output.line_pct`) | at most 1% | 1.29% | 1.39% | 1.21% | 1.26% | missed, pending |
+| Loop phase margin (`loop.pm_deg`) | at least 55 degrees | 76.5 | 79.1 | 73.1 | 73.6 | met |
+| Loop unity-gain frequency (`loop.ugf_hz`) | | 3.06 MHz | 2.48 MHz | 3.83 MHz | 3.83 MHz | |
+| Verilog-A model against the transistors, logic bench, reset test, OpenROAD flow | | | | | | not built, pending |
 
-The operating point at the reset code (40), 20 us after a 100 us supply ramp, from
-`signoff sim signoff/umabias.toml startup` at each corner (schematic):
+The fast-corner mismatch columns are the project row `reach_weak_fast` and the other figures of
+the same 30-sample `trim` run. The trim span is balanced: the worst margins are 3.4% at code 0
+(fast) and 2.8% at code 63 (slow).
 
-| Node | Typical | Slow | Fast |
-|---|---|---|---|
-| `vb` | 0.727 V | 0.761 V | 0.658 V |
-| `c1` | 0.614 V | 0.525 V | 0.755 V |
-| `c2` | 0.613 V | 0.524 V | 0.756 V |
-| Branch current | 20.09 uA | 16.65 uA | 26.64 uA |
+The drawn core's own configuration gives, on its extracted netlist, `core.ratio` (I(85 C) /
+I(0 C) of a core branch at the reset code, limit 1.20 to 1.42) of 1.3345 at typical, 1.3279 at
+slow and 1.3388 at fast, from `signoff sim signoff/umabias_core.toml core --corner
+typical,slow,fast`. Magic extracts 618 fF of wiring capacitance.
 
-The calibration transient at the typical corner, from the same run, is below. The core starts
-as the supply ramp ends, the replica turns on after the reset synchroniser, and each trial code
-settles before its strobe. The replica turns off with the final code, the outputs recover from
-the dip, and `done` rises two cycles later.
+The operating point at the reset code (42), 20 us after a 100 us supply ramp, from the same run of
+the `startup` bench (extracted core):
+
+| Node | Typical | Slow | Fast | Crossing |
+|---|---|---|---|---|
+| `vb` | 0.727 V | 0.761 V | 0.657 V | 0.658 V |
+| `c1` | 0.614 V | 0.525 V | 0.756 V | 0.471 V |
+| `c2` | 0.613 V | 0.524 V | 0.757 V | 0.472 V |
+| Branch current | 20.06 uA | 16.63 uA | 26.59 uA | 26.70 uA |
+
+Every bench was also run once at nine crossings of the ranges (slow and cold at 1.32 V, fast at
+1.14 V cold and hot, and passives and HBTs against the transistors both ways, cold and hot).
+`doc/crossings.rst` records every figure, the command that made it and every failure.
+
+The calibration transient at the typical corner is below. It was drawn from a schematic run
+before the core was drawn and has not been redrawn since. The core starts as the supply ramp
+ends, the replica turns on after the reset synchroniser, and each trial code settles before its
+strobe. The replica turns off with the final code, the outputs recover from the dip, and `done`
+rises two cycles later.
 
 ![calibrate at the typical corner](doc/calibrate_typical.png)
 
@@ -76,17 +110,24 @@ the dip, and `done` rises two cycles later.
 
 ```
 make          # builds the d_cosim library and runs the calibrate bench at the typical corner
-make test     # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+make layout   # writes build/layout/umabias_core.gds from layout/umabias_core.py
+make test     # pytest, our own rule script on the drawn core, then signoff run on every
+              # configuration in signoff/, then signoff/pending
+make crossings  # outside CI: every bench once at the crossings, written to doc/crossings.rst
 ```
 
-`make plots` redraws `doc/calibrate_typical.png` from the last typical calibrate run.
+`make plots` redraws `doc/calibrate_typical.png` from the last typical calibrate run, and
+`$PYTHON_EXE scripts/plot_layout.py` draws `doc/umabias_core_layout.png` from the GDS.
 
 ## Sign-off
 
 The project needs the `signoff` command, installed on the machine (`signoff help` is its
 manual). `signoff run signoff/umabias.toml` runs every bench at the typical, slow and fast corners
-and the 30-sample mismatch runs, and judges each figure against the specification's locked
-limits in `signoff/umabias.limits.toml`. Its last line is the verdict. Only `SIGNOFF PASS` is
+and at our own crossing corner, and the 30-sample mismatch runs, with the core extracted from its
+layout, and judges each figure against the specification's locked limits in
+`signoff/umabias.limits.toml` and our own rows. `signoff run signoff/umabias_core.toml` checks
+the drawn core (DRC, LVS, extraction, its planted layout fault) and runs its row against
+`signoff/umabias_core.limits.toml`, and ends in `SIGNOFF PASS`. Its last line is the verdict. Only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which
 lists each unmet row with its reason and best figure, and each part that is not built yet.
 `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
@@ -97,12 +138,13 @@ lists each unmet row with its reason and best figure, and each part that is not 
 |---|---|
 | `ip/` | One hand-written SPICE subcircuit a block, and the top level `umabias.spice` |
 | `rtl/` | The search logic `umabias_sar.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks, and the Python command bench `trim.py` |
+| `benches/` | ngspice decks, and the Python command benches (`trim.py`, `tempco.py`, `output.py`, `core.py`, and `seeded.py`, which seeds every node of a deck from a start-up transient) |
+| `layout/` | The core's klayout.db script and our own rule script `rules.py` |
 | `measure/` | Measurement code that the benches use |
-| `scripts/` | Plotting |
-| `signoff/` | The locked limits, the configuration `umabias.toml` and the pending list |
-| `tests/` | pytest; `cases/` holds inputs that the project writes |
-| `doc/` | Design review, design failure notes and plots |
+| `scripts/` | Plotting, and `crossings.py`, which writes `doc/crossings.rst` |
+| `signoff/` | The locked limits, the configurations `umabias.toml` and `umabias_core.toml`, and the pending list |
+| `tests/` | pytest; `faults/` holds the planted faults as patches |
+| `doc/` | Design review, design failure notes, the crossings record and plots |
 
 ## Packages
 
@@ -112,6 +154,8 @@ lists each unmet row with its reason and best figure, and each part that is not 
 | Verilator 5 | the search logic inside ngspice |
 | IHP SG13G2 PDK 0.3.0 (`$PDK_ROOT/ihp-sg13g2`) | device models and standard cells |
 | Python 3 with numpy, scipy and pytest | measurements and their tests |
+| KLayout 0.30 (its Python module in `$PYTHON_EXE`) with the kit's PCells | the core's layout, our rule script and the layout plot; the kit's DRC deck inside signoff |
+| Magic and Netgen | LVS and extraction inside signoff |
 | matplotlib | plots, outside CI |
 | signoff | sign-off |
 | make, g++ | the build |
