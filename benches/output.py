@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from seeded import figures, read_columns, same_state, seeded_deck, spiceinit  # noqa: E402
+from seeded import checked, read_columns, seeded_deck, spiceinit  # noqa: E402
 
 DECK = ROOT / "benches" / "output.sp"
 TARGET = 100e-6
@@ -31,24 +31,13 @@ OPERATING_POINT = [
 ]
 
 
-def checked(name, log, seeds):
-    values = dict(figures(log))
-    try:
-        same_state(values, seeds, STATE)
-    except ValueError as error:
-        raise SystemExit(f"output: {name} is not at the start-up state: {error}")
-    if "nominal_ua" not in values:
-        raise SystemExit(f"output: {name} printed no nominal_ua")
-    return values["nominal_ua"] * 1e-6
-
-
 def current(folder, code, temp, drive):
     """out0's current at one code, temperature and drive, from a settled start-up."""
     name = f"op_{code}_{temp}"
     log, seeds = seeded_deck(folder, name, DECK, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                              temp=temp, params={"code": code, "drive": f"{drive:.6f}"}, control=OPERATING_POINT,
                              bench="output")
-    return checked(name, log, seeds)
+    return checked(log, seeds, STATE, "nominal_ua", "output", name) * 1e-6
 
 
 def nearest_code(measure, target=TARGET, codes=CODES):

@@ -190,6 +190,33 @@ def same_state(values, seeds, nodes, tolerance=2e-3):
             raise ValueError(f"{node} is at {values[name]:.4f} V, away from {seeds[node]:.4f} V after start-up")
 
 
+def checked(log, seeds, state, figure, bench, where):
+    """The figure that a seeded deck printed, once its state is the start-up's."""
+    values = dict(figures(log))
+    try:
+        same_state(values, seeds, state)
+    except ValueError as error:
+        raise SystemExit(f"{bench}: {where} is not at the start-up state: {error}")
+    if figure not in values:
+        raise SystemExit(f"{bench}: {where} printed no {figure}")
+    return values[figure]
+
+
+def cold_and_hot(bench, deck, figure, state):
+    """Print a deck's figure at 0 C and at 85 C, each from its own start-up, and their ratio."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    spiceinit(folder)
+    results = []
+    for temp in (0, 85):
+        log, seeds = seeded_deck(folder, f"{bench}_{temp}", deck, os.environ["SIGNOFF_HEADER"],
+                                 os.environ["SIGNOFF_NETLIST"], temp=temp, bench=bench)
+        results.append(checked(log, seeds, state, figure, bench, f"the operating point at {temp} C"))
+    cold, hot = results
+    print(f"cold_ua = {cold:.4f}")
+    print(f"hot_ua = {hot:.4f}")
+    print(f"ratio = {hot / cold:.5f}")
+
+
 def read_columns(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, in any sweep direction."""
     lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
