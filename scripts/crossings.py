@@ -2,6 +2,7 @@
 """Run each block's bench once at the crossings of the specification's ranges and write the record."""
 
 import argparse
+import re
 import subprocess
 import sys
 import tomllib
@@ -22,6 +23,9 @@ CROSSINGS = [
     ("ff_wcs_cold", "ff", 1.32, 0, "wcs", "wcs", "wcs"),
     ("ff_wcs_hot", "ff", 1.32, 85, "wcs", "wcs", "wcs"),
 ]
+
+# Words of a failed run; figure names such as error_pct never match, because case counts
+FAILURE = re.compile(r"\b(Error|error:|exited with|failed|gave no value|timed out|stopped)")
 
 # Benches left out, with the reason that goes into the record
 LEFT_OUT = {
@@ -82,7 +86,7 @@ def misses(output):
         text = line.strip()
         if text.startswith("row ") and ", met" not in text:
             found.append(text)
-        elif any(word in text.lower() for word in ("error", "failed", "stopped", "timed out")):
+        elif FAILURE.search(text):
             found.append(text)
     return found
 

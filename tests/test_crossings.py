@@ -14,11 +14,14 @@ def test_misses_keeps_rows_not_met_and_failed_runs():
         "row startup, met on the schematic: 16.5 uA (at least 10) at ff_wcs_cold",
         "row tempco, missed on the schematic: 1.45 (1.20 to 1.42) at ss_bcs_hot",
         "calibrate fast_hot_low: err_pct=0.3, cal_cycles=36",
+        "recovery ss_bcs_hot: ramp_ua=26.7, error_pct=1.3e-07",
         "tempco slow_cold_high: run failed, see its log",
+        "output ff_wcs_hot: ngspice: Error: The operating point could not be simulated successfully.",
     ])
     assert crossings.misses(output) == [
         "row tempco, missed on the schematic: 1.45 (1.20 to 1.42) at ss_bcs_hot",
         "tempco slow_cold_high: run failed, see its log",
+        "output ff_wcs_hot: ngspice: Error: The operating point could not be simulated successfully.",
     ]
 
 
