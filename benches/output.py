@@ -78,7 +78,7 @@ def sweeps(folder, code, temp, drive):
     name = f"sweeps_{temp}"
     log, seeds = seeded_deck(folder, name, DECK, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                              temp=temp, params={"code": code, "drive": f"{drive:.6f}"}, bench="output")
-    nominal = checked(name, log, seeds)
+    nominal = checked(log, seeds, STATE, "nominal_ua", "output", name) * 1e-6
     curves = {}
     for part in ("load_down", "load_up", "line_down", "line_up"):
         try:

@@ -2,6 +2,7 @@
 """Run each block's bench once at the crossings of the specification's ranges and write the record."""
 
 import argparse
+import json
 import re
 import subprocess
 import sys
@@ -141,11 +142,20 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     config = write_config(folder)
 
-    results = {}
+    # Each bench's result is kept in the build folder, so one bench can be run again and the
+    # record still holds every bench.
     for bench in args.bench or benches():
         print(f"crossings: {bench}", flush=True)
-        results[bench] = run_bench(config, bench, folder, args.cores)
+        command, code, output = run_bench(config, bench, folder, args.cores)
+        (folder / f"{bench}.json").write_text(json.dumps({"command": command, "code": code, "output": output}))
 
+    results = {}
+    for bench in benches():
+        path = folder / f"{bench}.json"
+        if not path.is_file():
+            raise SystemExit(f"crossings: {bench} has not been run, so the record can't be written")
+        kept = json.loads(path.read_text())
+        results[bench] = kept["command"], kept["code"], kept["output"]
     Path(args.record).write_text(record(results))
     if any(code != 0 for _, code, _ in results.values()):
         sys.exit(1)
