@@ -46,7 +46,7 @@ rules (smallest space beside a wide line: 0.25 um on Metal2, against 0.24 um) on
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/umabias.toml` from a clean clone on
-2026-12-24, the run that `.ci/run` makes (19 min 6 s on 8 cores for the whole CI). The core is
+2026-12-24, the run that `.ci/run` makes (19 min 32 s on 8 cores for the whole CI, with umabias_core.toml ending in SIGNOFF PASS). The core is
 simulated from its extracted layout (capacitance only) and the other blocks from their schematics.
 Mismatch rows use 30 fixed-seed samples. The corners are typical (tt, 1.2 V, 27 C), slow (ss,
 wcs passives and HBTs, 1.14 V, 0 C), fast (ff, bcs passives and HBTs, 1.32 V, 85 C), and our own
