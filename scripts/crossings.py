@@ -72,6 +72,14 @@ def benches():
     return [name for name in names if name not in LEFT_OUT]
 
 
+def revision():
+    """The commit that the benches run from, marked dirty where the tree differs from it."""
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise SystemExit("crossings: git can't name the commit that the benches run from")
+    return result.stdout.strip()
+
+
 def run_bench(config, bench, folder, cores):
     corners = ",".join(crossing[0] for crossing in CROSSINGS)
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corners,
@@ -119,8 +127,9 @@ def record(results):
     lines += [f"* ``{name}``, {reason}." for name, reason in LEFT_OUT.items()]
 
     failures = []
-    for bench, (command, code, output) in results.items():
-        lines += ["", bench, "-" * len(bench), "", "::", "", f"   $ {command}"]
+    for bench, (command, code, output, commit) in results.items():
+        lines += ["", bench, "-" * len(bench), "", f"Run from commit ``{commit}``.", "", "::", "",
+                  f"   $ {command}"]
         lines += [f"   {line}" if line else "" for line in output.rstrip().splitlines()]
         if code != 0:
             failures.append(f"``{bench}`` exited with status {code}.")
@@ -144,10 +153,12 @@ def main():
 
     # Each bench's result is kept in the build folder, so one bench can be run again and the
     # record still holds every bench.
+    commit = revision()
     for bench in args.bench or benches():
         print(f"crossings: {bench}", flush=True)
         command, code, output = run_bench(config, bench, folder, args.cores)
-        (folder / f"{bench}.json").write_text(json.dumps({"command": command, "code": code, "output": output}))
+        kept = {"command": command, "code": code, "output": output, "revision": commit}
+        (folder / f"{bench}.json").write_text(json.dumps(kept))
 
     results = {}
     for bench in benches():
@@ -155,9 +166,9 @@ def main():
         if not path.is_file():
             raise SystemExit(f"crossings: {bench} has not been run, so the record can't be written")
         kept = json.loads(path.read_text())
-        results[bench] = kept["command"], kept["code"], kept["output"]
+        results[bench] = kept["command"], kept["code"], kept["output"], kept["revision"]
     Path(args.record).write_text(record(results))
-    if any(code != 0 for _, code, _ in results.values()):
+    if any(code != 0 for _, code, _, _ in results.values()):
         sys.exit(1)
 
 
