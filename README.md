@@ -98,11 +98,11 @@ Every bench was also run once at nine crossings of the ranges (slow and cold at 
 1.14 V cold and hot, and passives and HBTs against the transistors both ways, cold and hot).
 `doc/crossings.rst` records every figure, the command that made it and every failure.
 
-The calibration transient at the typical corner is below. It was drawn from a schematic run
-before the core was drawn and has not been redrawn since. The core starts as the supply ramp
-ends, the replica turns on after the reset synchroniser, and each trial code settles before its
-strobe. The replica turns off with the final code, the outputs recover from the dip, and `done`
-rises two cycles later.
+The calibration transient at the typical corner, from the same run (extracted core), is below.
+The core starts as the supply ramp ends and overshoots to about 150 uA at the outputs, the replica
+turns on after the reset synchroniser, and each trial code settles before its strobe. The replica
+turns off with the final code, the outputs recover from the dip, and `done` rises two cycles
+later.
 
 ![calibrate at the typical corner](doc/calibrate_typical.png)
 
