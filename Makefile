@@ -4,7 +4,7 @@ LIBRARY := $(BUILD)/umabias_sar_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all library calibrate test pytest layout rules signoff plots crossings clean
+.PHONY: all library calibrate test pytest layout rules signoff plots crossings flow clean
 
 all: calibrate
 
@@ -49,6 +49,10 @@ plots:
 # Outside CI: every bench once at the crossings of the ranges, recorded in doc/crossings.rst
 crossings: $(LIBRARY)
 	$(PYTHON) scripts/crossings.py --cores 4
+
+# The stock OpenROAD flow on the search logic, into build/flow
+flow:
+	flow/run.sh $(BUILD)/flow
 
 clean:
 	rm -rf $(VLNGGEN_DIR) $(LIBRARY)

@@ -38,6 +38,9 @@ tran 5n 9u 0 5n
 let supply = v(vdd)[length(time) - 1]
 let t0 = 1u * 1.14 / supply
 let core = vcore#branch / 2 * 1e6
+set wr_singlescale
+set wr_vecnames
+wrdata startup_1us.txt v(vdd) core
 let final = core[length(time) - 1]
 let read_time = t0 + 2u
 meas tran wait_ua find core at=$&read_time
