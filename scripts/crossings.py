@@ -32,6 +32,9 @@ FAILURE = re.compile(r"\b(Error|error:|exited with|failed|gave no value|timed ou
 LEFT_OUT = {
     "trim": "a 30-sample mismatch bench, run at the slow and fast corners in CI",
     "sequence": "the logic against patterned decisions, which no analog corner bears on",
+    "logic": "the logic around the model and in Icarus, which no analog corner bears on",
+    "flow": "the logic's OpenROAD flow, timed at the standard cells' own Liberty corners",
+    "model": "the model's block runs and its 64-code comparison, run at the four corners in CI",
 }
 
 

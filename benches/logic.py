@@ -1,0 +1,389 @@
+#!/usr/bin/env python3
+"""logic bench: the search RTL in d_cosim around the Verilog-A model, and its Icarus reset test."""
+
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure.logic_checks import (CODES, SIGNALS, TRIM, best_code, judge, parse_reset_log, pin_volts,  # noqa: E402
+                                  read_waves)
+from seeded import NO_FALLBACK, OSDI, failed, kit, read_columns, stdcells  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "logic_cases.csv"
+RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
+RTL = [ROOT / "rtl" / "umabias_sar_cosim.sv", ROOT / "rtl" / "umabias_sar.sv"]
+
+VDD = 1.2
+VREF_REXT = 1.2
+VREF = 0.7
+RESISTOR = 5e3
+WORKERS = 2
+
+# trip points closer than this to a code's pin voltage leave the case undecided
+MARGIN = 0.5e-3
+
+
+def fail(message):
+    raise SystemExit(f"logic: {message}")
+
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        fail(f"{name} is not installed")
+    return path
+
+
+def command(arguments, folder, log_name, environment=None):
+    result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, env=environment)
+    log = result.stdout + result.stderr
+    (Path(folder) / log_name).write_text(log)
+    return result.returncode, log
+
+
+# builds
+
+def build_library(folder):
+    """Verilator library of the RTL in this tree, built by ngspice's vlnggen."""
+    tool("verilator")
+    build = folder / "vlnggen"
+    shutil.rmtree(build, ignore_errors=True)
+    build.mkdir(parents=True)
+
+    # vlnggen names its library after the first source that ends in .v, so the sources are
+    # copied under that suffix and read as SystemVerilog with -sv.
+    for source in RTL:
+        shutil.copy(source, build / (source.stem + ".v"))
+    code, _ = command([tool("ngspice"), "vlnggen", "--", "-sv", "--top-module", "umabias_sar_cosim",
+                       "umabias_sar_cosim.v", "umabias_sar.v"], build, "vlnggen.log")
+    library = build / "umabias_sar_cosim.so"
+    if code != 0 or not library.is_file():
+        fail(f"vlnggen built no library, see {build / 'vlnggen.log'}")
+    return library
+
+
+def build_osdi(folder):
+    compiler = tool("openvaf")
+    built = []
+    for name in ["umabias", "umabias_comparator"]:
+        source = ROOT / "model" / f"{name}.va"
+        if not source.is_file():
+            fail(f"{source} is missing")
+        target = folder / f"{name}.osdi"
+        target.unlink(missing_ok=True)
+        code, _ = command([compiler, str(source), "-o", str(target)], folder, f"openvaf_{name}.log")
+        if code != 0 or not target.is_file():
+            fail(f"openvaf failed on {source}, see {folder / f'openvaf_{name}.log'}")
+        built.append(target)
+    return built
+
+
+def write_spiceinit(folder, osdi):
+    models = kit() / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {models / name}" for name in OSDI]
+    lines += [f"osdi {path}" for path in osdi]
+    lines.append(NO_FALLBACK)
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, init, name, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(body)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+    code, log = command(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log", environment)
+    reason = failed(log, code)
+    if reason:
+        fail(f"ngspice failed on {name} ({reason}), see {folder / (name + '.log')}")
+    return log
+
+
+# cases
+
+@dataclass
+class Case:
+    name: str
+    clock_hz: float
+    target: int
+    mover: str
+    offset_to: int | None
+    reset_at: int | None
+    scale: float = 1.0
+    vref_rext: float = VREF_REXT
+    offset: float = 0.0
+    expected: int = -1
+    margin: float = 0.0
+
+
+def read_cases(path):
+    """Cases of the csv; a target written A..B stands for one case a code."""
+    try:
+        rows = list(csv.DictReader(line for line in path.read_text().splitlines() if not line.startswith("#")))
+    except FileNotFoundError:
+        fail(f"{path} is missing")
+    columns = ["name", "clock_mhz", "target", "mover", "offset_to", "reset_at"]
+    cases = []
+    for row in rows:
+        if sorted(row) != sorted(columns) or None in row.values():
+            fail(f"{path}: row {row} does not have the columns {', '.join(columns)}")
+        try:
+            span = re.fullmatch(r"(-?\d+)\.\.(-?\d+)", row["target"])
+            targets = range(int(span[1]), int(span[2]) + 1) if span else [int(row["target"])]
+            for target in targets:
+                name = f"{row['name']}_{target:02d}" if span else row["name"]
+                cases.append(Case(name, float(row["clock_mhz"]) * 1e6, target, row["mover"],
+                                  int(row["offset_to"]) if row["offset_to"] else None,
+                                  int(row["reset_at"]) if row["reset_at"] else None))
+        except (TypeError, ValueError):
+            fail(f"{path}: unparsed row {row}")
+    for case in cases:
+        if case.mover not in ("reference", "scale") or not -1 <= case.target < CODES:
+            fail(f"{path}: case {case.name} has a mover or target out of range")
+    if len({case.name for case in cases}) != len(cases):
+        fail(f"{path}: case names repeat")
+    return cases
+
+
+def midpoint(currents, code):
+    """Current halfway between code and code + 1; past either end, half a step beyond it."""
+    if code < 0:
+        return currents[0] - (currents[1] - currents[0]) / 2
+    if code >= CODES - 1:
+        return currents[-1] + (currents[-1] - currents[-2]) / 2
+    return (currents[code] + currents[code + 1]) / 2
+
+
+def place(case, currents):
+    """Scale or pin reference that puts the trip halfway between the target and the next code,
+    and the comparator offset that moves it on to offset_to."""
+    middle = midpoint(currents, case.target)
+    if case.mover == "scale":
+        case.scale = (VREF_REXT - VREF) / (RESISTOR * middle)
+    else:
+        case.vref_rext = VREF + RESISTOR * middle
+    if case.offset_to is not None:
+        case.offset = RESISTOR * case.scale * (middle - midpoint(currents, case.offset_to))
+
+
+def dc_deck(header, setups):
+    """Replica current of the model at every code, one instance a (scale, vref_rext) setup."""
+    lines = ["logic: replica current by code", f".include {header}", "vsupply vdd 0 {vdd}",
+             "vstep step 0 0", "vhigh high 0 {vdd}", "vload load 0 0.7"]
+    for bit in range(6):
+        table = ", ".join(f"{code},{VDD if code >> bit & 1 else 0}" for code in range(CODES))
+        lines.append(f"btrim{bit} trim{bit} 0 v = pwl(v(step), {table})")
+    trims = " ".join(TRIM)
+    loads = " ".join(["load"] * 8)
+    for index, (scale, vref_rext) in enumerate(setups):
+        lines += [f"vpin{index} pinref{index} 0 {vref_rext:.9g}",
+                  f"vsense{index} pinref{index} sense{index} 0",
+                  f"rpin{index} sense{index} rext{index} {RESISTOR:g}",
+                  f"n{index} vdd 0 {trims} high rext{index} {loads} model{index}",
+                  f".model model{index} umabias_va scale={scale:.9g}"]
+    currents = " ".join(f"i(vsense{index})" for index in range(len(setups)))
+    lines += [".control", "dc vstep 0 63 1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"wrdata dc.txt v(step) {currents}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def replica_currents(folder, init, header, name, setups):
+    ngspice(folder, init, name, dc_deck(header, setups))
+    names = [f"i(vsense{index})" for index in range(len(setups))]
+    try:
+        data = read_columns(folder / "dc.txt", ["v(step)", *names])
+    except (OSError, ValueError) as error:
+        fail(str(error))
+    if not np.allclose(data["v(step)"], np.arange(CODES)):
+        fail(f"{folder / 'dc.txt'} does not hold the {CODES} codes in order")
+    currents = np.array([data[name] for name in names])
+    if np.any(currents <= 0) or np.any(np.diff(currents, axis=1) <= 0):
+        fail(f"the model's replica current does not rise with the code, see {folder / 'dc.txt'}")
+    return currents
+
+
+def prepare_cases(folder, init, header, cases):
+    """Place every case on the model's own currents, then find its expected code at its setup."""
+    base = replica_currents(folder / "dc_base", init, header, "dc_base", [(1.0, VREF_REXT)])[0]
+    for case in cases:
+        place(case, base)
+
+    currents = replica_currents(folder / "dc_cases", init, header, "dc_cases",
+                                [(case.scale, case.vref_rext) for case in cases])
+    for case, row in zip(cases, currents):
+        pins = pin_volts(row, case.vref_rext, RESISTOR)
+        trip = VREF + case.offset
+        case.expected = best_code(pins, trip)
+        case.margin = float(np.min(np.abs(pins - trip)))
+        if case.margin < MARGIN:
+            fail(f"case {case.name} puts the trip {case.margin * 1e3:.2f} mV from a code's pin voltage")
+
+
+# search transients
+
+def timing(case):
+    period = 1 / case.clock_hz
+    release = 50e-9 + 1.4 * period
+    edges = [release]
+    if case.reset_at is not None:
+        edges += [release + case.reset_at * period, release + (case.reset_at + 2) * period]
+    return period, edges, edges[-1] + 44 * period
+
+
+def search_deck(case, header, library):
+    period, edges, stop = timing(case)
+    reset = ["0 {vdd}"]
+    for index, time in enumerate(edges):
+        level = ("{vdd}", "0") if index % 2 else ("0", "{vdd}")
+        reset.append(f"{time:.6g} {level[1]} {time + 2e-9:.6g} {level[0]}")
+    digital = " ".join(f"trim{bit}_digital" for bit in reversed(range(6)))
+    bridged = " ".join(f"trim{bit}_bridge" for bit in reversed(range(6)))
+    lines = [
+        f"logic search {case.name}",
+        f".include {header}",
+        f".include {stdcells()}",
+        "vsupply vdd 0 {vdd}",
+        "",
+        "* clock through 50 ohm and a kit inverter pair",
+        f"vclock clocksource 0 pulse(0 {{vdd}} 50n 2n 2n {period / 2 - 2e-9:.6g} {period:.6g})",
+        "rclock clocksource clockin 50",
+        "xclock1 clockbar clockin vdd 0 sg13g2_inv_1",
+        "xclock2 clock clockbar vdd 0 sg13g2_inv_1",
+        "",
+        "* reset through a kit inverter",
+        f"vreset resetsource 0 pwl({' '.join(reset)})",
+        "xreset rst_n resetsource vdd 0 sg13g2_inv_1",
+        "",
+        "* pin and references",
+        f"vrextref rextref 0 {case.vref_rext:.9g}",
+        f"rpin rextref rext {RESISTOR:g}",
+        "cpin rext 0 5p",
+        f"vrefsrc vrefsrc 0 {VREF}",
+        "rref vrefsrc vref 50",
+        "cref vref 0 5p",
+        "",
+        "* model and comparator",
+        "vload load 0 0.7",
+        f"nmacro vdd 0 {' '.join(TRIM)} rep_en rext {' '.join(['load'] * 8)} umabias_model",
+        f".model umabias_model umabias_va scale={case.scale:.9g}",
+        "ncomparator rext vref cmp_clk cmp_out vdd 0 comparator_model",
+        f".model comparator_model umabias_comparator offset={case.offset:.9g}",
+        "",
+        "* search logic and bridges",
+        ".model logic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})",
+        ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)",
+        f'.model sar d_cosim simulation="{library}"',
+        "abridge_in [cmp_out rst_n clock] [cmp_digital rst_digital clock_digital] logic_in",
+        f"asar [cmp_digital rst_digital clock_digital] [done_digital cmp_clk_digital rep_en_digital {digital}] sar",
+        f"abridge_out [done_digital cmp_clk_digital rep_en_digital {digital}]",
+        f"+ [done cmp_clk_bridge rep_en_bridge {bridged}] logic_out",
+        "",
+        "* kit buffers drive the model's inputs",
+        "xcmp_clk cmp_clk cmp_clk_bridge vdd 0 sg13g2_buf_2",
+        "xrep_en rep_en rep_en_bridge vdd 0 sg13g2_buf_2",
+    ]
+    lines += [f"xtrim{bit} trim{bit} trim{bit}_bridge vdd 0 sg13g2_buf_2" for bit in reversed(range(6))]
+    step = period / 25
+    lines += [
+        "",
+        ".control",
+        f"save time {' '.join(SIGNALS)}",
+        f"tran {step:.6g} {stop:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata waves.txt {' '.join(SIGNALS)}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run_case(folder, init, header, library, case):
+    ngspice(folder, init, "search", search_deck(case, header, library))
+    try:
+        waves = read_waves(folder / "waves.txt", SIGNALS)
+    except (OSError, ValueError) as error:
+        fail(str(error))
+    period, edges, _ = timing(case)
+    try:
+        return judge(waves, edges[-1], period, case.expected, VDD / 2)
+    except ValueError as error:
+        fail(f"case {case.name}: {error}")
+
+
+# reset test in Icarus
+
+def reset_test(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = folder / "reset.vvp"
+    compiled.unlink(missing_ok=True)
+    code, _ = command([tool("iverilog"), "-g2012", "-o", str(compiled), str(RESET_BENCH), str(RTL[1])],
+                      folder, "iverilog.log")
+    if code != 0 or not compiled.is_file():
+        fail(f"iverilog failed, see {folder / 'iverilog.log'}")
+    code, log = command([tool("vvp"), "-n", str(compiled)], folder, "vvp.log")
+    if code != 0:
+        fail(f"vvp exited with {code}, see {folder / 'vvp.log'}")
+    try:
+        return parse_reset_log(log)
+    except ValueError as error:
+        fail(f"{error}, see {folder / 'vvp.log'}")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not folder or not header:
+        fail("SIGNOFF_DIR and SIGNOFF_HEADER must be set")
+    folder = Path(folder)
+    for name in ["ngspice", "iverilog", "vvp"]:
+        tool(name)
+
+    reset_counts, unknown_names = reset_test(folder / "reset")
+    cases = read_cases(CASES)
+    library = build_library(folder)
+    write_spiceinit(folder, build_osdi(folder))
+    prepare_cases(folder, folder, header, cases)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda case: run_case(folder / "cases" / case.name, folder, header, library, case),
+                                cases))
+
+    failures = []
+    for case, reasons in zip(cases, results):
+        where = (f"{case.clock_hz / 1e6:g} MHz, scale {case.scale:.4f}, vref_rext {case.vref_rext:.4f} V, "
+                 f"offset {case.offset * 1e3:+.2f} mV, margin {case.margin * 1e3:.2f} mV")
+        if reasons:
+            failures.append(case.name)
+            print(f"case {case.name} FAILED ({where}): {'; '.join(reasons)}")
+        else:
+            print(f"case {case.name} passed ({where}): code {case.expected}")
+
+    for name in ["reset_errors", "search_errors"]:
+        if reset_counts[name]:
+            failures.append(f"icarus_{name}")
+            print(f"case icarus_{name} FAILED: {reset_counts[name]} in the reset test, see {folder / 'reset' / 'vvp.log'}")
+    for name in unknown_names:
+        print(f"unknown output after reset: {name}")
+    if failures:
+        print(f"failed cases: {' '.join(failures)}")
+
+    print(f"failures = {len(failures)}")
+    print(f"unknown_outputs = {reset_counts['unknown_outputs']}")
+
+
+if __name__ == "__main__":
+    main()
