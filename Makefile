@@ -4,7 +4,7 @@ LIBRARY := $(BUILD)/umabias_sar_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all library calibrate test pytest layout rules signoff plots crossings flow clean
+.PHONY: all library model calibrate test pytest layout rules signoff plots crossings flow sweeps clean
 
 all: calibrate
 
@@ -19,6 +19,14 @@ $(LIBRARY): rtl/umabias_sar_cosim.sv rtl/umabias_sar.sv
 	ln -s $(CURDIR)/rtl/umabias_sar.sv $(VLNGGEN_DIR)/umabias_sar.v
 	cd $(VLNGGEN_DIR) && ngspice vlnggen -- -sv --top-module umabias_sar_cosim umabias_sar_cosim.v umabias_sar.v
 	mv $(VLNGGEN_DIR)/umabias_sar_cosim.so $@
+
+MODEL := $(BUILD)/umabias.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/umabias.va
+	mkdir -p $(BUILD)
+	openvaf $< -o $@
 
 calibrate: $(LIBRARY)
 	signoff sim signoff/umabias.toml calibrate --corner typical
@@ -50,9 +58,14 @@ plots:
 crossings: $(LIBRARY)
 	$(PYTHON) scripts/crossings.py --cores 4
 
+# Outside CI: the model bench at typical, slow and fast, then the model over every code by
+# temperature and supply with the parameters it fitted, written to doc/sweeps/
+sweeps:
+	$(PYTHON) scripts/sweeps.py --cores 2
+
 # The stock OpenROAD flow on the search logic, into build/flow
 flow:
 	flow/run.sh $(BUILD)/flow
 
 clean:
-	rm -rf $(VLNGGEN_DIR) $(LIBRARY)
+	rm -rf $(VLNGGEN_DIR) $(LIBRARY) $(MODEL)

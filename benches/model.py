@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+"""model bench: block runs at the corner, the fitted Verilog-A model, and the model against the transistors."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trim  # noqa: E402
+from measure import model_fit  # noqa: E402
+from seeded import NO_FALLBACK, at_temperature, node_values, read_columns, run, settle, spiceinit  # noqa: E402
+
+CODES = 64
+OUTPUTS = 8
+LOGIC = 1.2
+SUPPLIES = (1.14, 1.32)
+NODE_SWEEP = (0.25, 0.01)
+SOURCE = ROOT / "model" / "umabias.va"
+BENCH = "model"
+
+# The replica counts where its pin stays inside the node sweep's range, from 0.25 V up
+COMPLIANCE = 0.25
+
+# Sweep points that a run must hold to count: the loop in its intended state, far from the
+# collapsed one where c1 falls and c1 and c2 part
+PAIR_RANGE = (0.5, 1.6)
+COLLECTOR_SPLIT = 0.01
+
+
+def fail(message):
+    raise SystemExit(f"{BENCH}: {message}")
+
+
+def gray(step):
+    return step ^ (step >> 1)
+
+
+def code_lines(step, level=LOGIC):
+    """A DC sweep source and six trim levels that follow the Gray-ordered step."""
+    lines = [f"vstep step 0 {step}"]
+    for bit in range(6):
+        table = ", ".join(f"{index},{level if gray(index) >> bit & 1 else 0}" for index in range(CODES))
+        lines.append(f"bbit{bit} trim{bit} 0 v = pwl(v(step), {table})")
+    return lines
+
+
+def supply_line(supply, ramp):
+    return f"vdd vdd 0 pwl(0 0 1u {supply})" if ramp else f"vdd vdd 0 {supply}"
+
+
+# Block decks
+
+def loop_netlist(header, cells, supply):
+    """Core, OTA and start-up: the PTAT loop, with the core's supply through an ammeter."""
+    def lines(step, ramp):
+        return [f".include {header}", f".include {cells}", supply_line(supply, ramp),
+                "vcore vdd core_vdd 0",
+                "xcore core_vdd 0 vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 umabias_core",
+                "xota vdd 0 c1 c2 vb umabias_ota",
+                "xstart vdd 0 vb c1 umabias_startup",
+                *code_lines(step)]
+    return lines
+
+
+LOOP_COLUMNS = ["v(step)", "v(vb)", "v(c1)", "v(c2)", "v(xcore.e2)", "i(vcore)"]
+
+
+def mirror_netlist(header, cells, supply, gates):
+    """Mirror and one sink, the PMOS copy's gate driven with the loop's c1 at each step."""
+    table = ", ".join(f"{index},{gates[gray(index)]:.9g}" for index in range(CODES))
+
+    def lines(step, ramp):
+        return [f".include {header}", f".include {cells}", supply_line(supply, ramp),
+                f"vstep step 0 {step}",
+                f"bgate pgate 0 v = pwl(v(step), {table})",
+                "xmirror vdd 0 pgate nbias ncas umabias_mirror",
+                "xsink vdd 0 out nbias ncas vdd umabias_sink",
+                f"vout out 0 {model_fit.V_REF}"]
+    return lines
+
+
+MIRROR_COLUMNS = ["v(step)", "v(nbias)", "i(vout)"]
+
+
+def node_deck(header, cells, supply, gate, seeds):
+    """The sink's current as its output moves from 0.25 V to the supply, at one gate voltage."""
+    lines = ["node sweep", f".include {header}", f".include {cells}", supply_line(supply, False),
+             f"vgate pgate 0 {gate:.9g}",
+             "xmirror vdd 0 pgate nbias ncas umabias_mirror",
+             "xsink vdd 0 out nbias ncas vdd umabias_sink",
+             f"vout out 0 {model_fit.V_REF}", *seeds, ".control", NO_FALLBACK,
+             f"dc vout {NODE_SWEEP[0]} {supply:.4f} {NODE_SWEEP[1]}",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             "wrdata node.txt v(out) i(vout)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sweep_deck(title, lines, first, last, seeds, columns, data, gmin):
+    options = "itl1=400 itl2=400" + (f" gmin={gmin:g}" if gmin else "")
+    body = [title, *lines, *seeds, f".option {options}", ".control", NO_FALLBACK,
+            f"dc vstep {first} {last} {1 if last >= first else -1}",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"wrdata {data} {' '.join(columns)}", ".endc", ".end", ""]
+    return "\n".join(body)
+
+
+def read_rows(path, columns, first, last):
+    """Rows by step of the points that a sweep segment solved, in order from its first step."""
+    try:
+        data = read_columns(path, columns)
+    except FileNotFoundError:
+        return {}
+    except ValueError as error:
+        if "no data rows" in str(error):
+            return {}
+        fail(str(error))
+    direction = 1 if last >= first else -1
+    steps = np.arange(first, last + direction, direction)
+    solved = data["v(step)"].size
+    if solved > steps.size or not np.allclose(data["v(step)"], steps[:solved], atol=1e-6):
+        fail(f"{path} holds steps that the sweep from {first} to {last} never visits")
+    return {int(step): [data[name][row] for name in columns[1:]] for row, step in enumerate(steps[:solved])}
+
+
+# A segment is tried at the trim bench's lowered gmin first. At the crossing corner the first
+# point then fails on the drawn core's idle dummies, where a gmin of 1e-14 or the default solves
+# it. There the two sweeps agreed within 1e-5 of the current.
+GMIN = (1e-15, 1e-14, None)
+
+
+def segment(folder, name, lines, columns, seed_node, first, last):
+    """Rows of one sweep segment from a settled start-up at its first step, up to where it stopped."""
+    seeds = settle(folder, f"{name}_settle_{first}", lines(first, True), None, bench=BENCH)
+    for gmin in GMIN:
+        deck = f"{name}_{first}_{last}"
+        (folder / f"{deck}.txt").unlink(missing_ok=True)
+        run(folder, deck, sweep_deck(name, lines(first, False), first, last, seeds, columns, f"{deck}.txt", gmin),
+            check=False, bench=BENCH)
+        found = read_rows(folder / f"{deck}.txt", columns, first, last)
+        if found:
+            break
+    node, column = seed_node
+    if first in found and abs(found[first][columns.index(column) - 1] - node_values(seeds)[node]) > 2e-3:
+        fail(f"{name}: the first point of the sweep from {first} left the start-up state")
+    return found
+
+
+def swept(folder, name, lines, columns, seed_node, limit=24):
+    """Rows by code of a Gray-ordered sweep, started again from a fresh start-up where a segment stops."""
+    rows, queue, tried = {}, [(0, CODES - 1)], set()
+    while queue:
+        first, last = queue.pop(0)
+        if (first, last) in tried or len(tried) >= limit:
+            fail(f"{name}: the sweep from step {first} to {last} does not converge")
+        tried.add((first, last))
+        found = segment(folder, name, lines, columns, seed_node, first, last)
+        rows.update(found)
+        direction = 1 if last >= first else -1
+        if len(found) == abs(last - first) + 1:
+            continue
+        queue.append((first + len(found) * direction, last) if found else (last, first))
+    return rows
+
+
+def by_code(name, rows):
+    if sorted(rows) != list(range(CODES)):
+        fail(f"{name}: the sweep gave {len(rows)} of {CODES} codes")
+    data = np.array([rows[step] for step in range(CODES)])
+    return data[np.argsort([gray(step) for step in range(CODES)])]
+
+
+def loop_run(folder, header, cells, supply, temp):
+    """Pair voltage, load currents and c1 by code, from the loop at one temperature and supply."""
+    name = f"loop_{temp}_{supply:.3f}".replace(".", "p")
+    data = by_code(name, swept(folder, name, loop_netlist(at_temperature(folder, header, temp), cells, supply),
+                               LOOP_COLUMNS, ("c1", "v(c1)")))
+    vb, c1, c2, pair, total = data.T
+    nominal = model_fit.thermal_voltage(temp) * np.log(model_fit.RATIO)
+    if not np.all((pair > PAIR_RANGE[0] * nominal) & (pair < PAIR_RANGE[1] * nominal)):
+        fail(f"{name}: the pair voltage left {PAIR_RANGE} times (kT/q) ln 8 (collapsed loop)")
+    if not np.all(np.abs(c1 - c2) < COLLECTOR_SPLIT):
+        fail(f"{name}: c1 and c2 part by more than {COLLECTOR_SPLIT * 1e3:.0f} mV (collapsed loop)")
+    first, second = model_fit.branch_currents(total, c1, c2)
+    return {"c1": c1, "pair": pair, "first": first, "second": second}
+
+
+def mirror_run(folder, header, cells, supply, temp, gates):
+    name = f"mirror_{temp}_{supply:.3f}".replace(".", "p")
+    data = by_code(name, swept(folder, name, mirror_netlist(at_temperature(folder, header, temp), cells, supply,
+                                                             gates), MIRROR_COLUMNS, ("nbias", "v(nbias)")))
+    sink = -data[:, 1]
+    if np.any(sink <= 0):
+        fail(f"{name}: a sink current is not positive")
+    return sink
+
+
+def node_run(folder, header, cells, supply, temp, gate, name="node"):
+    lines = mirror_netlist(at_temperature(folder, header, temp), cells, supply, np.full(CODES, gate))
+    seeds = settle(folder, f"{name}_settle", lines(0, True), None, bench=BENCH)
+    (folder / "node.txt").unlink(missing_ok=True)
+    run(folder, name, node_deck(at_temperature(folder, header, temp), cells, supply, gate,
+                                [line for line in seeds if "step" not in line]), bench=BENCH)
+    try:
+        data = read_columns(folder / "node.txt", ["v(out)", "i(vout)"])
+    except (OSError, ValueError) as error:
+        fail(f"the output node sweep gave no data ({error})")
+    return data["v(out)"], -data["i(vout)"]
+
+
+# The Verilog-A model and the whole circuit
+
+def compile_model(folder):
+    target = folder / "umabias.osdi"
+    target.unlink(missing_ok=True)
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not target.is_file():
+        fail(f"openvaf failed on {SOURCE} (exit {result.returncode}), see {folder / 'openvaf.log'}")
+    return target
+
+
+def model_netlist(header, params):
+    """The trim bench's loads and pin around umabias_va in place of the macro."""
+    def lines(step, ramp):
+        body = [f".include {header}", f".include {ROOT / 'benches' / 'cml_load.spice'}", supply_line("{vdd}", ramp),
+                "vlane lane 0 1.2", "vgate vgate 0 1.0",
+                "vrextref rextref 0 {vref_rext}", "rpin rextref rext 5k",
+                f"vrep rep_en 0 {LOGIC}", *code_lines(step)]
+        for index in range(OUTPUTS):
+            body.append(f"vmeas{index} tail{index} out{index} 0")
+            body.append(f"xload{index} tail{index} lane vgate 0 cml_load")
+        outs = " ".join(f"out{index}" for index in range(OUTPUTS))
+        body.append(f"n1 vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 rep_en rext {outs} umabias_model")
+        body.append(model_fit.model_line(params))
+        return body
+    return lines
+
+
+MODEL_COLUMNS = ["v(step)", "v(rext)"] + [f"i(vmeas{index})" for index in range(OUTPUTS)]
+
+
+def model_run(folder, header, osdi, params):
+    """Pin voltage and output currents by code from the model."""
+    folder.mkdir(exist_ok=True)
+    spiceinit(folder)
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write(f"osdi {osdi}\n")
+    data = by_code("model", swept(folder, "model", model_netlist(header, params), MODEL_COLUMNS, ("rext", "v(rext)")))
+    return data[:, 0], data[:, 1:]
+
+
+CIRCUIT_COLUMNS = MODEL_COLUMNS + ["v(xdut.c1)", "v(xdut.c2)"]
+
+
+def circuit_run(folder, header, cells):
+    """Pin voltage and output currents by code from the whole circuit, as the trim bench builds it.
+
+    Codes whose step is out of line with its neighbours are solved again, each from its own
+    start-up, since a sweep point can stop short of the operating point.
+    """
+    def lines(step, ramp):
+        return trim.netlist(header, cells, step, ramp=ramp)
+
+    rows = swept(folder, "circuit", lines, CIRCUIT_COLUMNS, ("rext", "v(rext)"))
+    inverse = {gray(step): step for step in range(CODES)}
+    data = by_code("circuit", rows)
+    for code in trim.suspects(data[:, 1:1 + OUTPUTS].mean(axis=1)):
+        step = inverse[code]
+        rows.update(segment(folder, "circuit", lines, CIRCUIT_COLUMNS, ("rext", "v(rext)"), step, step))
+    data = by_code("circuit", rows)
+    if trim.suspects(data[:, 1:1 + OUTPUTS].mean(axis=1)):
+        fail("the whole circuit's current is out of line with the code after solving again")
+    c1, c2 = data[:, -2], data[:, -1]
+    if not np.all(np.abs(c1 - c2) < COLLECTOR_SPLIT):
+        fail(f"the whole circuit: c1 and c2 part by more than {COLLECTOR_SPLIT * 1e3:.0f} mV (collapsed loop)")
+    return data[:, 0], data[:, 1:1 + OUTPUTS]
+
+
+def currents(pin, outputs, reference):
+    """Eight outputs and the replica, whose current is read from the pin, by code."""
+    replica = (reference - np.asarray(pin)) / 5e3
+    return np.column_stack([outputs, replica])
+
+
+# Fit
+
+def fit(folder, header, cells, corner_supply, corner_temp):
+    temps = sorted({0.0, model_fit.TNOM, 85.0, corner_temp})
+    codes = np.arange(CODES)
+    loops = {temp: loop_run(folder, header, cells, corner_supply, temp) for temp in temps}
+
+    code_points = np.concatenate([codes for _ in temps])
+    temp_points = np.concatenate([np.full(CODES, temp) for temp in temps])
+    pair = np.concatenate([loops[temp]["pair"] for temp in temps])
+    second = np.concatenate([loops[temp]["second"] for temp in temps])
+    first = np.concatenate([loops[temp]["first"] for temp in temps])
+
+    resistor = model_fit.fit_resistor(code_points, temp_points, pair / second)
+    params = dict(resistor)
+    params.update(model_fit.fit_pair(code_points, temp_points, first, resistor))
+
+    sinks = {temp: mirror_run(folder, header, cells, corner_supply, temp, loops[temp]["c1"]) for temp in temps}
+    own = loops[corner_temp]
+    params.update(model_fit.fit_gain(np.concatenate([sinks[temp] for temp in temps]), first))
+
+    supply_points, supply_currents = [np.full(CODES, corner_supply)], [sinks[corner_temp]]
+    for supply in SUPPLIES:
+        if np.isclose(supply, corner_supply):
+            continue
+        loop = loop_run(folder, header, cells, supply, corner_temp)
+        supply_points.append(np.full(CODES, supply))
+        supply_currents.append(mirror_run(folder, header, cells, supply, corner_temp, loop["c1"]))
+    supply_points, supply_currents = np.concatenate(supply_points), np.concatenate(supply_currents)
+    params["a_v"] = model_fit.fit_supply(supply_points, supply_currents, corner_supply)
+    line = 1.0 + params["a_v"] * (supply_points - model_fit.VNOM)
+    at_corner = np.tile(sinks[corner_temp], len(supply_points) // CODES)
+    supply_pct = model_fit.worst_difference_pct(at_corner * line / line[0], supply_currents)
+    params["gain"] /= 1.0 + params["a_v"] * (corner_supply - model_fit.VNOM)
+
+    params.update(model_fit.fit_node([node_run(folder, header, cells, corner_supply, corner_temp, own["c1"][code],
+                                               f"node_{code}") for code in (0, CODES - 1)]))
+
+    # chain of block runs against the fitted form, as a figure
+    chain = np.concatenate([sinks[temp] for temp in temps])
+    form = model_fit.output_current(params, code_points, temp_points, corner_supply)
+    return params, model_fit.worst_difference_pct(form, chain), supply_pct
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    try:
+        supply, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        reference = float(os.environ["SIGNOFF_VREF_REXT"])
+    except (KeyError, ValueError) as error:
+        fail(f"the corner's supply, temperature or pin reference is not set ({error})")
+    if not re.search(r"^\s*\S+\s+e2\s", Path(cells).read_text(), re.MULTILINE):
+        fail(f"{cells} has no net e2 inside umabias_core, so the pair voltage cannot be read")
+    spiceinit(folder)
+    osdi = compile_model(folder)
+
+    try:
+        params, chain_pct, supply_pct = fit(folder, header, cells, supply, temp)
+    except ValueError as error:
+        fail(f"a fit to the block runs failed ({error})")
+    pin, outputs = model_run(folder / "va", header, osdi, params)
+    model = currents(pin, outputs, reference)
+
+    pin, outputs = circuit_run(folder, header, cells)
+    transistors = currents(pin, outputs, reference)
+    inside = pin >= COMPLIANCE
+    if not np.all(np.isfinite(model)) or not np.all(np.isfinite(transistors)):
+        fail("a current is not finite")
+
+    table = np.column_stack([np.arange(CODES), model * 1e6, transistors * 1e6])
+    names = [f"{kind}_{index}" for kind in ("model", "circuit") for index in [*range(OUTPUTS), "replica"]]
+    np.savetxt(folder / "comparison.txt", table, fmt="%.6f", header="code " + " ".join(names))
+
+    for name in model_fit.NAMES:
+        print(f"{name} = {params[name]:.9g}")
+    print(f"chain_pct = {chain_pct:.4f}")
+    print(f"supply_pct = {supply_pct:.4f}")
+    print(f"model_ua_min = {model.min() * 1e6:.4f}")
+    print(f"model_ua_max = {model.max() * 1e6:.4f}")
+    print(f"outputs_pct = {model_fit.worst_difference_pct(model[:, :OUTPUTS], transistors[:, :OUTPUTS]):.4f}")
+    print(f"replica_codes = {int(inside.sum())}")
+    if inside.any():
+        print(f"replica_pct = {model_fit.worst_difference_pct(model[inside, OUTPUTS], transistors[inside, OUTPUTS]):.4f}")
+    compared = np.concatenate([model[:, :OUTPUTS].ravel(), model[inside, OUTPUTS]])
+    reference_currents = np.concatenate([transistors[:, :OUTPUTS].ravel(), transistors[inside, OUTPUTS]])
+    print(f"err_pct = {model_fit.worst_difference_pct(compared, reference_currents):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,87 @@
+// umabias_va: output currents of the Umabias macro from its trim code, temperature and supply
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Smooth logic level, since OpenVAF has no event functions
+`define LEVEL(node) (0.5 * (1.0 + tanh((V(node, vss) - 0.5 * V(vdd, vss)) / v_edge)))
+
+module umabias_va(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, rext,
+                  out0, out1, out2, out3, out4, out5, out6, out7);
+    inout vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, rext;
+    inout out0, out1, out2, out3, out4, out5, out6, out7;
+    electrical vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, rext;
+    electrical out0, out1, out2, out3, out4, out5, out6, out7;
+
+    parameter real scale = 1.0 from (0:inf);
+
+    // Fitted parameters. Defaults from the model bench at the typical corner with the extracted
+    // core (signoff sim signoff/umabias.toml model --corner typical, err_pct = 0.21%).
+    parameter real gain = 1.01143 from (0:inf);
+    parameter real gain_slope = -572.729;
+    parameter real eta = 1.11288 from (0:inf);
+    parameter real v_os = -5.80492e-3;
+    parameter real r_max = 4170.54 from (0:inf);
+    parameter real r_u = 33.9929 from (0:inf);
+    parameter real r_sw = -46.7791;
+    parameter real tc1 = 4.6762e-5;
+    parameter real tc2 = 3.5579e-7;
+    parameter real a_v = 0.0580397;
+    parameter real lambda = 8.67692e-3;
+    parameter real v_knee = 0.113661 from (0:inf);
+    parameter real knee_order = 1.16419 from (0:inf);
+
+    // Fixed by the design
+    parameter real ratio = 8.0 from (1:inf);
+    parameter real legs = 5.0 from (0:inf);
+    parameter real i_nom = 20e-6 from (0:inf);
+    parameter real tnom = 27.0;
+    parameter real v_nom = 1.2;
+    parameter real v_ref = 0.7;
+    parameter real i_knee = 100e-6 from (0:inf);
+    parameter real v_edge = 0.02 from (0:inf);
+
+    real code, delta_t, v_t, delta_v, r_e, core, current, v_k, enable;
+
+    // Saturation of one sink: linear near vss, flat above v_k
+    analog function real knee;
+        input v, v_k, order;
+        real v, v_k, order;
+        begin
+            if (v > 0.0)
+                knee = pow(tanh(pow(v / v_k, order)), 1.0 / order);
+            else
+                knee = v / v_k;
+        end
+    endfunction
+
+    analog begin
+        code = `LEVEL(trim0) + 2.0 * `LEVEL(trim1) + 4.0 * `LEVEL(trim2) + 8.0 * `LEVEL(trim3)
+             + 16.0 * `LEVEL(trim4) + 32.0 * `LEVEL(trim5);
+        enable = `LEVEL(rep_en);
+
+        // PTAT core
+        delta_t = $temperature - (tnom + `P_CELSIUS0);
+        v_t = $vt($temperature);
+        delta_v = eta * v_t * ln(ratio) + v_os;
+        r_e = (r_max - code * r_u + r_sw) * (1.0 + tc1 * delta_t + tc2 * delta_t * delta_t);
+
+        core = delta_v / r_e;
+
+        // Mirror, five units a leg
+        current = scale * legs * gain * (1.0 + gain_slope * (core - i_nom)) * core
+                * (1.0 + a_v * (V(vdd, vss) - v_nom));
+
+        // Sinks, with the node's conductance and a knee that grows with the current
+        v_k = v_knee * sqrt(max(current, 1e-12) / i_knee);
+        I(out0, vss) <+ current * (1.0 + lambda * (V(out0, vss) - v_ref)) * knee(V(out0, vss), v_k, knee_order);
+        I(out1, vss) <+ current * (1.0 + lambda * (V(out1, vss) - v_ref)) * knee(V(out1, vss), v_k, knee_order);
+        I(out2, vss) <+ current * (1.0 + lambda * (V(out2, vss) - v_ref)) * knee(V(out2, vss), v_k, knee_order);
+        I(out3, vss) <+ current * (1.0 + lambda * (V(out3, vss) - v_ref)) * knee(V(out3, vss), v_k, knee_order);
+        I(out4, vss) <+ current * (1.0 + lambda * (V(out4, vss) - v_ref)) * knee(V(out4, vss), v_k, knee_order);
+        I(out5, vss) <+ current * (1.0 + lambda * (V(out5, vss) - v_ref)) * knee(V(out5, vss), v_k, knee_order);
+        I(out6, vss) <+ current * (1.0 + lambda * (V(out6, vss) - v_ref)) * knee(V(out6, vss), v_k, knee_order);
+        I(out7, vss) <+ current * (1.0 + lambda * (V(out7, vss) - v_ref)) * knee(V(out7, vss), v_k, knee_order);
+        I(rext, vss) <+ enable * current * (1.0 + lambda * (V(rext, vss) - v_ref)) * knee(V(rext, vss), v_k, knee_order);
+    end
+endmodule

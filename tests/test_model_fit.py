@@ -1,0 +1,224 @@
+import importlib.util
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import model_fit as fit
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+PARAMS = {"gain": 1.01, "gain_slope": -500.0, "eta": 1.05, "v_os": -2e-3, "r_max": 4100.0, "r_u": 34.0,
+          "r_sw": -30.0, "tc1": 5e-5, "tc2": 3e-7, "a_v": 0.06, "lambda": 0.008, "v_knee": 0.14, "knee_order": 1.2}
+CODES = np.arange(64)
+
+
+def grid(temps=(0.0, 27.0, 85.0)):
+    return np.concatenate([CODES for _ in temps]), np.concatenate([np.full(64, temp) for temp in temps])
+
+
+def test_pair_voltage_at_room_temperature():
+    assert fit.thermal_voltage(27.0) == pytest.approx(25.865e-3, rel=1e-4)
+    assert fit.delta_v(27.0, 1.0, 0.0) == pytest.approx(53.78e-3, rel=1e-3)
+    assert fit.delta_v(85.0, 1.0, 0.0) / fit.delta_v(0.0, 1.0, 0.0) == pytest.approx(358.15 / 273.15)
+
+
+def test_output_at_the_reset_code_is_near_the_target():
+    params = dict(PARAMS, gain=1.0, gain_slope=0.0, eta=1.0, v_os=0.0, r_sw=0.0, a_v=0.0)
+    resistor = 4100.0 - 42 * 34.0
+    assert fit.output_current(params, 42, 27.0, 1.2) == pytest.approx(5 * 53.78e-3 / resistor, rel=1e-3)
+    assert fit.output_current(params, 63, 27.0, 1.2) > fit.output_current(params, 0, 27.0, 1.2)
+    rising = dict(params, a_v=0.06)
+    assert fit.output_current(rising, 42, 27.0, 1.32) > fit.output_current(rising, 42, 27.0, 1.2)
+    with pytest.raises(ValueError, match="tc2"):
+        fit.output_current({key: value for key, value in PARAMS.items() if key != "tc2"}, 42, 27.0, 1.2)
+
+
+def test_knee_is_flat_above_and_linear_below():
+    assert fit.knee(1.0, 100e-6, 0.14, 1.2) == pytest.approx(1.0, abs=1e-6)
+    assert fit.knee(1e-3, 100e-6, 0.14, 1.2) == pytest.approx(1e-3 / 0.14, rel=1e-3)
+    assert fit.knee(-1e-3, 100e-6, 0.14, 1.2) == pytest.approx(-1e-3 / 0.14)
+    # a larger current needs more headroom
+    assert fit.knee(0.3, 200e-6, 0.14, 1.2) < fit.knee(0.3, 100e-6, 0.14, 1.2)
+
+
+def test_resistor_fit_recovers_its_coefficients():
+    code, temp = grid()
+    r_e = fit.emitter_resistor(code, temp, 4170.0, 34.0, 0.0, 4.7e-5, 3.6e-7)
+    result = fit.fit_resistor(code, temp, r_e)
+    assert result["r_max"] == pytest.approx(4170.0, rel=1e-6)
+    assert result["r_u"] == pytest.approx(34.0, rel=1e-6)
+    assert result["tc1"] == pytest.approx(4.7e-5, rel=1e-4)
+    assert result["tc2"] == pytest.approx(3.6e-7, rel=1e-3)
+
+
+def test_resistor_fit_needs_three_temperatures_and_finite_values():
+    code, temp = grid((0.0, 85.0))
+    with pytest.raises(ValueError, match="three temperatures"):
+        fit.fit_resistor(code, temp, np.full(code.size, 3000.0))
+    code, temp = grid()
+    values = np.full(code.size, 3000.0)
+    values[5] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        fit.fit_resistor(code, temp, values)
+    with pytest.raises(ValueError, match="shape"):
+        fit.fit_resistor(code, temp, np.full(code.size - 1, 3000.0))
+
+
+def test_branch_currents_of_equal_loads():
+    # loads with I = I0 exp(20 VSG), the OTA's offset puts c1 1 mV below c2
+    vdd, slope = 1.2, 20.0
+    c2 = np.linspace(0.66, 0.57, 64)
+    c1 = c2 - 1e-3
+    first, second = 1e-6 * np.exp(slope * (vdd - c1)), 1e-6 * np.exp(slope * (vdd - c2))
+    found_first, found_second = fit.branch_currents(first + second, c1, c2)
+    assert found_first == pytest.approx(first, rel=1e-4)
+    assert found_second == pytest.approx(second, rel=1e-4)
+    assert np.all(found_first > found_second)
+    # c1 above c2 gives Q1's branch the smaller current
+    found_first, found_second = fit.branch_currents(first + second, c2, c1)
+    assert np.all(found_first < found_second)
+
+
+def test_branch_currents_reject_a_flat_or_short_sweep():
+    with pytest.raises(ValueError, match="four points"):
+        fit.branch_currents([1e-5, 2e-5], [0.6, 0.5], [0.6, 0.5])
+    with pytest.raises(ValueError, match="does not move"):
+        fit.branch_currents(np.full(8, 4e-5), np.full(8, 0.6), np.full(8, 0.6))
+    with pytest.raises(ValueError, match="positive"):
+        fit.branch_currents(-np.linspace(1, 2, 8) * 1e-5, np.linspace(0.6, 0.5, 8), np.linspace(0.6, 0.5, 8))
+
+
+def test_pair_fit_recovers_eta_offset_and_series_resistance():
+    code, temp = grid()
+    resistor = {"r_max": 4170.0, "r_u": 34.0, "tc1": 4.7e-5, "tc2": 3.6e-7}
+    current = fit.delta_v(temp, 1.08, -4e-3) / fit.emitter_resistor(code, temp, 4170.0, 34.0, -40.0, 4.7e-5, 3.6e-7)
+    result = fit.fit_pair(code, temp, current, resistor)
+    assert result["eta"] == pytest.approx(1.08, rel=1e-4)
+    assert result["v_os"] == pytest.approx(-4e-3, abs=1e-6)
+    assert result["r_sw"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_gain_fit():
+    branch = np.linspace(12e-6, 33e-6, 40)
+    sink = 5 * 1.012 * (1 - 560.0 * (branch - 20e-6)) * branch
+    result = fit.fit_gain(sink, branch)
+    assert result["gain"] == pytest.approx(1.012, rel=1e-9)
+    assert result["gain_slope"] == pytest.approx(-560.0, rel=1e-6)
+    with pytest.raises(ValueError, match="positive"):
+        fit.fit_gain(-sink, branch)
+
+
+def test_supply_fit_from_either_end():
+    supply = np.array([1.14, 1.2, 1.32])
+    current = 100e-6 * (1 + 0.06 * (supply - 1.2))
+    assert fit.fit_supply(supply, current, 1.14) == pytest.approx(0.06, rel=1e-6)
+    assert fit.fit_supply(supply[::-1], current[::-1], 1.32) == pytest.approx(0.06, rel=1e-6)
+    # falling with the supply is a negative term
+    assert fit.fit_supply(supply, current[::-1], 1.2) < 0
+    with pytest.raises(ValueError, match="no point"):
+        fit.fit_supply(supply, current, 1.26)
+
+
+def test_node_fit_recovers_conductance_and_knee():
+    node = np.arange(0.25, 1.2001, 0.01)
+    sweeps = []
+    for level in (90e-6, 180e-6):
+        current = level * (1 + 0.008 * (node - 0.7)) * fit.knee(node, level, 0.14, 1.2)
+        sweeps.append((node, current))
+    result = fit.fit_node(sweeps)
+    assert result["lambda"] == pytest.approx(0.008, rel=1e-3)
+    assert result["v_knee"] == pytest.approx(0.14, rel=1e-3)
+    assert result["knee_order"] == pytest.approx(1.2, rel=1e-3)
+    with pytest.raises(ValueError, match="two currents"):
+        fit.fit_node(sweeps[:1])
+    with pytest.raises(ValueError, match="below 0.5 V"):
+        fit.fit_node([(node[node > 0.6], current[node > 0.6]), sweeps[0]])
+
+
+def test_worst_difference_in_both_orders():
+    reference = np.array([100e-6, 100e-6, 100e-6])
+    assert fit.worst_difference_pct([101e-6, 98e-6, 100e-6], reference) == pytest.approx(2.0)
+    assert fit.worst_difference_pct([98e-6, 101e-6, 100e-6], reference) == pytest.approx(2.0)
+    assert fit.worst_difference_pct([100e-6, 100e-6, 103e-6], reference) == pytest.approx(3.0)
+    # relative to the transistors, not to the model
+    assert fit.worst_difference_pct([200e-6], [100e-6]) == pytest.approx(100.0)
+
+
+def test_worst_difference_rejects_bad_input():
+    with pytest.raises(ValueError, match="shape"):
+        fit.worst_difference_pct([1e-4, 1e-4], [1e-4])
+    with pytest.raises(ValueError, match="positive"):
+        fit.worst_difference_pct([1e-4], [0.0])
+    with pytest.raises(ValueError, match="finite"):
+        fit.worst_difference_pct([np.nan], [1e-4])
+    with pytest.raises(ValueError, match="empty"):
+        fit.worst_difference_pct([], [])
+
+
+def test_model_line_names_every_parameter():
+    line = fit.model_line(PARAMS)
+    assert line.startswith(".model umabias_model umabias_va scale=1 ")
+    for name in fit.NAMES:
+        assert f" {name}=" in line
+    with pytest.raises(ValueError, match="gain_slope"):
+        fit.model_line({key: value for key, value in PARAMS.items() if key != "gain_slope"})
+
+
+def test_sweep_rows_back_in_code_order():
+    rows = {step: [float(bench.gray(step)), 2.0 * bench.gray(step)] for step in range(64)}
+    data = bench.by_code("test", rows)
+    assert data[:, 0] == pytest.approx(np.arange(64))
+    assert data[17, 1] == pytest.approx(34.0)
+    del rows[40]
+    with pytest.raises(SystemExit, match="63 of 64"):
+        bench.by_code("test", rows)
+
+
+DECK = """model point
+vdd vdd 0 {supply}
+{trims}
+ven rep_en 0 1.2
+vrext rext 0 0.7
+{outputs}
+n1 vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 rep_en rext out0 out1 out2 out3 out4 out5 out6 out7 umabias_model
+{model}
+.control
+pre_osdi {osdi}
+set numdgt=10
+option temp={temp}
+op
+print {prints}
+.endc
+.end
+"""
+
+
+def test_verilog_a_model_computes_the_fitted_form(tmp_path):
+    osdi = tmp_path / "umabias.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "umabias.va"), "-o", str(osdi)], capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    code, temp, supply = 45, 60.0, 1.32
+    nodes = [0.2, 0.35, 0.5, 0.6, 0.7, 0.9, 1.1, 1.3]
+    trims = "\n".join(f"vt{bit} trim{bit} 0 {1.2 if code >> bit & 1 else 0}" for bit in range(6))
+    outputs = "\n".join(f"vo{index} out{index} 0 {node}" for index, node in enumerate(nodes))
+    prints = " ".join(f"i(vo{index})" for index in range(8)) + " i(vrext)"
+    deck = DECK.format(supply=supply, trims=trims, outputs=outputs, model=fit.model_line(PARAMS), osdi=osdi,
+                       temp=temp, prints=prints)
+    (tmp_path / "point.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=tmp_path, capture_output=True, text=True)
+    values = dict(re.findall(r"^(i\(\w+\)) = (\S+)", result.stdout, re.MULTILINE))
+    assert len(values) == 9, result.stdout + result.stderr
+    for index, node in enumerate(nodes):
+        expected = fit.output_current(PARAMS, code, temp, supply, node)
+        assert -float(values[f"i(vo{index})"]) == pytest.approx(expected, rel=1e-6)
+    assert -float(values["i(vrext)"]) == pytest.approx(fit.output_current(PARAMS, code, temp, supply, 0.7), rel=1e-6)
+

@@ -138,7 +138,9 @@ lists each unmet row with its reason and best figure, and each part that is not 
 |---|---|
 | `ip/` | One hand-written SPICE subcircuit a block, and the top level `umabias.spice` |
 | `rtl/` | The search logic `umabias_sar.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks, and the Python command benches (`trim.py`, `tempco.py`, `output.py`, `core.py`, and `seeded.py`, which seeds every node of a deck from a start-up transient) |
+| `model/` | The Verilog-A model `umabias.va` and the clocked comparator model that the logic bench uses |
+| `flow/` | The OpenROAD flow script of the search logic, its configuration and constraints |
+| `benches/` | ngspice decks, and the Python command benches (`trim.py`, `tempco.py`, `output.py`, `core.py`, `model.py`, `logic.py` with its Icarus testbench `logic_reset_tb.sv`, `flow.py`, and `seeded.py`, which seeds every node of a deck from a start-up transient) |
 | `layout/` | The core's klayout.db script and our own rule script `rules.py` |
 | `measure/` | Measurement code that the benches use |
 | `scripts/` | Plotting, and `crossings.py`, which writes `doc/crossings.rst` |
@@ -156,6 +158,10 @@ lists each unmet row with its reason and best figure, and each part that is not 
 | Python 3 with numpy, scipy and pytest | measurements and their tests |
 | KLayout 0.30 (its Python module in `$PYTHON_EXE`) with the kit's PCells | the core's layout, our rule script and the layout plot; the kit's DRC deck inside signoff |
 | Magic and Netgen | LVS and extraction inside signoff |
+| OpenVAF | compiles the Verilog-A model and the logic bench's comparator model for ngspice |
+| Icarus Verilog 13 (iverilog, vvp) | the reset test of the search logic |
+| Yosys with its built-in `read_slang` | synthesis of the search logic inside the OpenROAD flow |
+| OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`) | placement, clock tree, routing, the kit's DRC and timing of the search logic (`flow/run.sh`) |
 | matplotlib | plots, outside CI |
 | signoff | sign-off |
 | make, g++ | the build |
