@@ -106,14 +106,15 @@ A diode-connected cascode copy over a bottom device in triode moved the bottom d
 0.31 V to 0.42 V between 0 C and 85 C, so the cascodes fell into triode at 0.5 V when hot. One
 diode-connected device (0.9 um by 3 um at 5 uA) replaced the stack.
 
-Line regulation misses 1%
+Line regulation missed 1%
 -------------------------
 
-An output moves 1.50% (typical), 1.77% (slow) and 1.35% (fast) as the supply goes from 1.14 V to
-1.32 V at a fixed code. This is not fixed yet. About 1% comes from the OTA's offset, which falls
-from 1.13 mV to 0.47 mV over the sweep because the output-side input device has only about
-0.14 V across it at the low supply. MP3's channel-length modulation adds about 0.5% and the trim
-switches about 0.15%. Three attempts were made and reverted:
+An output moved 1.50% (typical), 1.77% (slow) and 1.35% (fast) on the schematic, and 1.29%,
+1.39%, 1.21% and 1.26% (crossing) with the core extracted, as the supply went from 1.14 V to
+1.32 V at a fixed code. About 1% came from the OTA's offset, which fell from 1.13 mV to 0.47 mV
+over the sweep because the output-side input device had only about 0.14 V across it at the low
+supply. MP3's channel-length modulation added about 0.5% and the trim switches about 0.15%.
+Three attempts were made and reverted:
 
 * a PMOS cascode on MP3 biased from ``nbias``, which made a second zero-current state at the slow
   corner (core running, mirror dead);
@@ -122,8 +123,16 @@ switches about 0.15%. Three attempts were made and reverted:
 * longer loads and copy (MP1, MP2 and MP3 at 32 um by 4 um and 64 um by 4 um, tail and bias leg
   scaled), which gave 1.45% and 1.31% at the slow corner and, at 64 um, a loop below 2 MHz.
 
-The remaining fix needs more voltage across the OTA's input pair or a cascoded pair, and a
-cascoded copy device.
+The fourth attempt meets the limit, with 0.73% (slow), 0.69% (typical), 0.66% (fast) and 0.65%
+(crossing) from ``signoff sim signoff/umabias.toml output --samples 0`` on the extracted core.
+MP3 gets a wide PMOS cascode whose gate sits a fixed VSG below ``vdd``, from a long diode fed by
+an NMOS on ``ncas``, so the bias does not depend on the mirror that it feeds. The OTA's pair has
+its well on ``vdd``, which gives the output-side device about 35 mV more. The outputs drop about
+1.5% at a given code, and the start-up overshoot of the core rises from 42% to 80% at the slow
+corner. Two other ways were dropped after a seeded line sweep at the slow corner: a resistor
+lifting the pair's diode-side drain to about ``vb`` (0.72% with an ideal resistor, but it needs
+about 20 mV of tracking across the corners) and a PMOS follower in front of ``vb``, whose
+operating point failed and which delayed start-up by 4.4 us.
 
 Second analysis landing in a false state
 ----------------------------------------

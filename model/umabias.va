@@ -16,20 +16,20 @@ module umabias_va(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, re
     parameter real scale = 1.0 from (0:inf);
 
     // Fitted parameters. Defaults from the model bench at the typical corner with the extracted
-    // core (signoff sim signoff/umabias.toml model --corner typical, err_pct = 0.21%).
-    parameter real gain = 1.01143 from (0:inf);
-    parameter real gain_slope = -572.729;
-    parameter real eta = 1.11288 from (0:inf);
-    parameter real v_os = -5.80492e-3;
+    // core (signoff sim signoff/umabias.toml model --corner typical, err_pct = 0.45%).
+    parameter real gain = 0.992864 from (0:inf);
+    parameter real gain_slope = 485.977;
+    parameter real eta = 1.11088 from (0:inf);
+    parameter real v_os = -0.00575365;
     parameter real r_max = 4170.54 from (0:inf);
-    parameter real r_u = 33.9929 from (0:inf);
-    parameter real r_sw = -46.7791;
-    parameter real tc1 = 4.6762e-5;
-    parameter real tc2 = 3.5579e-7;
-    parameter real a_v = 0.0580397;
-    parameter real lambda = 8.67692e-3;
-    parameter real v_knee = 0.113661 from (0:inf);
-    parameter real knee_order = 1.16419 from (0:inf);
+    parameter real r_u = 33.993 from (0:inf);
+    parameter real r_sw = -50.4975;
+    parameter real tc1 = 4.67642e-05;
+    parameter real tc2 = 3.55793e-07;
+    parameter real a_v = 0.0281594;
+    parameter real lambda = 0.00863895;
+    parameter real v_knee = 0.112976 from (0:inf);
+    parameter real knee_order = 1.15124 from (0:inf);
 
     // Fixed by the design
     parameter real ratio = 8.0 from (1:inf);

@@ -7,9 +7,10 @@ transceiver on IHP SG13G2. It gives eight 100 uA sinks from the 1.2 V analog rai
 An npn-only PTAT core (two Q1 units against sixteen Q2 units, so a ratio of 8) sets 20 uA a branch
 across a trimmed rppd emitter resistor. A five-transistor OTA with a PMOS input pair holds the two
 collectors equal on diode-connected PMOS loads and drives the common bases. Its tail takes its
-gate from c2, so it follows the core current without growing when c1 collapses. A PMOS copy of the
-load feeds an NMOS wide-swing cascode mirror, and nine identical legs sink five times the core
-current. Eight legs are the outputs. The ninth is a replica that pulls its current through the
+gate from c2, so it follows the core current without growing when c1 collapses. The pair's well is
+on the supply, so body effect gives the output-side device more voltage at 1.14 V. A PMOS copy of
+the load, cascoded from a gate a fixed VSG below the supply, feeds an NMOS wide-swing cascode
+mirror, and nine identical legs sink five times the core current. Eight legs are the outputs. The ninth is a replica that pulls its current through the
 off-chip resistor from a 1.2 V reference, so its pin sits at 0.7 V when the current is right. At
 power-up a 6-bit successive-approximation search, written in SystemVerilog, trims the emitter
 resistor until a StrongARM comparator finds the pin at the 0.7 V reference. The search starts from
