@@ -50,9 +50,14 @@ layout:
 rules: layout
 	$(KLAYOUT_PYTHON) layout/rules.py $(BUILD)/layout/umabias_core.gds --cell umabias_core
 
+# The datasheet's curves from a whole signoff run (RUN names its spec folder, NOTE the run)
+RUN ?= $(BUILD)/signoff/umabias/spec
+NOTE ?= last signoff run
 plots:
-	$(PYTHON) scripts/plot_calibrate.py $(BUILD)/signoff/umabias.sim.calibrate/spec/calibrate/typical/calibrate.txt \
-	  doc/calibrate_typical.png --title "calibrate, typical corner"
+	$(PYTHON) scripts/plot_calibrate.py $(RUN)/calibrate/typical/calibrate.txt \
+	  doc/calibrate_typical.png --title "calibrate, typical corner ($(NOTE))"
+	$(PYTHON) scripts/plot_datasheet.py startup $(RUN) doc/datasheet_startup.png --note "$(NOTE)"
+	$(PYTHON) scripts/plot_datasheet.py code $(RUN) doc/datasheet_code.png --note "$(NOTE)"
 
 # Outside CI: every bench once at the crossings of the ranges, recorded in doc/crossings.rst
 crossings: $(LIBRARY)

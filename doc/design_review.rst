@@ -123,5 +123,61 @@ schematic.
        the schematic core the worst margins were 2.7% at code 0 (fast) and 2.5% at code 63
        (slow) over two draws of 30 samples.
 
-Every finding has a run at every corner where its bench runs. The crossings of the ranges are
+
+Review of the line-regulation change
+------------------------------------
+
+The cascode on the copy MP3 and the OTA pair's well on the supply went through the same review.
+The reviewer read the specification, the plan and the two changed netlists, and ran short ngspice
+decks of their own on the schematic core (which gave the same DC current as the extracted core at
+the slow corner, 100.820 uA at code 57). No second state, failed start-up or stability problem
+was found. Recovery from the zero, the collapsed and a dead-mirror state, 1 us ramps at eight
+corners, phase margins from 73 to 79 degrees at codes 0, 42 and 63, and the supply current were
+found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R14
+     - The benches drive the trim switches from their own fixed 1.2 V rail. With the drivers on
+       ``vdd`` the switches' on-resistance moves with the supply, and line regulation at the slow
+       corner reads 0.97% at code 57 and 1.09% at code 63, and 1.11% at ss, wcs, 85 C and code 63.
+     - serious where the logic shares the analog rail
+     - Open. The datasheet requires the trim inputs to be driven from a fixed 1.2 V logic rail.
+       Switches whose resistance does not depend on the supply need a redraw of the core.
+     - The reviewer's decks only. Listed in ``signoff/pending``.
+   * - R15
+     - The OTA's tail sits 14 to 18 mV short of its saturation voltage at every corner and carries
+       about 5% less than its quarter share (3.93 uA against 4.13 uA at slow).
+     - minor
+     - The comment beside the tail now says so. The loop's phase margin and the offset budget hold.
+     - ``loop`` and ``trim`` in the whole run.
+   * - R16
+     - Hot at ss the cascode gate's sink is in triode, so ``pcas`` follows the supply only about
+       70% of the way, and the cascode keeps 47 mV of margin at the crossing (23 mV at ss, wcs,
+       85 C, code 63).
+     - minor
+     - None yet. Line regulation still holds there (0.60% and 0.81% in the reviewer's decks). A
+       shorter sink (L = 3 um) would keep it saturated.
+     - ``output`` at the crossing corner, and ``doc/crossings.rst``.
+   * - R17
+     - The copy now runs with less voltage across it, so code 63 at the slow corner gives 1.3%
+       less current (111.1 uA), about 2.8 sigma above the target.
+     - minor
+     - None. The 30-sample run keeps every sample at or above 101.8 uA.
+     - ``trim`` with 30 samples at the slow corner (``reach_strong``).
+   * - R18
+     - The core's start-up overshoot on a 1 us ramp reaches 106% at ss, 1.32 V, 0 C and 81% at
+       ff, wcs, 1.32 V, 0 C, in the reviewer's decks.
+     - minor
+     - None. The datasheet states the overshoot.
+     - ``startup`` at every corner and ``doc/crossings.rst`` at every crossing.
+
+Every finding but R14 has a run at every corner where its bench runs. The crossings of the ranges are
 recorded in ``doc/crossings.rst``.

@@ -1,0 +1,422 @@
+Umabias datasheet
+=================
+
+Umabias is a bias-current macro for the CML lanes of a transceiver tile on IHP SG13G2. It sinks
+eight currents of 100 uA from the 1.2 V analog rail and trims them at power-up to within 3% of
+100 uA against an off-chip 5 kohm resistor. After calibration the code is held, the replica leg
+and the comparator are switched off, and the outputs follow absolute temperature (PTAT), so a
+CML stage biased from them keeps its swing as its load resistors warm up.
+
+How it works
+------------
+
+An npn PTAT core sets the current. Two npn13G2 units (Q1) and sixteen (Q2) run at equal
+collector currents, so their base-emitter difference is (kT/q) ln 8, about 54 mV at 27 C. It
+stands across the emitter resistor R_E of Q2, an rppd string of about 2.7 kohm, which gives
+20 uA a branch. Six binary bypass switches trim R_E, and with it the current, over about 0.67 to
+1.42 times its nominal value. A five-transistor OTA holds the two collectors equal on
+diode-connected PMOS loads and drives the common bases. A start-up cell pulls the bases up until
+the core carries current. A PMOS copy of the load feeds an NMOS wide-swing cascode mirror, and
+nine identical legs sink five times the core current.
+
+Eight legs are the outputs. The ninth is a replica that draws its current through the off-chip
+resistor from a 1.2 V reference, so its pin (``rext``) sits at 0.7 V when the current is right. A
+StrongARM comparator weighs the pin against a 0.7 V reference, and a 6-bit successive-approximation
+search in the tile's logic (``umabias_sar``) sets the code.
+
+::
+
+        vdd                                      vdd
+   MP1 (diode)  MP2 (diode)                  MP3 (copy of MP1)
+        |c1          |c2                          | 20 uA
+    2 x Q1       16 x Q2         vb <-- OTA(+c1, -c2) <-- start-up
+   (all bases on vb)                              v
+        |            |                    cascode mirror input --> nbias, ncas
+       vss        R_E(trim[5:0])                  |
+                     |                  9 x sink, gain 5: out0..out7, and the replica to rext
+                    vss                                            |
+   vref_rext 1.2 V -- 5 kohm (off-chip) -- rext -- comparator (vs vref 0.7 V) -- cmp_out -- SAR logic -- trim[5:0]
+
+Pins
+----
+
+The analog macro ``umabias`` (``ip/umabias.spice``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Type
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - Analog rail, 1.14 V to 1.32 V, and ground
+   * - ``out0`` to ``out7``
+     - analog out
+     - 100 uA sinks, for a node from 0.5 V to ``vdd``
+   * - ``rext``
+     - analog
+     - Replica leg, to the pad of the off-chip 5 kohm resistor, whose other end is at 1.2 V
+   * - ``vref``
+     - analog in
+     - Comparator threshold, 0.7 V
+   * - ``trim0`` to ``trim5``
+     - digital in
+     - Trim code, 0 the weakest current and 63 the strongest
+   * - ``rep_en``
+     - digital in
+     - Replica enable, high during calibration
+   * - ``cmp_clk``
+     - digital in
+     - Comparator strobe, the latch decides while it is high
+   * - ``cmp_out``
+     - digital out
+     - High while the pin is above the trip point, meaning the current is still too low
+
+The search logic ``umabias_sar`` (``rtl/umabias_sar.sv``) takes ``clk`` (4 MHz), ``rst_n``
+(asserted low asynchronously, released through a two-stage synchroniser) and ``cmp_out``, and
+drives ``trim[5:0]``, ``rep_en``, ``cmp_clk`` and ``done``. Drive every digital input of the
+macro from a standard cell of sg13g2_stdcell on the 1.2 V rail.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply ``vdd``
+     - 1.14 V
+     - 1.2 V
+     - 1.32 V
+   * - Junction temperature
+     - 0 C
+     - 27 C
+     - 85 C
+   * - Output node voltage
+     - 0.5 V
+     -
+     - ``vdd``
+   * - Off-chip resistor
+     -
+     - 5 kohm, to 1.2 V
+     -
+   * - ``vref``
+     -
+     - 0.7 V
+     -
+   * - Logic clock ``clk``
+     - 1 MHz
+     - 4 MHz
+     - 4 MHz
+
+The reference of the off-chip resistor and ``vref`` must stay fixed while the supply moves. The
+calibration is as good as the resistor and these two references. The logic bench runs the search
+at 1 MHz and at 4 MHz, and the analog benches at 4 MHz only.
+
+Calibration
+-----------
+
+The tile's supply monitor releases ``rst_n`` once ``vdd`` has passed 1.14 V. Two clock cycles
+later the search switches the replica on at the reset code (42) and waits six cycles for the
+core, the loop and the pin to settle. It then tries each bit from the MSB down. A trial code
+settles for three cycles, and the comparator is strobed in the fourth. A bit is kept while the
+comparator says the current is still too low. With the last decision the final code is applied
+and the replica is switched off, and ``done`` rises two cycles later, when the outputs have
+recovered from the replica's switch-off. The comparator's clock then stays low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Clock cycles
+   * - Reset synchroniser
+     - 2
+   * - Settling at the reset code
+     - 6
+   * - Six bits, three settling cycles and one strobe each
+     - 24
+   * - Last decision, final code applied, replica off
+     - 1
+   * - Recovery of the outputs, then ``done``
+     - 3
+   * - Total, with one more for the clock's phase at the release
+     - 36 to 37 (9 us at 4 MHz), against 40
+
+The outputs carry current from the end of the supply ramp, but they are within 3% only once
+``done`` is high. During the search they step with each trial code, between about 0.67 and 1.42
+times the final value, and the core overshoots at start-up (below).
+
+.. image:: calibrate_typical.png
+
+Electrical characteristics
+--------------------------
+
+Unless a row says otherwise, every figure comes from the whole ``signoff run
+signoff/umabias.toml`` that ``.ci/run`` made on a clean clone of commit 5543c28 on 2026-12-24
+(called the CI run below). Minimum and maximum are taken over the typical, slow, fast and
+crossing corners, and over the 30 mismatch samples where a row has them. The corners are typical
+(tt, 1.2 V, 27 C), slow (ss, wcs rppd, MIM and HBT, 1.14 V, 0 C), fast (ff, bcs, 1.32 V, 85 C)
+and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
+
+* extracted layout: the drawn core from its extracted netlist (capacitance only), with the other
+  blocks on their schematics;
+* schematic: the block's schematic alone;
+* model: the Verilog-A model with parameters fitted at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 8 8 8 8 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - View
+   * - Output current after calibration
+     - every output, each corner without mismatch
+     - 99.1
+     - 99.3
+     - 99.8
+     - uA
+     - extracted layout
+   * - Output error after calibration
+     - worst output, 30 mismatch samples at slow and 30 at fast, comparator offset of the same
+       sample
+     -
+     -
+     - 1.68
+     - %
+     - extracted layout
+   * - Calibration time
+     - clock cycles from ``vdd`` passing 1.14 V to ``done``, 4 MHz
+     - 36
+     - 36
+     - 36
+     - cycles
+     - extracted layout
+   * - Output at code 0
+     - each corner, and 30 samples at slow and fast
+     - 48.6
+     - 64.6
+     - 94.8
+     - uA
+     - extracted layout
+   * - Output at code 63
+     - each corner, and 30 samples at slow and fast
+     - 101.8
+     - 135.1
+     - 196.9
+     - uA
+     - extracted layout
+   * - Step of one code
+     - 30 samples at slow and fast
+     - 0.56
+     -
+     - 1.87
+     - %
+     - extracted layout
+   * - Error before trim, at the reset code
+     - 30 samples at slow and fast
+     - 12.0
+     -
+     - 45.5
+     - %
+     - extracted layout
+   * - Spread of the eight outputs about their mean
+     - 30 samples at slow and fast
+     - 0.20
+     -
+     - 0.91
+     - %
+     - extracted layout
+   * - I(85 C) / I(0 C)
+     - reset code, each corner
+     - 1.342
+     - 1.352
+     - 1.359
+     -
+     - extracted layout
+   * - Output change, node from 0.5 V to ``vdd``
+     - code found at 0 C, each corner at 0 C and 85 C
+     -
+     - 0.53
+     - 0.59
+     - %
+     - extracted layout
+   * - Output change, ``vdd`` from 1.14 V to 1.32 V
+     - code found at 0 C, each corner at 0 C and 85 C, trim inputs from a fixed 1.2 V rail
+     -
+     - 0.69
+     - 0.73
+     - %
+     - extracted layout
+   * - Supply current after calibration
+     - delivered outputs excluded, replica off
+     - 72.6
+     - 73.1
+     - 73.2
+     - uA
+     - extracted layout
+   * - Loop phase margin
+     - reset code, each corner
+     - 73.0
+     - 76.5
+     - 79.1
+     - degrees
+     - extracted layout
+   * - Loop unity-gain frequency
+     - reset code, each corner
+     - 2.46
+     - 3.04
+     - 3.82
+     - MHz
+     - extracted layout
+   * - Comparator offset
+     - sigma of 30 samples at slow
+     -
+     - 1.11
+     -
+     - mV
+     - schematic
+   * - Core branch current at the end of the settling wait
+     - 1 us and 100 us supply ramps, each corner, and 30 samples at slow
+     - 15.4
+     - 20.1
+     - 26.7
+     - uA
+     - extracted layout
+   * - Model against transistors
+     - worst of 64 codes and every output, each corner
+     -
+     - 0.45
+     - 0.84
+     - %
+     - model
+   * - Core area
+     - ``umabias_core`` as drawn
+     -
+     - 7565.5
+     -
+     - um²
+     - extracted layout
+
+The mismatch samples at slow and fast use the DC code sweeps of the ``trim`` bench and replay
+the search on them with the comparator offset of the same sample. The calibrated currents at
+each corner come from one transient of the whole circuit with the logic in d_cosim
+(``calibrate``). The output changes use the code that the search finds at 0 C, read at 0 C and
+at 85 C, so a tile that calibrates cold and warms up is covered.
+
+The trim inputs must be driven from a fixed 1.2 V logic rail, as every bench does. With their
+drivers on ``vdd`` the switches' on-resistance moves with the supply, and a review deck read
+0.97% to 1.11% for the line change at the slow corner (the design review, R14).
+
+Start-up
+--------
+
+The core carries no current until the supply reaches about 1.1 V, and then the start-up cell
+pulls the bases up until the core current flows. On a 1 us ramp the core current overshoots
+before the loop takes over, and it settles within 2% within 0.19 us of the supply passing
+1.14 V. The overshoot of the core current (``startup.overshoot_pct``, the worse of a 1 us and a
+100 us ramp) is 52% at typical, 80% at slow, 15% at fast and 18% at the crossing in the CI run,
+and a review deck found 106% at ss, 1.32 V and 0 C (the design review, R18). The outputs follow
+it through the mirror, slowed by the sinks' gate capacitance on ``nbias``. In the calibrate transient at typical
+they rise to 103 uA at most, within 0.3 us of the end of the 2 us ramp. The outputs are not
+valid before ``done``, and a lane should not depend on them until then.
+
+.. image:: datasheet_startup.png
+
+Noise
+-----
+
+The output noise is an estimate from ngspice's ``.noise``, because ngspice has no periodic
+noise analysis and its devices are silent in transient. It is the short-circuit noise current of
+out0 held at 0.8 V, with the comparator idle and the replica off, at the reset code (42), where
+the outputs carry 82 uA (slow) to 134 uA (fast). The figures come from ``signoff sim
+signoff/umabias.toml noise --corner typical,slow,fast,crossing --samples 0`` at commit 5543c28,
+since no row reads them and the CI run leaves the bench out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Typical
+     - Slow
+     - Fast
+     - Crossing
+   * - Density at 1 kHz (pA per root Hz)
+     - 322
+     - 294
+     - 377
+     - 388
+   * - Density at 1 MHz (pA per root Hz)
+     - 38.7
+     - 34.8
+     - 43.7
+     - 43.0
+   * - Total from 10 Hz to 1 GHz (nA rms)
+     - 169
+     - 153
+     - 193
+     - 190
+   * - Total from 10 kHz to 1 GHz (nA rms)
+     - 166
+     - 151
+     - 190
+     - 188
+
+That is about 0.17% rms of the output current. The same bench checks that the kit's rppd
+resistors make noise. One core unit gives 1.0006 to 1.0010 times the noise power of a plain
+4kT/R resistor of its value at the four corners (``unit_ratio``), so the emitter resistor's noise is in the
+estimate.
+
+Model
+-----
+
+``model/umabias.va`` gives every output and the replica from the trim pins, the temperature and
+the supply. The pair voltage is eta (kT/q) ln 8 + V_os over the emitter resistor of the code,
+R_E = (R_max - code R_u + R_sw)(1 + tc1 dT + tc2 dT²), times the mirror's gain of five with its
+small code dependence, a linear supply term and the sinks' output conductance and knee. The
+``model`` bench fits these from block runs at each corner (the core loop over every code at
+three temperatures and two supplies, the mirror with one sink, and the output node sweeps), and
+compares the model with the whole circuit over all 64 codes. The model's defaults are the
+typical corner's fit. ``make sweeps`` runs it over every code at seven temperatures from 0 C to
+85 C and four supplies at the three locked corners, in ``doc/sweeps/sweeps.rst`` (run from commit
+5543c28).
+
+.. image:: datasheet_code.png
+
+.. image:: sweeps/sweeps_temperature.png
+
+The search logic passes its bench around the model (84 cases and the Icarus checks, no failure)
+and its reset test in Icarus (no output unknown after reset), and the stock OpenROAD flow places
+and routes it on sg13g2_stdcell with no violation. Its worst setup slack is 123.1 ns and its
+worst hold slack 0.206 ns at the slow and fast Liberty corners with a 5% derate, at 4 MHz, in the
+CI run.
+
+The drawn core:
+
+.. image:: umabias_core_layout.png
+
+Sharing the calibration with a later bank
+-----------------------------------------
+
+Every current mirrored from the ``nbias`` and ``ncas`` lines carries the trim. A later bank of
+sinks on those lines is calibrated with the outputs and needs no search of its own, but its
+current follows absolute temperature like theirs. Each extra leg adds its gate capacitance to
+``nbias`` (about 1.2 pF a leg of five bottom units, estimated from the gate area), which slows the settling of each trial
+code, so a large bank should take its lines through its own copy of the mirror.
+
+A bank of constant currents could share the calibration by adding, to a copy of the trimmed
+PTAT current, a CTAT current made from a base-emitter voltage of the core over a second rppd
+string switched by the same code in proportion to R_E. The code then cancels the rppd sheet
+resistance in both parts, which is the largest term across the corners (234 to 286 ohm per
+square). It does not cancel the part of the code that corrects the pair's own spread (the HBT
+areas and the OTA's offset, about 4% sigma), which the CTAT part would take on as an error. Such
+a bank is neither designed nor simulated here.

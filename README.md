@@ -46,39 +46,53 @@ rules (smallest space beside a wide line: 0.25 um on Metal2, against 0.24 um) on
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/umabias.toml` from a clean clone on
-2026-12-24, the run that `.ci/run` makes (19 min 32 s on 8 cores for the whole CI, with umabias_core.toml ending in SIGNOFF PASS). The core is
-simulated from its extracted layout (capacitance only) and the other blocks from their schematics.
-Mismatch rows use 30 fixed-seed samples. The corners are typical (tt, 1.2 V, 27 C), slow (ss,
-wcs passives and HBTs, 1.14 V, 0 C), fast (ff, bcs passives and HBTs, 1.32 V, 85 C), and our own
-crossing (ss, bcs passives and HBTs, 1.14 V, 85 C), where every row without a corner list runs.
+The datasheet for a lane-tile integrator is `doc/datasheet.rst`.
+
+Every figure below comes from one whole `signoff run signoff/umabias.toml` from a clean clone of
+commit 5543c28 on 2026-12-24, the run that `.ci/run` makes (28 min 24 s on 8 cores for the whole
+CI, with both configurations ending in SIGNOFF PASS and the three planted faults of umabias.toml
+caught). The core is simulated from its extracted layout (capacitance only) and the other blocks
+from their schematics. Mismatch rows use 30 fixed-seed samples. The corners are typical (tt,
+1.2 V, 27 C), slow (ss, wcs passives and HBTs, 1.14 V, 0 C), fast (ff, bcs passives and HBTs,
+1.32 V, 85 C), and our own crossing (ss, bcs passives and HBTs, 1.14 V, 85 C), where every row
+without a corner list runs.
 
 | Row | Limit | Typical | Slow | Fast | Crossing | Status |
 |---|---|---|---|---|---|---|
-| Worst output error after calibration (`calibrate.err_pct`) | at most 3% | 0.14% | 0.87% | 0.12% | 0.08% | met |
+| Worst output error after calibration (`calibrate.err_pct`) | at most 3% | 0.71% | 0.90% | 0.16% | 0.29% | met |
 | Calibration time (`calibrate.cal_cycles`) | at most 40 cycles | 36 | 36 | 36 | 36 | met |
-| Calibrated code (`calibrate.code`) | | 41 | 55 | 13 | 14 | |
-| Supply current after calibration (`calibrate.idd_ua`) | at most 150 uA at typical | 70.0 uA | 69.8 uA | 69.5 uA | 69.8 uA | met |
-| Worst output error, mismatch run (`trim.err_pct`) | at most 3% | | 0.35% to 2.26% | 0.31% to 1.58% | | met |
-| Error before trim, mismatch run (`trim.untrimmed_pct`) | reported only | | 10.5% to 24.4% | 25.7% to 47.3% | | |
-| Output at code 0, mismatch run (`trim.weakest_ua`) | at most 100 uA | | 49.6 to 59.0 uA | 82.7 to 96.6 uA | | met |
-| Output at code 63, mismatch run (`trim.strongest_ua`) | at least 100 uA | | 102.8 to 121.3 uA | 168.6 to 198.6 uA | | met |
-| Spread of the eight outputs, mismatch run (`trim.spread_pct`) | at most 1.5% (stretch 0.8%) | | 0.27% to 0.77% | 0.21% to 0.61% | | met, stretch met |
+| Calibrated code (`calibrate.code`) | | 42 | 56 | 15 | 15 | |
+| Supply current after calibration (`calibrate.idd_ua`) | at most 150 uA at typical | 73.1 uA | 73.2 uA | 72.9 uA | 72.6 uA | met |
+| Worst output error, mismatch run (`trim.err_pct`) | at most 3% | | 0.47% to 1.66% | 0.47% to 1.68% | | met |
+| Error before trim, mismatch run (`trim.untrimmed_pct`) | reported only | | 12.0% to 25.6% | 23.9% to 45.5% | | |
+| Output at code 0, mismatch run (`trim.weakest_ua`) | at most 100 uA | | 48.6 to 57.1 uA | 81.2 to 94.8 uA | | met |
+| Output at code 63, mismatch run (`trim.strongest_ua`) | at least 100 uA | | 101.8 to 120.1 uA | 167.1 to 196.9 uA | | met |
+| Spread of the eight outputs, mismatch run (`trim.spread_pct`) | at most 1.5% (stretch 0.8%) | | 0.24% to 0.91% | 0.20% to 0.73% | | met, stretch missed in 1 sample |
 | Comparator offset sigma, mismatch run (`comparator.offset_mv`) | at most 2 mV | | 1.11 mV | | | met |
 | Branch current at the end of the settling wait (`startup.core_ua`) | at least 10 uA | 20.1 uA | 16.6 uA (15.4 uA worst sample) | 26.6 uA | 26.7 uA | met |
-| Start-up overshoot of the core current (`startup.overshoot_pct`) | reported only | 21% | 42% | 3% | 2% | |
+| Start-up overshoot of the core current (`startup.overshoot_pct`) | reported only | 52% | 80% | 15% | 18% | |
 | Error after release from the collapsed and the zero state (`recovery.error_pct`) | at most 1% | below 1e-6 % | below 1e-6 % | below 1e-6 % | below 1e-6 % | met |
-| I(85 C) / I(0 C) at the reset code (`tempco.ratio`) | 1.20 to 1.42 | 1.337 | 1.329 | 1.343 | 1.341 | met |
-| Output change from 0.5 V to the supply (`output.load_pct`) | at most 1% | 0.54% | 0.51% | 0.60% | 0.51% | met |
+| I(85 C) / I(0 C) at the reset code (`tempco.ratio`) | 1.20 to 1.42 | 1.352 | 1.342 | 1.359 | 1.352 | met |
+| Output change from 0.5 V to the supply (`output.load_pct`) | at most 1% | 0.53% | 0.50% | 0.59% | 0.50% | met |
 | The same at 85 C after a 0 C calibration (`output.load_hot_pct`) | at most 1% | | 0.47% | | | met |
-| Output change from 1.14 V to 1.32 V (`output.line_pct`) | at most 1% | 1.29% | 1.39% | 1.21% | 1.26% | missed, pending |
-| Loop phase margin (`loop.pm_deg`) | at least 55 degrees | 76.5 | 79.1 | 73.1 | 73.6 | met |
-| Loop unity-gain frequency (`loop.ugf_hz`) | | 3.06 MHz | 2.48 MHz | 3.83 MHz | 3.83 MHz | |
-| Verilog-A model against the transistors, logic bench, reset test, OpenROAD flow | | | | | | not built, pending |
+| Output change from 1.14 V to 1.32 V (`output.line_pct`) | at most 1% | 0.69% | 0.73% | 0.66% | 0.65% | met |
+| Loop phase margin (`loop.pm_deg`) | at least 55 degrees | 76.5 | 79.1 | 73.0 | 73.4 | met |
+| Loop unity-gain frequency (`loop.ugf_hz`) | | 3.04 MHz | 2.46 MHz | 3.81 MHz | 3.82 MHz | |
+| Verilog-A model against the transistors, all 64 codes and every output (`model.err_pct`) | at most 1% | 0.45% | 0.50% | 0.84% | 0.59% | met |
+| Failed cases of the logic bench around the model (`logic.failures`) | none | 0 of 84 cases and the Icarus checks | | | | met |
+| Unknown outputs after reset in Icarus (`logic.unknown_outputs`) | none | 0 | | | | met |
+| Routing and DRC violations after the OpenROAD flow (`flow.violations`) | none | 0 | | | | met |
+| Worst setup slack, slow and fast Liberty corners, 5% derate (`flow.setup_slack_ns`) | at least 0 ns | 123.1 ns | | | | met |
+| Worst hold slack, slow and fast Liberty corners, 5% derate (`flow.hold_slack_ns`) | at least 0 ns | 0.206 ns | | | | met |
 
 The fast-corner mismatch columns are the project row `reach_weak_fast` and the other figures of
-the same 30-sample `trim` run. The trim span is balanced: the worst margins are 3.4% at code 0
-(fast) and 2.8% at code 63 (slow).
+the same 30-sample `trim` run. The worst margins of the trim span are 5.3% at code 0 (fast) and
+1.8% at code 63 (slow). The logic and flow figures come from the model and the RTL, which no
+analog corner bears on, so they stand under typical. The flow's KLayout run also reports 15
+chip-level density errors (global density and the 800 um window coverage), which a 130 um block
+cannot meet before the chip's own fill. The flow bench prints their count and leaves them out of
+`violations`, and counts every other rule. The flow's `make lvs` fails as installed and is not
+run.
 
 The drawn core's own configuration gives, on its extracted netlist, `core.ratio` (I(85 C) /
 I(0 C) of a core branch at the reset code, limit 1.20 to 1.42) of 1.3345 at typical, 1.3279 at
@@ -93,15 +107,16 @@ the `startup` bench (extracted core):
 | `vb` | 0.727 V | 0.761 V | 0.657 V | 0.658 V |
 | `c1` | 0.614 V | 0.525 V | 0.756 V | 0.471 V |
 | `c2` | 0.613 V | 0.524 V | 0.757 V | 0.472 V |
-| Branch current | 20.06 uA | 16.63 uA | 26.59 uA | 26.70 uA |
+| Branch current | 20.07 uA | 16.65 uA | 26.60 uA | 26.73 uA |
 
 Every bench was also run once at nine crossings of the ranges (slow and cold at 1.32 V, fast at
 1.14 V cold and hot, and passives and HBTs against the transistors both ways, cold and hot).
 `doc/crossings.rst` records every figure, the command that made it and every failure.
 
 The calibration transient at the typical corner, from the same run (extracted core), is below.
-The core starts as the supply ramp ends and overshoots to about 150 uA at the outputs, the replica
-turns on after the reset synchroniser, and each trial code settles before its strobe. The replica
+The core starts as the supply ramp ends and the outputs rise to 103 uA within 0.3 us (the spike at
+t = 0 is the bench's initial operating point with the supply at zero, one sample wide), the
+replica turns on after the reset synchroniser, and each trial code settles before its strobe. The replica
 turns off with the final code, the outputs recover from the dip, and `done` rises two cycles
 later.
 
@@ -115,9 +130,13 @@ make layout   # writes build/layout/umabias_core.gds from layout/umabias_core.py
 make test     # pytest, our own rule script on the drawn core, then signoff run on every
               # configuration in signoff/, then signoff/pending
 make crossings  # outside CI: every bench once at the crossings, written to doc/crossings.rst
+make sweeps     # outside CI: the model bench at three corners, then the model over every code,
+                # temperature and supply, written to doc/sweeps/
+make flow       # the OpenROAD flow of the search logic alone, into build/flow
 ```
 
-`make plots` redraws `doc/calibrate_typical.png` from the last typical calibrate run, and
+`make plots` redraws `doc/calibrate_typical.png` and the datasheet's curves from the last whole
+signoff run (`RUN=` names another run's spec folder), and
 `$PYTHON_EXE scripts/plot_layout.py` draws `doc/umabias_core_layout.png` from the GDS.
 
 ## Sign-off
@@ -126,10 +145,12 @@ The project needs the `signoff` command, installed on the machine (`signoff help
 manual). `signoff run signoff/umabias.toml` runs every bench at the typical, slow and fast corners
 and at our own crossing corner, and the 30-sample mismatch runs, with the core extracted from its
 layout, and judges each figure against the specification's locked limits in
-`signoff/umabias.limits.toml` and our own rows. `signoff run signoff/umabias_core.toml` checks
-the drawn core (DRC, LVS, extraction, its planted layout fault) and runs its row against
-`signoff/umabias_core.limits.toml`, and ends in `SIGNOFF PASS`. Its last line is the verdict. Only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which
+`signoff/umabias.limits.toml` and our own rows. It also plants three faults in copies of the
+project (a sink of four bottom units, the comparator's inputs swapped, and the replica left on
+after the final code) and requires each to fail its row. `signoff run signoff/umabias_core.toml`
+checks the drawn core (DRC, LVS, extraction, its planted layout fault) and runs its row against
+`signoff/umabias_core.limits.toml`. Both end in `SIGNOFF PASS`. The last line of each is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which
 lists each unmet row with its reason and best figure, and each part that is not built yet.
 `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
@@ -147,7 +168,7 @@ lists each unmet row with its reason and best figure, and each part that is not 
 | `scripts/` | Plotting, and `crossings.py`, which writes `doc/crossings.rst` |
 | `signoff/` | The locked limits, the configurations `umabias.toml` and `umabias_core.toml`, and the pending list |
 | `tests/` | pytest; `faults/` holds the planted faults as patches |
-| `doc/` | Design review, design failure notes, the crossings record and plots |
+| `doc/` | The datasheet `datasheet.rst`, the design review, design failure notes, the crossings record, the model sweeps and plots |
 
 ## Packages
 
