@@ -75,11 +75,11 @@ def benches():
     return [name for name in names if name not in LEFT_OUT]
 
 
-def revision():
+def revision(tool="crossings"):
     """The commit that the benches run from, marked dirty where the tree differs from it."""
     result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0 or not result.stdout.strip():
-        raise SystemExit("crossings: git can't name the commit that the benches run from")
+        raise SystemExit(f"{tool}: git can't name the commit that the benches run from")
     return result.stdout.strip()
 
 

@@ -14,7 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
+from crossings import revision  # noqa: E402
 from measure import model_fit  # noqa: E402
 from seeded import NO_FALLBACK, read_columns  # noqa: E402
 from trim import reset_code  # noqa: E402
@@ -123,14 +125,6 @@ def rst_table(header, rows):
     return body + [rule]
 
 
-def revision():
-    """The commit that the run starts from, marked dirty where the tree differs from it."""
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0 or not result.stdout.strip():
-        raise SystemExit("sweeps: git can't name the commit that the run starts from")
-    return result.stdout.strip()
-
-
 def write_rst(path, results, failures, commit):
     cold, room, hot = TEMPERATURES.index(0), TEMPERATURES.index(27), TEMPERATURES.index(85)
     nominal = SUPPLIES.index(1.2)
@@ -228,7 +222,7 @@ def main():
     parser.add_argument("--doc", default="doc/sweeps")
     args = parser.parse_args()
     build, doc = ROOT / args.build, ROOT / args.doc
-    commit = revision()
+    commit = revision("sweeps")
     build.mkdir(parents=True, exist_ok=True)
     doc.mkdir(parents=True, exist_ok=True)
 
