@@ -324,8 +324,9 @@ The core carries no current until the supply reaches about 1.1 V, and then the s
 pulls the bases up until the core current flows. On a 1 us ramp the core current overshoots
 before the loop takes over, and it settles within 2% within 0.19 us of the supply passing
 1.14 V. The overshoot of the core current (``startup.overshoot_pct``, the worse of a 1 us and a
-100 us ramp) is 52% at typical, 80% at slow, 15% at fast and 18% at the crossing in the CI run,
-and a review deck found 106% at ss, 1.32 V and 0 C (the design review, R18). The outputs follow
+100 us ramp) is 52% at typical, 80% at slow, 15% at fast and 18% at the crossing in the CI run.
+The largest in the crossings record (``doc/crossings.rst``, commit 40c0968) is 106% at ss, wcs,
+1.32 V and 0 C. The outputs follow
 it through the mirror, slowed by the sinks' gate capacitance on ``nbias``. In the calibrate transient at typical
 they rise to 103 uA at most, within 0.3 us of the end of the 2 us ramp. The outputs are not
 valid before ``done``, and a lane should not depend on them until then.

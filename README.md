@@ -111,7 +111,9 @@ the `startup` bench (extracted core):
 
 Every bench was also run once at nine crossings of the ranges (slow and cold at 1.32 V, fast at
 1.14 V cold and hot, and passives and HBTs against the transistors both ways, cold and hot).
-`doc/crossings.rst` records every figure, the command that made it and every failure.
+`doc/crossings.rst` records every figure, the command that made it and every failure (run from
+commit 40c0968). Every row met there; the worst line change was 0.74% (ff, wcs, 1.32 V, 0 C) and
+the largest start-up overshoot of the core 106% (ss, wcs, 1.32 V, 0 C).
 
 The calibration transient at the typical corner, from the same run (extracted core), is below.
 The core starts as the supply ramp ends and the outputs rise to 103 uA within 0.3 us (the spike at
