@@ -51,7 +51,8 @@ The datasheet for a lane-tile integrator is `doc/datasheet.rst`.
 Every figure below comes from one whole `signoff run signoff/umabias.toml` from a clean clone of
 commit 5543c28 on 2026-12-24, the run that `.ci/run` makes (28 min 24 s on 8 cores for the whole
 CI, with both configurations ending in SIGNOFF PASS and the three planted faults of umabias.toml
-caught). The core is simulated from its extracted layout (capacitance only) and the other blocks
+caught). The CI run of commit 292e5d8, after the comment, document and record changes, gave every
+figure of the table the same (28 min 24 s). The core is simulated from its extracted layout (capacitance only) and the other blocks
 from their schematics. Mismatch rows use 30 fixed-seed samples. The corners are typical (tt,
 1.2 V, 27 C), slow (ss, wcs passives and HBTs, 1.14 V, 0 C), fast (ff, bcs passives and HBTs,
 1.32 V, 85 C), and our own crossing (ss, bcs passives and HBTs, 1.14 V, 85 C), where every row
