@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from measure.logic_checks import (CODES, SIGNALS, TRIM, best_code, judge, parse_reset_log, pin_volts,  # noqa: E402
                                   read_waves)
-from seeded import NO_FALLBACK, OSDI, failed, kit, read_columns, stdcells  # noqa: E402
+from seeded import compile_va, failed, read_columns, spiceinit, stdcells  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "logic_cases.csv"
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
@@ -75,28 +75,7 @@ def build_library(folder):
 
 
 def build_osdi(folder):
-    compiler = tool("openvaf")
-    built = []
-    for name in ["umabias", "umabias_comparator"]:
-        source = ROOT / "model" / f"{name}.va"
-        if not source.is_file():
-            fail(f"{source} is missing")
-        target = folder / f"{name}.osdi"
-        target.unlink(missing_ok=True)
-        code, _ = command([compiler, str(source), "-o", str(target)], folder, f"openvaf_{name}.log")
-        if code != 0 or not target.is_file():
-            fail(f"openvaf failed on {source}, see {folder / f'openvaf_{name}.log'}")
-        built.append(target)
-    return built
-
-
-def write_spiceinit(folder, osdi):
-    models = kit() / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {models / name}" for name in OSDI]
-    lines += [f"osdi {path}" for path in osdi]
-    lines.append(NO_FALLBACK)
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return [compile_va(ROOT / "model" / f"{name}.va", folder, "logic") for name in ["umabias", "umabias_comparator"]]
 
 
 def ngspice(folder, init, name, body):
@@ -355,7 +334,7 @@ def main():
     reset_counts, unknown_names = reset_test(folder / "reset")
     cases = read_cases(CASES)
     library = build_library(folder)
-    write_spiceinit(folder, build_osdi(folder))
+    spiceinit(folder, build_osdi(folder))
     prepare_cases(folder, folder, header, cases)
 
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
 from measure import model_fit  # noqa: E402
-from seeded import NO_FALLBACK, at_temperature, node_values, read_columns, run, settle, spiceinit  # noqa: E402
+from seeded import NO_FALLBACK, at_temperature, compile_va, node_values, read_columns, run, settle, spiceinit  # noqa: E402
+from trim import gray, read_segment, restarted  # noqa: E402
 
 CODES = 64
 OUTPUTS = 8
@@ -36,10 +36,6 @@ COLLECTOR_SPLIT = 0.01
 
 def fail(message):
     raise SystemExit(f"{BENCH}: {message}")
-
-
-def gray(step):
-    return step ^ (step >> 1)
 
 
 def code_lines(step, level=LOGIC):
@@ -111,24 +107,6 @@ def sweep_deck(title, lines, first, last, seeds, columns, data, gmin):
     return "\n".join(body)
 
 
-def read_rows(path, columns, first, last):
-    """Rows by step of the points that a sweep segment solved, in order from its first step."""
-    try:
-        data = read_columns(path, columns)
-    except FileNotFoundError:
-        return {}
-    except ValueError as error:
-        if "no data rows" in str(error):
-            return {}
-        fail(str(error))
-    direction = 1 if last >= first else -1
-    steps = np.arange(first, last + direction, direction)
-    solved = data["v(step)"].size
-    if solved > steps.size or not np.allclose(data["v(step)"], steps[:solved], atol=1e-6):
-        fail(f"{path} holds steps that the sweep from {first} to {last} never visits")
-    return {int(step): [data[name][row] for name in columns[1:]] for row, step in enumerate(steps[:solved])}
-
-
 # A segment is tried at the trim bench's lowered gmin first. At the crossing corner the first
 # point then fails on the drawn core's idle dummies, where a gmin of 1e-14 or the default solves
 # it. There the two sweeps agreed within 1e-5 of the current.
@@ -143,7 +121,7 @@ def segment(folder, name, lines, columns, seed_node, first, last):
         (folder / f"{deck}.txt").unlink(missing_ok=True)
         run(folder, deck, sweep_deck(name, lines(first, False), first, last, seeds, columns, f"{deck}.txt", gmin),
             check=False, bench=BENCH)
-        found = read_rows(folder / f"{deck}.txt", columns, first, last)
+        found = read_segment(folder / f"{deck}.txt", first, last, columns, BENCH)
         if found:
             break
     node, column = seed_node
@@ -154,19 +132,8 @@ def segment(folder, name, lines, columns, seed_node, first, last):
 
 def swept(folder, name, lines, columns, seed_node, limit=24):
     """Rows by code of a Gray-ordered sweep, started again from a fresh start-up where a segment stops."""
-    rows, queue, tried = {}, [(0, CODES - 1)], set()
-    while queue:
-        first, last = queue.pop(0)
-        if (first, last) in tried or len(tried) >= limit:
-            fail(f"{name}: the sweep from step {first} to {last} does not converge")
-        tried.add((first, last))
-        found = segment(folder, name, lines, columns, seed_node, first, last)
-        rows.update(found)
-        direction = 1 if last >= first else -1
-        if len(found) == abs(last - first) + 1:
-            continue
-        queue.append((first + len(found) * direction, last) if found else (last, first))
-    return rows
+    return restarted(lambda first, last: segment(folder, name, lines, columns, seed_node, first, last), limit,
+                     f"{BENCH}: {name}")
 
 
 def by_code(name, rows):
@@ -216,16 +183,6 @@ def node_run(folder, header, cells, supply, temp, gate, name="node"):
 
 # The Verilog-A model and the whole circuit
 
-def compile_model(folder):
-    target = folder / "umabias.osdi"
-    target.unlink(missing_ok=True)
-    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
-    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not target.is_file():
-        fail(f"openvaf failed on {SOURCE} (exit {result.returncode}), see {folder / 'openvaf.log'}")
-    return target
-
-
 def model_netlist(header, params):
     """The trim bench's loads and pin around umabias_va in place of the macro."""
     def lines(step, ramp):
@@ -249,9 +206,7 @@ MODEL_COLUMNS = ["v(step)", "v(rext)"] + [f"i(vmeas{index})" for index in range(
 def model_run(folder, header, osdi, params):
     """Pin voltage and output currents by code from the model."""
     folder.mkdir(exist_ok=True)
-    spiceinit(folder)
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write(f"osdi {osdi}\n")
+    spiceinit(folder, [osdi])
     data = by_code("model", swept(folder, "model", model_netlist(header, params), MODEL_COLUMNS, ("rext", "v(rext)")))
     return data[:, 0], data[:, 1:]
 
@@ -344,7 +299,7 @@ def main():
     if not re.search(r"^\s*\S+\s+e2\s", Path(cells).read_text(), re.MULTILINE):
         fail(f"{cells} has no net e2 inside umabias_core, so the pair voltage cannot be read")
     spiceinit(folder)
-    osdi = compile_model(folder)
+    osdi = compile_va(SOURCE, folder, BENCH)
 
     try:
         params, chain_pct, supply_pct = fit(folder, header, cells, supply, temp)

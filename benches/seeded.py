@@ -3,6 +3,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -39,12 +40,31 @@ def stdcells():
     return kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
-def spiceinit(folder):
+def spiceinit(folder, osdi=()):
+    """ngspice's start-up file: one thread, the kit's OSDI models and our own, no fallback."""
     models = kit() / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {models / name}" for name in OSDI]
+    lines += [f"osdi {path}" for path in osdi]
     lines.append(NO_FALLBACK)
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def compile_va(source, folder, bench="bench"):
+    """OSDI file of a Verilog-A source, built by OpenVAF into folder, its log beside it."""
+    source, folder = Path(source), Path(folder)
+    if not shutil.which("openvaf"):
+        raise SystemExit(f"{bench}: openvaf is not installed")
+    if not source.is_file():
+        raise SystemExit(f"{bench}: {source} is missing")
+    target = folder / f"{source.stem}.osdi"
+    log = folder / f"openvaf_{source.stem}.log"
+    target.unlink(missing_ok=True)
+    result = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not target.is_file():
+        raise SystemExit(f"{bench}: openvaf failed on {source} (exit {result.returncode}), see {log}")
+    return target
 
 
 def failed(log, returncode=0):

@@ -100,22 +100,25 @@ def gray(index):
 SWEEP_NAMES = ["v(step)", "v(rext)"] + [f"i(vmeas{index})" for index in range(OUTPUTS)]
 
 
-def read_segment(path, first, last):
-    """Rows by step of the points that a sweep segment solved, in order from its first step."""
+def read_segment(path, first, last, names=SWEEP_NAMES, bench="trim"):
+    """Rows by step of the points that a sweep segment solved, in order from its first step.
+
+    names starts with v(step), and each row holds the other columns in their order.
+    """
     try:
-        data = read_columns(path, SWEEP_NAMES)
+        data = read_columns(path, names)
     except FileNotFoundError:
         return {}
     except ValueError as error:
         if "no data rows" in str(error):
             return {}
-        raise SystemExit(f"trim: {error}") from None
+        raise SystemExit(f"{bench}: {error}") from None
     direction = 1 if last >= first else -1
     steps = np.arange(first, last + direction, direction)
     solved = data["v(step)"].size
     if solved > steps.size or not np.allclose(data["v(step)"], steps[:solved], atol=1e-6):
-        raise SystemExit(f"trim: {path} holds steps that the sweep from {first} to {last} never visits")
-    return {int(step): [data[name][row] for name in SWEEP_NAMES[1:]] for row, step in enumerate(steps[:solved])}
+        raise SystemExit(f"{bench}: {path} holds steps that the sweep from {first} to {last} never visits")
+    return {int(step): [data[name][row] for name in names[1:]] for row, step in enumerate(steps[:solved])}
 
 
 def segment(folder, header, cells, first, last):
@@ -130,20 +133,21 @@ def segment(folder, header, cells, first, last):
     return rows
 
 
-def sweep(folder, header, cells, limit=24):
+def restarted(solve, limit=24, bench="trim"):
     """Sweep every step, starting again from a fresh start-up where a segment stops.
 
-    Each point is solved by Newton from the point before, and a point that fails ends its
-    segment. The rest of the segment is then swept from a start-up at that step, or from its
-    other end where a segment's first point fails.
+    solve(first, last) sweeps one segment from a start-up at its first step and returns the
+    rows it solved. Each point is solved by Newton from the point before, and a point that
+    fails ends its segment. The rest of the segment is then swept from a start-up at that
+    step, or from its other end where a segment's first point fails.
     """
     rows, queue, tried = {}, [(0, CODES - 1)], set()
     while queue:
         first, last = queue.pop(0)
         if (first, last) in tried or len(tried) >= limit:
-            raise SystemExit(f"trim: the sweep from step {first} to {last} does not converge")
+            raise SystemExit(f"{bench}: the sweep from step {first} to {last} does not converge")
         tried.add((first, last))
-        found = segment(folder, header, cells, first, last)
+        found = solve(first, last)
         rows.update(found)
         direction = 1 if last >= first else -1
         if len(found) == abs(last - first) + 1:
@@ -153,6 +157,10 @@ def sweep(folder, header, cells, limit=24):
         else:
             queue.append((last, first))
     return rows
+
+
+def sweep(folder, header, cells, limit=24):
+    return restarted(lambda first, last: segment(folder, header, cells, first, last), limit)
 
 
 def suspects(currents, low=0.3, high=2.0, span=3):

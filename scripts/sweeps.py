@@ -2,7 +2,6 @@
 """The Verilog-A model over every code by temperature and supply, fitted at each locked corner."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -18,7 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from crossings import revision  # noqa: E402
 from measure import model_fit  # noqa: E402
-from seeded import NO_FALLBACK, read_columns  # noqa: E402
+from seeded import NO_FALLBACK, compile_va, read_columns, run, spiceinit  # noqa: E402
 from trim import reset_code  # noqa: E402
 
 CONFIG = "signoff/umabias.toml"
@@ -53,16 +52,6 @@ def fitted(corner, build):
     return values, None
 
 
-def compile_model(build):
-    target = build / "umabias.osdi"
-    target.unlink(missing_ok=True)
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "umabias.va"), "-o", str(target)], capture_output=True,
-                            text=True)
-    if result.returncode != 0 or not target.is_file():
-        raise SystemExit(f"sweeps: openvaf failed\n{result.stdout}{result.stderr}")
-    return target
-
-
 def deck(params, temp, supply):
     """Every node is held by a source, so each point is solved without a search."""
     lines = [f"model sweep at {temp} C and {supply} V", f"vdd vdd 0 {supply}", "vstep step 0 0"]
@@ -83,17 +72,12 @@ def deck(params, temp, supply):
 def model_sweep(folder, osdi, params):
     """out0's current in uA by temperature, supply and code."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    spiceinit(folder, [osdi])
     table = np.zeros((len(TEMPERATURES), len(SUPPLIES), CODES))
     for row, temp in enumerate(TEMPERATURES):
         for column, supply in enumerate(SUPPLIES):
             (folder / "sweep.txt").unlink(missing_ok=True)
-            (folder / "sweep.sp").write_text(deck(params, temp, supply))
-            result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
-                                    env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-            if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr,
-                                                   re.IGNORECASE | re.MULTILINE):
-                raise SystemExit(f"sweeps: ngspice failed at {temp} C and {supply} V in {folder}")
+            run(folder, "sweep", deck(params, temp, supply), bench=f"sweeps at {temp} C and {supply} V")
             data = read_columns(folder / "sweep.txt", ["v(step)", "i(vout0)"])
             if not np.allclose(data["v(step)"], np.arange(CODES)):
                 raise SystemExit(f"sweeps: the sweep at {temp} C and {supply} V skipped codes")
@@ -230,7 +214,7 @@ def main():
         runs = dict(zip(CORNERS, pool.map(lambda corner: fitted(corner, build), CORNERS)))
     failures = {corner: reason for corner, (_, reason) in runs.items() if reason}
 
-    osdi = compile_model(build)
+    osdi = compile_va(ROOT / "model" / "umabias.va", build, "sweeps")
     results = {}
     for corner, (values, _) in runs.items():
         if values is not None:
