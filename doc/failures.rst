@@ -283,3 +283,21 @@ capacitors reach. In DC these nets have no conductance, and the ``output`` opera
 ss, 0 C, code 52 stopped with "singular matrix" next to ``f7``. Every simulation now runs with
 ``rshunt=1e12``, 1.2 pA at the supply, which gives such nets a path without moving any current
 that a bench reads.
+
+Code sweep stopping at its first point at the crossing corner
+-------------------------------------------------------------
+
+The ``model`` bench first swept the whole circuit over the codes as ``trim`` does, with gmin
+lowered to 1e-15. At the crossing corner (ss, bcs, 1.14 V, 85 C) the first point of every
+segment failed on the drawn core's idle dummy npns. The model bench now tries a segment at
+1e-15, then 1e-14, then the default gmin, and at the crossing the last two agreed within 1e-5 of
+the current. ``trim`` keeps 1e-15 and runs only at the slow and fast corners, where it converges.
+
+Model without the sinks' knee
+-----------------------------
+
+The first model gave each output a linear output conductance only. At the fast corner and code
+63 the replica's pin sits near 0.3 V, where the sink leaves its flat region, and the model was
+3.4% above the transistors there (0.75% for the outputs at the crossing). The model now has a
+knee voltage and order fitted from two sweeps of the output node from 0.25 V, and the
+largest difference is 0.84% (fast) in the CI run.

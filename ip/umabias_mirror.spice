@@ -11,7 +11,8 @@ xmpcas nbias pcas copy copy sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=6
 
 * Cascode gate a fixed VSG below vdd, so the copy keeps about 0.38 V across it at every supply.
 * Hot at ss the sink falls into triode and the gate follows the supply only about 70% of the
-* way. The diode is long and narrow for a VSG near 0.85 V at 2.7 uA. Its sink takes its gate from
+* way. The diode is long and narrow for a VSG near 0.85 V at 2.7 uA. Its sink is xmdiode's width
+* at twice its length, so it draws about half of the 5 uA bias leg. The sink takes its gate from
 * ncas and not from nbias, so the bias lives whenever the core runs: a cascode biased from
 * the mirror it feeds had a second state with the mirror dead.
 xmpdiode pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

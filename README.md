@@ -118,7 +118,8 @@ the largest start-up overshoot of the core 106% (ss, wcs, 1.32 V, 0 C).
 
 The calibration transient at the typical corner, from the same run (extracted core), is below.
 The core starts as the supply ramp ends and the outputs rise to 103 uA within 0.3 us (the spike at
-t = 0 is the bench's initial operating point with the supply at zero, one sample wide), the
+t = 0 is one sample wide, the bench's start with every node at zero under `uic`, before the first
+time step), the
 replica turns on after the reset synchroniser, and each trial code settles before its strobe. The replica
 turns off with the final code, the outputs recover from the dip, and `done` rises two cycles
 later.
