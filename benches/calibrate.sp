@@ -2,10 +2,11 @@ calibrate: the whole macro with the search logic in d_cosim, from the supply ram
 .include ip/umabias.spice
 .include benches/cml_load.spice
 
-* The analog rail ramps in 2 us. Bench logic and the drivers run from their own 1.2 V rail.
+* The analog rail ramps in 2 us. The bench logic and its drivers share that rail, as a lane
+* tile's logic would, through a source of their own so that i(vdd) is the macro's alone.
 .param t0 = {2u * 1.14 / vdd}
 vdd vdd 0 pwl(0 0 2u {vdd})
-vdig vdig 0 1.2
+vdig vdig 0 pwl(0 0 2u {vdd})
 vlane lane 0 1.2
 vgate vgate 0 1.0
 
@@ -32,7 +33,7 @@ xcmpbuf cmp_sense cmp_out vdig 0 sg13g2_buf_2
 
 * search logic
 .model logic_in adc_bridge(in_low=0.4 in_high=0.8)
-.model logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=0.2n t_fall=0.2n)
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 .model sar d_cosim simulation="$ROOT/build/umabias_sar_cosim.so"
 abridge_in [cmp_sense rst_n clk] [cmp_d rst_d clk_d] logic_in
 asar [cmp_d rst_d clk_d] [done_d strobe_d rep_d t5_d t4_d t3_d t2_d t1_d t0_d] sar

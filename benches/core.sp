@@ -3,6 +3,7 @@ core: PTAT current of the drawn core at the reset code inside the tracking loop,
 .include ip/umabias_startup.spice
 .include ip/umabias_mirror.spice
 .include ip/umabias_sink.spice
+.include ip/umabias_trimdrive.spice
 
 vdd vdd 0 {vdd}
 
@@ -16,7 +17,8 @@ xb5 trim5 vdd vdd 0 sg13g2_buf_2
 
 * The core takes its supply through an ammeter, and half of it is the mean branch current.
 vcore vdd core_vdd 0
-xcore core_vdd 0 vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 umabias_core
+xdrive vdd 0 c1 trim0 trim1 trim2 trim3 trim4 trim5 gate0 gate1 gate2 gate3 gate4 gate5 umabias_trimdrive
+xcore core_vdd 0 vb c1 c2 gate0 gate1 gate2 gate3 gate4 gate5 umabias_core
 xota vdd 0 c1 c2 vb umabias_ota
 xstart vdd 0 vb c1 umabias_startup
 xmirror vdd 0 c1 nbias ncas umabias_mirror

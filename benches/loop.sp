@@ -9,7 +9,8 @@ xb3 trim3 vdd vdd 0 sg13g2_buf_2
 xb4 trim4 0 vdd 0 sg13g2_buf_2
 xb5 trim5 vdd vdd 0 sg13g2_buf_2
 
-xcore vdd 0 vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 umabias_core
+xdrive vdd 0 c1 trim0 trim1 trim2 trim3 trim4 trim5 gate0 gate1 gate2 gate3 gate4 gate5 umabias_trimdrive
+xcore vdd 0 vb c1 c2 gate0 gate1 gate2 gate3 gate4 gate5 umabias_core
 xota vdd 0 c1 c2 drive umabias_ota
 xstart vdd 0 vb c1 umabias_startup
 xmirror vdd 0 c1 nbias ncas umabias_mirror

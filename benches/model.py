@@ -58,7 +58,8 @@ def loop_netlist(header, cells, supply):
     def lines(step, ramp):
         return [f".include {header}", f".include {cells}", supply_line(supply, ramp),
                 "vcore vdd core_vdd 0",
-                "xcore core_vdd 0 vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 umabias_core",
+                "xdrive vdd 0 c1 trim0 trim1 trim2 trim3 trim4 trim5 gate0 gate1 gate2 gate3 gate4 gate5 umabias_trimdrive",
+                "xcore core_vdd 0 vb c1 c2 gate0 gate1 gate2 gate3 gate4 gate5 umabias_core",
                 "xota vdd 0 c1 c2 vb umabias_ota",
                 "xstart vdd 0 vb c1 umabias_startup",
                 *code_lines(step)]

@@ -3,7 +3,6 @@ noise: short-circuit noise current of one output at the reset code, from .noise
 .include benches/cml_load.spice
 
 vdd vdd 0 {vdd}
-vdig vdig 0 1.2
 vlane lane 0 1.2
 vgate vgate 0 1.0
 vrextref rextref 0 {vref_rext}
@@ -11,15 +10,14 @@ rpin rextref rext 5k
 vrefsrc vref 0 {vref_cmp}
 
 * reset code 42, replica off, strobe low
-vhigh high 0 1.2
-xb0 trim0 0 vdig 0 sg13g2_buf_2
-xb1 trim1 high vdig 0 sg13g2_buf_2
-xb2 trim2 0 vdig 0 sg13g2_buf_2
-xb3 trim3 high vdig 0 sg13g2_buf_2
-xb4 trim4 0 vdig 0 sg13g2_buf_2
-xb5 trim5 high vdig 0 sg13g2_buf_2
-xbrep rep_en 0 vdig 0 sg13g2_buf_2
-xbclk cmp_clk 0 vdig 0 sg13g2_buf_2
+xb0 trim0 0 vdd 0 sg13g2_buf_2
+xb1 trim1 vdd vdd 0 sg13g2_buf_2
+xb2 trim2 0 vdd 0 sg13g2_buf_2
+xb3 trim3 vdd vdd 0 sg13g2_buf_2
+xb4 trim4 0 vdd 0 sg13g2_buf_2
+xb5 trim5 vdd vdd 0 sg13g2_buf_2
+xbrep rep_en 0 vdd 0 sg13g2_buf_2
+xbclk cmp_clk 0 vdd 0 sg13g2_buf_2
 
 * out0 held at 0.8 V, so all of its noise current flows in vmeas; the 1 ohm transresistance
 * turns it into the voltage that .noise needs

@@ -131,6 +131,11 @@ def settle(folder, name, netlist, temp, stop="10u", bench="bench"):
     return nodesets((Path(folder) / f"{name}.ic").read_text())
 
 
+# Newton from the seeds, then gmin and source stepping, at the default gmin first. Where the
+# drawn core's idle dummy npns stop all three, a lower gmin solves the same state. The benches
+# check the state they read against the start-up.
+GMIN = (None, 1e-15, 1e-14)
+
 SUPPLY = re.compile(r"^vdd vdd 0 \{vdd\}\s*$", re.MULTILINE)
 FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.IGNORECASE)
 
@@ -192,7 +197,12 @@ def seeded_deck(folder, name, deck, header, cells, temp=None, params=None, contr
     ramped = [SUPPLY.sub("vdd vdd 0 pwl(0 0 1u {vdd})", line) for line in circuit]
     seeds = settle(folder, f"{name}_start", base + ramped, None, bench=bench)
     control = [control[0], NO_FALLBACK, *control[1:]]
-    log = run(folder, name, "\n".join([title, *base, *circuit, *seeds, *control, ".end", ""]), bench=bench)
+    for gmin in GMIN:
+        option = [f".option gmin={gmin:g}"] if gmin else []
+        body = "\n".join([title, *base, *circuit, *seeds, *option, *control, ".end", ""])
+        log = run(folder, name, body, check=gmin == GMIN[-1], bench=bench)
+        if not failed(log):
+            break
     return log, node_values(seeds)
 
 

@@ -3,7 +3,6 @@ tempco: one output at the reset code, operating point at one temperature
 .include benches/cml_load.spice
 
 vdd vdd 0 {vdd}
-vdig vdig 0 1.2
 vlane lane 0 1.2
 vgate vgate 0 1.0
 vrextref rextref 0 {vref_rext}
@@ -11,15 +10,14 @@ rpin rextref rext 5k
 vrefsrc vref 0 {vref_cmp}
 
 * reset code 42, replica off, strobe low
-vhigh high 0 1.2
-xb0 trim0 0 vdig 0 sg13g2_buf_2
-xb1 trim1 high vdig 0 sg13g2_buf_2
-xb2 trim2 0 vdig 0 sg13g2_buf_2
-xb3 trim3 high vdig 0 sg13g2_buf_2
-xb4 trim4 0 vdig 0 sg13g2_buf_2
-xb5 trim5 high vdig 0 sg13g2_buf_2
-xbrep rep_en 0 vdig 0 sg13g2_buf_2
-xbclk cmp_clk 0 vdig 0 sg13g2_buf_2
+xb0 trim0 0 vdd 0 sg13g2_buf_2
+xb1 trim1 vdd vdd 0 sg13g2_buf_2
+xb2 trim2 0 vdd 0 sg13g2_buf_2
+xb3 trim3 vdd vdd 0 sg13g2_buf_2
+xb4 trim4 0 vdd 0 sg13g2_buf_2
+xb5 trim5 vdd vdd 0 sg13g2_buf_2
+xbrep rep_en 0 vdd 0 sg13g2_buf_2
+xbclk cmp_clk 0 vdd 0 sg13g2_buf_2
 
 vmeas tail out0 0
 xload tail lane vgate 0 cml_load

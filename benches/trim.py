@@ -39,7 +39,6 @@ def netlist(header, cells, step, ramp=False):
         f".include {ROOT / 'ip' / 'umabias.spice'}",
         f".include {ROOT / 'benches' / 'cml_load.spice'}",
         supply,
-        "vdig vdig 0 1.2",
         "vlane lane 0 1.2",
         "vgate vgate 0 1.0",
         "vrextref rextref 0 {vref_rext}",
@@ -48,8 +47,8 @@ def netlist(header, cells, step, ramp=False):
         "rref vrefsrc vref 50",
         "vrep rep_in 0 1.2",
         "vstrobe strobe_in 0 0",
-        "xbrep rep_en rep_in vdig 0 sg13g2_buf_2",
-        "xbstrobe cmp_clk strobe_in vdig 0 sg13g2_buf_2",
+        "xbrep rep_en rep_in vdd 0 sg13g2_buf_2",
+        "xbstrobe cmp_clk strobe_in vdd 0 sg13g2_buf_2",
     ]
     # One DC sweep, so each point starts from the last one's solution. The sweep visits the codes
     # in Gray order, so one bit flips between points; the sweep from 31 to 32 in binary order flips
@@ -59,7 +58,7 @@ def netlist(header, cells, step, ramp=False):
     for bit in range(6):
         table = [f"{index},{1.2 if gray(index) >> bit & 1 else 0}" for index in range(CODES)]
         lines.append(f"bbit{bit} bit{bit} 0 v = pwl(v(step), {', '.join(table)})")
-        lines.append(f"xbuf{bit} trim{bit} bit{bit} vdig 0 sg13g2_buf_2")
+        lines.append(f"xbuf{bit} trim{bit} bit{bit} vdd 0 sg13g2_buf_2")
     for index in range(OUTPUTS):
         lines.append(f"vmeas{index} tail{index} out{index} 0")
         lines.append(f"xload{index} tail{index} lane vgate 0 cml_load")

@@ -2,8 +2,9 @@
 .subckt umabias vdd vss out0 out1 out2 out3 out4 out5 out6 out7 rext vref
 + trim0 trim1 trim2 trim3 trim4 trim5 rep_en cmp_clk cmp_out
 
-* PTAT loop
-xcore vdd vss vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 umabias_core
+* PTAT loop, its bypass switches driven from a rail of their own
+xdrive vdd vss c1 trim0 trim1 trim2 trim3 trim4 trim5 gate0 gate1 gate2 gate3 gate4 gate5 umabias_trimdrive
+xcore vdd vss vb c1 c2 gate0 gate1 gate2 gate3 gate4 gate5 umabias_core
 xota vdd vss c1 c2 vb umabias_ota
 xstart vdd vss vb c1 umabias_startup
 

@@ -9,14 +9,19 @@ xmp3 copy pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u
 * Wide and short, in weak inversion, so it keeps 0.3 V (slow, 1.14 V) above nbias.
 xmpcas nbias pcas copy copy sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
-* Cascode gate a fixed VSG below vdd, so the copy keeps about 0.38 V across it at every supply.
-* Hot at ss the sink falls into triode and the gate follows the supply only about 70% of the
-* way. The diode is long and narrow for a VSG near 0.85 V at 2.7 uA. Its sink is xmdiode's width
-* at twice its length, so it draws about half of the 5 uA bias leg. The sink takes its gate from
-* ncas and not from nbias, so the bias lives whenever the core runs: a cascode biased from
-* the mirror it feeds had a second state with the mirror dead.
+* Cascode gate a fixed VSG below vdd, so the copy keeps about 0.4 V across it at every supply.
+* The diode is long and narrow for a VSG near 0.85 V at 1.9 uA.
 xmpdiode pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpsink pcas ncas vss vss sg13_lv_nmos w=0.9u l=6u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+
+* The diode's sink must stay saturated for pcas to follow the supply. Fed from ncas it had
+* 0.3 V of overdrive and fell into triode hot at ss, where pcas followed the supply only about
+* half of the way. The sink now mirrors its own diode at under 0.2 V of overdrive, long for
+* output resistance. Its current comes from a copy of MP1 (1.5 um of its 16 um), so the bias
+* lives whenever the core runs: a cascode biased from the mirror it feeds had a second state
+* with the mirror dead.
+xmpsink pcas nlow vss vss sg13_lv_nmos w=12u l=8u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmnlow nlow nlow vss vss sg13_lv_nmos w=12u l=8u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmplow nlow pgate vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * input leg, one unit of each sink device
 xmcas nbias ncas in vss sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -32,4 +37,5 @@ xmdiode ncas ncas vss vss sg13_lv_nmos w=0.9u l=3u ng=1 as=0.306p ad=0.306p ps=2
 cwnbias nbias vss 50f
 cwncas ncas vss 50f
 cwcopy copy vss 10f
+cwnlow nlow vss 5f
 .ends umabias_mirror

@@ -9,11 +9,13 @@ xmt tail inn vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4
 
 * Input pair in weak inversion. Its well is on vdd and not on the tail, so body effect
 * lifts the tail about 35 mV. That goes to the output-side device, which sits between the
-* tail and vb with only 0.18 V at 1.14 V (slow), and whose drain sensitivity sets most of
-* the line regulation. The tail keeps about 0.2 V, some 15 mV short of its saturation
+* tail and vb with only 0.16 V at 1.14 V (slow), while the diode-side device has 0.47 V. Their
+* drain sensitivities differ, so the offset moves as the tail follows the supply. At L = 1 um
+* that set most of the line regulation at high codes (0.5% at slow and code 63), and L = 2 um
+* halves it at the same W/L. The tail keeps about 0.2 V, some 15 mV short of its saturation
 * voltage at every corner, so it carries about 5% less than its quarter share.
-xm1 d1 inp tail vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=22.04u pd=1.36u
-xm2 out inn tail vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=22.04u pd=1.36u
+xm1 d1 inp tail vdd sg13_lv_pmos w=80u l=2u ng=8 as=17p ad=13.6p ps=23.4u pd=2.72u
+xm2 out inn tail vdd sg13_lv_pmos w=80u l=2u ng=8 as=17p ad=13.6p ps=23.4u pd=2.72u
 
 * Mirror load. The output sits near 0.7 V, about 0.3 V above the diode, and these
 * short devices carry more current there. MN2 is 8% narrower to cancel the
