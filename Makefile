@@ -58,6 +58,7 @@ plots:
 	  doc/calibrate_typical.png --title "calibrate, typical corner ($(NOTE))"
 	$(PYTHON) scripts/plot_datasheet.py startup $(RUN) doc/datasheet_startup.png --note "$(NOTE)"
 	$(PYTHON) scripts/plot_datasheet.py code $(RUN) doc/datasheet_code.png --note "$(NOTE)"
+	$(PYTHON) scripts/plot_datasheet.py psrr $(RUN) doc/datasheet_psrr.png --note "$(NOTE)"
 
 # Outside CI: every bench once at the crossings of the ranges, recorded in doc/crossings.rst
 crossings: $(LIBRARY)

@@ -48,8 +48,10 @@ def main():
     except ValueError as error:
         raise SystemExit(f"lane_step: {error}")
 
-    print(f"out1_ua = {out1[time < EDGES['pull'][0]].mean():.4f}")
+    before = out1[time < EDGES["pull"][0]].mean()
+    print(f"out1_ua = {before:.4f}")
     print(f"dip_ua = {abs(largest(changes)):.4f}")
+    print(f"dip_pct = {abs(largest(changes)) / before * 100:.4f}")
     print(f"settle_us = {max(settles):.4f}")
     print(f"ncas_swing_mv = {abs(largest(swings)):.3f}")
 

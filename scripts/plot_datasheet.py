@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from measure.waveform import read_wrdata  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
+EVERY_CORNER = CORNERS + ("crossing",)
 OUTPUTS = 8
 
 
@@ -67,14 +68,29 @@ def code(spec, png, note):
     figure.savefig(png, dpi=80)
 
 
+def psrr(spec, png, note):
+    """Output sensitivity to ripple on vdd against frequency at every corner."""
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner in EVERY_CORNER:
+        data = read_wrdata(spec / "psrr" / corner / "psrr.txt", ["ua_per_v"], scale="frequency")
+        axis.loglog(data["frequency"], data["ua_per_v"], label=corner)
+    axis.set_xlabel("ripple frequency (Hz)")
+    axis.set_ylabel("output change (uA/V)")
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"output sensitivity to vdd, reset code ({note})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("curve", choices=["startup", "code"])
+    parser.add_argument("curve", choices=["startup", "code", "psrr"])
     parser.add_argument("spec", type=Path, help="the spec folder of a signoff run, e.g. build/signoff/umabias/spec")
     parser.add_argument("png")
     parser.add_argument("--note", default="", help="the run that made the data, printed in the title")
     args = parser.parse_args()
-    {"startup": startup, "code": code}[args.curve](args.spec, args.png, args.note)
+    {"startup": startup, "code": code, "psrr": psrr}[args.curve](args.spec, args.png, args.note)
 
 
 if __name__ == "__main__":
