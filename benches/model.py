@@ -51,17 +51,26 @@ def supply_line(supply, ramp):
     return f"vdd vdd 0 pwl(0 0 1u {supply})" if ramp else f"vdd vdd 0 {supply}"
 
 
-# Block decks
+# Block decks. Each block's cells are listed once here, so a cell in the trim path or the loop
+# is one more line.
+
+LOOP_CELLS = [
+    "xcore core_vdd 0 vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 umabias_core",
+    "xota vdd 0 c1 c2 vb umabias_ota",
+    "xstart vdd 0 vb c1 umabias_startup",
+]
+
+MIRROR_CELLS = [
+    "xmirror vdd 0 pgate nbias ncas umabias_mirror",
+    "xsink vdd 0 out nbias ncas vdd umabias_sink",
+]
+
 
 def loop_netlist(header, cells, supply):
     """Core, OTA and start-up: the PTAT loop, with the core's supply through an ammeter."""
     def lines(step, ramp):
         return [f".include {header}", f".include {cells}", supply_line(supply, ramp),
-                "vcore vdd core_vdd 0",
-                "xcore core_vdd 0 vb c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 umabias_core",
-                "xota vdd 0 c1 c2 vb umabias_ota",
-                "xstart vdd 0 vb c1 umabias_startup",
-                *code_lines(step)]
+                "vcore vdd core_vdd 0", *LOOP_CELLS, *code_lines(step)]
     return lines
 
 
@@ -75,22 +84,53 @@ def mirror_netlist(header, cells, supply, gates):
     def lines(step, ramp):
         return [f".include {header}", f".include {cells}", supply_line(supply, ramp),
                 f"vstep step 0 {step}",
-                f"bgate pgate 0 v = pwl(v(step), {table})",
-                "xmirror vdd 0 pgate nbias ncas umabias_mirror",
-                "xsink vdd 0 out nbias ncas vdd umabias_sink",
+                f"bgate pgate 0 v = pwl(v(step), {table})", *MIRROR_CELLS,
                 f"vout out 0 {model_fit.V_REF}"]
     return lines
 
 
 MIRROR_COLUMNS = ["v(step)", "v(nbias)", "i(vout)"]
 
+# The pair's sweep: steps of its base and of Q2's emitter, and how far past the loop's own range
+PAIR_STEPS = (2.5e-3, 0.25e-3)
+PAIR_MARGIN = (5e-3, 2e-3)
+
+
+def pair_cell(cells):
+    """The core's npn pair alone, as a subcircuit umabias_pair, from the core's own instances."""
+    text = re.sub(r"\n\+", " ", Path(cells).read_text())
+    body = re.search(r"^\.subckt\s+umabias_core\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        fail(f"{cells} has no subcircuit umabias_core")
+    units = {"c1": [], "c2": []}
+    for line in body[0].splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0].lower() == "x" and words[5].lower() == "npn13g2" and words[1] in units:
+            units[words[1]].append(words)
+    first, second = units["c1"], units["c2"]
+    if not first or len(second) != model_fit.RATIO * len(first):
+        fail(f"umabias_core has {len(first)} npn units on c1 and {len(second)} on c2, not a ratio of "
+             f"{model_fit.RATIO:g}")
+    if any(words[2] != "vb" or words[3] != "vss" for words in first) or any(
+            words[2] != "vb" or words[3] != "e2" for words in second):
+        fail("an npn unit of umabias_core is not on vb with its emitter on vss (Q1) or e2 (Q2)")
+    return [".subckt umabias_pair c1 c2 vb e2 vss", *(" ".join(words) for words in first + second),
+            ".ends umabias_pair"]
+
+
+def pair_netlist(header, pair, collector, base, emitter):
+    """Q1 and Q2 with their collectors at the loop's c1, the base and Q2's emitter on sources."""
+    return [f".include {header}", *pair, f"vc1 c1 0 {collector:.6f}", f"vc2 c2 0 {collector:.6f}",
+            f"vbase vb 0 {base:.6f}", f"ve2 e2 0 {emitter:.6f}", "xpair c1 c2 vb e2 0 umabias_pair"]
+
+
+PAIR_COLUMNS = ["v(vb)", "v(e2)", "i(vc1)", "i(vc2)"]
+
 
 def node_deck(header, cells, supply, gate, seeds):
     """The sink's current as its output moves from 0.25 V to the supply, at one gate voltage."""
     lines = ["node sweep", f".include {header}", f".include {cells}", supply_line(supply, False),
-             f"vgate pgate 0 {gate:.9g}",
-             "xmirror vdd 0 pgate nbias ncas umabias_mirror",
-             "xsink vdd 0 out nbias ncas vdd umabias_sink",
+             f"vgate pgate 0 {gate:.9g}", *MIRROR_CELLS,
              f"vout out 0 {model_fit.V_REF}", *seeds, ".control", NO_FALLBACK,
              f"dc vout {NODE_SWEEP[0]} {supply:.4f} {NODE_SWEEP[1]}",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -155,7 +195,39 @@ def loop_run(folder, header, cells, supply, temp):
     if not np.all(np.abs(c1 - c2) < COLLECTOR_SPLIT):
         fail(f"{name}: c1 and c2 part by more than {COLLECTOR_SPLIT * 1e3:.0f} mV (collapsed loop)")
     first, second = model_fit.branch_currents(total, c1, c2)
-    return {"c1": c1, "pair": pair, "first": first, "second": second}
+    return {"c1": c1, "vb": vb, "pair": pair, "first": first, "second": second}
+
+
+def pair_run(folder, header, pair, temp, loop):
+    """Pair voltage and current at equal collector currents, over the loop's base voltages."""
+    name = f"pair_{temp}".replace(".", "p")
+    base = (loop["vb"].min() - PAIR_MARGIN[0], loop["vb"].max() + PAIR_MARGIN[0])
+    emitter = (loop["pair"].min() - PAIR_MARGIN[1], loop["pair"].max() + PAIR_MARGIN[1])
+    lines = pair_netlist(at_temperature(folder, header, temp), pair, float(np.median(loop["c1"])),
+                         np.mean(base), np.mean(emitter))
+    seeds = settle(folder, f"{name}_settle", lines, None, bench=BENCH)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    body = [f"{name}: the core's npn pair alone", *lines, *seeds, ".control", NO_FALLBACK,
+            f"dc ve2 {emitter[0]:.6f} {emitter[1]:.6f} {PAIR_STEPS[1]:g} "
+            f"vbase {base[0]:.6f} {base[1]:.6f} {PAIR_STEPS[0]:g}",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"wrdata {name}.txt {' '.join(PAIR_COLUMNS)}", ".endc", ".end", ""]
+    run(folder, name, "\n".join(body), bench=BENCH)
+    try:
+        data = read_columns(folder / f"{name}.txt", PAIR_COLUMNS)
+    except (OSError, ValueError) as error:
+        fail(f"{name}: the pair sweep gave no data ({error})")
+    bases = np.round(data["v(vb)"], 6)
+    points = []
+    for level in np.unique(bases):
+        rows = bases == level
+        try:
+            points.append(model_fit.equal_currents(data["v(e2)"][rows], -data["i(vc1)"][rows],
+                                                   -data["i(vc2)"][rows]))
+        except ValueError as error:
+            fail(f"{name}: at a base of {level:.4f} V, {error}")
+    voltage, current = np.array(points).T
+    return voltage, current
 
 
 def mirror_run(folder, header, cells, supply, temp, gates):
@@ -257,13 +329,19 @@ def fit(folder, header, cells, corner_supply, corner_temp):
     second = np.concatenate([loops[temp]["second"] for temp in temps])
     first = np.concatenate([loops[temp]["first"] for temp in temps])
 
-    resistor = model_fit.fit_resistor(code_points, temp_points, pair / second)
-    params = dict(resistor)
-    params.update(model_fit.fit_pair(code_points, temp_points, first, resistor))
+    # R_E is read from Q2's collector current, so r_max and r_u carry Q2's 1 / beta (about 0.15%)
+    params = model_fit.fit_resistor(code_points, temp_points, pair / second)
+    params.update(model_fit.fit_skew(temp_points, second, first, second))
+
+    cell = pair_cell(cells)
+    runs = {temp: pair_run(folder, header, cell, temp, loops[temp]) for temp in temps}
+    params.update(model_fit.fit_pair(np.concatenate([np.full(runs[temp][0].size, temp) for temp in temps]),
+                                     np.concatenate([runs[temp][1] for temp in temps]),
+                                     np.concatenate([runs[temp][0] for temp in temps])))
 
     sinks = {temp: mirror_run(folder, header, cells, corner_supply, temp, loops[temp]["c1"]) for temp in temps}
     own = loops[corner_temp]
-    params.update(model_fit.fit_gain(np.concatenate([sinks[temp] for temp in temps]), first))
+    params.update(model_fit.fit_gain(np.concatenate([sinks[temp] for temp in temps]), first, temp_points))
 
     supply_points, supply_currents = [np.full(CODES, corner_supply)], [sinks[corner_temp]]
     for supply in SUPPLIES:

@@ -16,9 +16,12 @@ I_NOM = 20e-6
 I_KNEE = 100e-6
 CODES = 64
 
+# R_E at code 0 in units of R_u, as drawn: 58 fixed and 63 switched
+UNITS = 121
+
 # The order of the .model line, and of the "name = number" figures
-NAMES = ["gain", "gain_slope", "eta", "v_os", "r_max", "r_u", "r_sw", "tc1", "tc2", "a_v", "lambda", "v_knee",
-         "knee_order"]
+NAMES = ["gain", "gain_slope", "gain_tc", "eta", "v_os", "r_pair", "skew", "skew_tc", "skew_current", "r_max",
+         "r_u", "r_0", "tc1", "tc2", "a_v", "lambda", "v_knee", "knee_order"]
 
 
 def _array(values, name):
@@ -41,13 +44,36 @@ def thermal_voltage(temp):
 
 
 def delta_v(temp, eta, v_os):
-    """Voltage across the emitter resistor that sets Q1's branch current."""
+    """The pair's base-emitter difference at equal collector currents of 20 uA."""
     return eta * thermal_voltage(temp) * np.log(RATIO) + v_os
 
 
-def emitter_resistor(code, temp, r_max, r_u, r_sw, tc1, tc2):
+def emitter_resistor(code, temp, r_max, r_u, r_0, tc1, tc2):
+    """R_E of the code. A set bit i leaves its segment 2^i (r_u || r_0), so every code step takes
+    r_u^2 / (r_u + r_0) off r_max."""
     step = np.asarray(temp, dtype=float) - TNOM
-    return (r_max - np.asarray(code, dtype=float) * r_u + r_sw) * (1.0 + tc1 * step + tc2 * step**2)
+    cut = r_u * r_u / (r_u + r_0)
+    return (r_max - np.asarray(code, dtype=float) * cut) * (1.0 + tc1 * step + tc2 * step**2)
+
+
+def branch_skew(temp, current, skew, skew_tc, skew_current):
+    """ln of Q1's branch current over Q2's, at Q2's current."""
+    return (skew + skew_tc * (np.asarray(temp, dtype=float) - TNOM)
+            + skew_current * (I_NOM / np.asarray(current, dtype=float) - 1.0))
+
+
+def branch_current(params, code, temp):
+    """Q1's branch current, which the mirror copies, as model/umabias.va computes it.
+
+    Q2 carries I2 with R_E I2 = dVBE + r_pair (I2 - 20 uA) + (kT/q) ln(I1 / I2). The skew
+    ln(I1 / I2) is taken at the current of equal branches.
+    """
+    r_e = emitter_resistor(code, temp, params["r_max"], params["r_u"], params["r_0"], params["tc1"], params["tc2"])
+    pair = delta_v(temp, params["eta"], params["v_os"]) - params["r_pair"] * I_NOM
+    equal = pair / (r_e - params["r_pair"])
+    skew = branch_skew(temp, equal, params["skew"], params["skew_tc"], params["skew_current"])
+    second = (pair + thermal_voltage(temp) * skew) / (r_e - params["r_pair"])
+    return np.exp(skew) * second
 
 
 def knee(node, current, v_knee, order):
@@ -63,9 +89,9 @@ def output_current(params, code, temp, supply, node=V_REF):
     missing = [name for name in NAMES if name not in params]
     if missing:
         raise ValueError(f"no value for {', '.join(missing)}")
-    branch = delta_v(temp, params["eta"], params["v_os"]) / emitter_resistor(
-        code, temp, params["r_max"], params["r_u"], params["r_sw"], params["tc1"], params["tc2"])
-    gain = params["gain"] * (1.0 + params["gain_slope"] * (branch - I_NOM))
+    branch = branch_current(params, code, temp)
+    gain = params["gain"] * (1.0 + params["gain_slope"] * (branch - I_NOM)
+                             + params["gain_tc"] * (np.asarray(temp, dtype=float) - TNOM))
     line = 1.0 + params["a_v"] * (np.asarray(supply, dtype=float) - VNOM)
     load = 1.0 + params["lambda"] * (np.asarray(node, dtype=float) - V_REF)
     current = LEGS * gain * branch * line
@@ -98,7 +124,11 @@ def branch_currents(total, c1, c2):
 
 
 def fit_resistor(code, temp, r_e):
-    """r_max, r_u, tc1 and tc2 of R_E = (r_max - code r_u)(1 + tc1 dT + tc2 dT^2)."""
+    """r_max, r_u, r_0, tc1 and tc2 of R_E by code and temperature.
+
+    A code step alone gives r_u^2 / (r_u + r_0), so r_u is taken as r_max / 121, the drawn
+    string's ratio, and the step's shortfall from it gives the switch residue r_0.
+    """
     code, temp, r_e = (_array(values, name) for values, name in ((code, "code"), (temp, "temp"), (r_e, "r_e")))
     _same_shape(code, temp, r_e)
     if np.unique(code).size < 2:
@@ -108,55 +138,93 @@ def fit_resistor(code, temp, r_e):
     if np.any(r_e <= 0):
         raise ValueError("a resistance is not positive")
 
-    start = np.polyfit(code, r_e, 1)
+    slope, level = np.polyfit(code, r_e, 1)
 
     def residual(values):
-        return emitter_resistor(code, temp, values[0], values[1], 0.0, values[2], values[3]) / r_e - 1.0
+        r_max, r_0, tc1, tc2 = values
+        return emitter_resistor(code, temp, r_max, r_max / UNITS, r_0, tc1, tc2) / r_e - 1.0
 
-    result = least_squares(residual, [start[1], -start[0], 0.0, 0.0], x_scale=[1e3, 10.0, 1e-4, 1e-6])
+    result = least_squares(residual, [level, 0.0, 0.0, 0.0], x_scale=[1e3, 0.1, 1e-4, 1e-6])
     if not result.success:
         raise ValueError(f"the resistor fit did not converge ({result.message})")
-    r_max, r_u, tc1, tc2 = result.x
-    return {"r_max": r_max, "r_u": r_u, "tc1": tc1, "tc2": tc2}
+    r_max, r_0, tc1, tc2 = result.x
+    if r_0 < 0:
+        raise ValueError(f"the code step is {-slope:.3f} ohm, more than r_max / {UNITS} = {r_max / UNITS:.3f} ohm, "
+                         "so the switch residue would be negative")
+    return {"r_max": r_max, "r_u": r_max / UNITS, "r_0": r_0, "tc1": tc1, "tc2": tc2}
 
 
-def fit_pair(code, temp, current, resistor):
-    """eta, v_os and r_sw, so that delta_v / (R_E + r_sw) gives Q1's branch current.
+def equal_currents(e2, first, second):
+    """The pair voltage and current where Q2's collector current equals Q1's, from a sweep of
+    Q2's emitter. ln(I2 / I1) falls near linearly with e2, so the crossing is interpolated."""
+    e2, first, second = (_array(values, name) for values, name in ((e2, "e2"), (first, "first"),
+                                                                   (second, "second")))
+    _same_shape(e2, first, second)
+    if e2.ndim != 1 or e2.size < 3:
+        raise ValueError("the emitter sweep needs three points or more")
+    if np.any(first <= 0) or np.any(second <= 0):
+        raise ValueError("a collector current is not positive")
+    order = np.argsort(e2)
+    e2, first, balance = e2[order], first[order], np.log(second[order] / first[order])
+    if np.any(np.diff(balance) >= 0):
+        raise ValueError("Q2's current does not fall as its emitter rises")
+    if not balance[0] > 0 > balance[-1]:
+        raise ValueError("the emitter sweep does not cross equal currents")
+    voltage = float(np.interp(0.0, balance[::-1], e2[::-1]))
+    return voltage, float(np.interp(voltage, e2, first))
 
-    r_sw takes the series resistance that the pair adds to R_E (emitter and base terms of the
-    npns and the bypass switches' residue).
+
+def fit_pair(temp, current, voltage):
+    """eta, v_os and r_pair of the pair alone at equal collector currents.
+
+    dVBE = eta (kT/q) ln 8 + v_os + r_pair (I - 20 uA), where r_pair is the emitter and base
+    resistance that Q1's two units add over Q2's sixteen.
     """
-    code, temp, current = (_array(values, name) for values, name in ((code, "code"), (temp, "temp"),
-                                                                     (current, "current")))
-    _same_shape(code, temp, current)
-    if np.any(current <= 0):
-        raise ValueError("a branch current is not positive")
+    temp, current, voltage = (_array(values, name) for values, name in ((temp, "temp"), (current, "current"),
+                                                                        (voltage, "voltage")))
+    _same_shape(temp, current, voltage)
     if np.unique(temp).size < 2:
         raise ValueError("the pair needs two temperatures or more")
-
-    def residual(values):
-        eta, v_os, r_sw = values
-        model = delta_v(temp, eta, v_os) / emitter_resistor(code, temp, resistor["r_max"], resistor["r_u"], r_sw,
-                                                            resistor["tc1"], resistor["tc2"])
-        return np.log(model / current)
-
-    result = least_squares(residual, [1.0, 0.0, 0.0], x_scale=[0.01, 1e-3, 10.0])
-    if not result.success:
-        raise ValueError(f"the pair fit did not converge ({result.message})")
-    eta, v_os, r_sw = result.x
-    return {"eta": eta, "v_os": v_os, "r_sw": r_sw}
+    if np.unique(current).size < 3:
+        raise ValueError("the pair needs three currents or more")
+    if np.any(current <= 0) or np.any(voltage <= 0):
+        raise ValueError("a pair current or voltage is not positive")
+    terms = np.column_stack([thermal_voltage(temp) * np.log(RATIO), np.ones(temp.size), current - I_NOM])
+    (eta, v_os, r_pair), *_ = np.linalg.lstsq(terms, voltage, rcond=None)
+    if r_pair < 0:
+        raise ValueError(f"the pair voltage falls with the current ({r_pair:.2f} ohm), which no series resistance does")
+    return {"eta": float(eta), "v_os": float(v_os), "r_pair": float(r_pair)}
 
 
-def fit_gain(sink, branch):
-    """gain and gain_slope of I_sink = 5 gain (1 + gain_slope (I_branch - 20 uA)) I_branch."""
-    sink, branch = _array(sink, "sink"), _array(branch, "branch")
-    _same_shape(sink, branch)
+def fit_skew(temp, current, first, second):
+    """skew, skew_tc and skew_current of ln(I1 / I2) in the loop, by Q2's current."""
+    temp, current, first, second = (_array(values, name) for values, name in (
+        (temp, "temp"), (current, "current"), (first, "first"), (second, "second")))
+    _same_shape(temp, current, first, second)
+    if np.unique(temp).size < 2:
+        raise ValueError("the skew needs two temperatures or more")
+    if np.ptp(current) <= 0:
+        raise ValueError("the skew needs two currents or more")
+    if np.any(current <= 0) or np.any(first <= 0) or np.any(second <= 0):
+        raise ValueError("a branch current is not positive")
+    terms = np.column_stack([np.ones(temp.size), temp - TNOM, I_NOM / current - 1.0])
+    (skew, skew_tc, skew_current), *_ = np.linalg.lstsq(terms, np.log(first / second), rcond=None)
+    return {"skew": float(skew), "skew_tc": float(skew_tc), "skew_current": float(skew_current)}
+
+
+def fit_gain(sink, branch, temp):
+    """gain, gain_slope and gain_tc of I_sink = 5 gain (1 + gain_slope (I - 20 uA) + gain_tc dT) I."""
+    sink, branch, temp = _array(sink, "sink"), _array(branch, "branch"), _array(temp, "temp")
+    _same_shape(sink, branch, temp)
     if np.any(sink <= 0) or np.any(branch <= 0):
         raise ValueError("a current is not positive")
     if np.ptp(branch) <= 0:
         raise ValueError("the gain's slope needs two branch currents or more")
-    slope, level = np.polyfit(branch - I_NOM, sink / (LEGS * branch), 1)
-    return {"gain": float(level), "gain_slope": float(slope / level)}
+    if np.ptp(temp) <= 0:
+        raise ValueError("the gain's temperature term needs two temperatures or more")
+    terms = np.column_stack([np.ones(sink.size), branch - I_NOM, temp - TNOM])
+    (level, slope, drift), *_ = np.linalg.lstsq(terms, sink / (LEGS * branch), rcond=None)
+    return {"gain": float(level), "gain_slope": float(slope / level), "gain_tc": float(drift / level)}
 
 
 def fit_supply(supply, current, at):

@@ -15,21 +15,41 @@ module umabias_va(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, re
 
     parameter real scale = 1.0 from (0:inf);
 
-    // Fitted parameters. Defaults from the model bench at the typical corner with the extracted
-    // core (signoff sim signoff/umabias.toml model --corner typical, err_pct = 0.45%).
-    parameter real gain = 0.992864 from (0:inf);
-    parameter real gain_slope = 485.977;
-    parameter real eta = 1.11088 from (0:inf);
-    parameter real v_os = -0.00575365;
-    parameter real r_max = 4170.54 from (0:inf);
-    parameter real r_u = 33.993 from (0:inf);
-    parameter real r_sw = -50.4975;
-    parameter real tc1 = 4.67642e-05;
-    parameter real tc2 = 3.55793e-07;
-    parameter real a_v = 0.0281594;
-    parameter real lambda = 0.00863895;
-    parameter real v_knee = 0.112976 from (0:inf);
-    parameter real knee_order = 1.15124 from (0:inf);
+    // Fitted parameters, each from a block run of the model bench. Defaults from its typical
+    // corner with the extracted core (signoff sim signoff/umabias.toml model --corner typical,
+    // err_pct = 0.16%).
+
+    // Mirror from Q1's branch to one sink. Its ratio drifts with current and temperature as
+    // the diodes' gate voltages move against the copies' drains.
+    parameter real gain = 0.99167 from (0:inf);
+    parameter real gain_slope = 156.23;
+    parameter real gain_tc = 9.1358e-05;
+
+    // Pair alone at equal collector currents of 20 uA, and the emitter and base resistance
+    // that Q1's two units add over Q2's sixteen
+    parameter real eta = 1.0809 from (0:inf);
+    parameter real v_os = -0.0027992;
+    parameter real r_pair = 13.93 from [0:inf);
+
+    // ln(I1/I2), set by the OTA's systematic offset: at 20 uA and 27 C, per kelvin, and a
+    // part in 20 uA / I, since Q1's shortfall in current stays near constant
+    parameter real skew = -0.004011;
+    parameter real skew_tc = 7.4962e-05;
+    parameter real skew_current = -0.0080993;
+
+    // R_E: the string at code 0, its drawn unit (r_max / 121), bit 0's switch, and the
+    // resistor's temperature terms
+    parameter real r_max = 4170.5 from (0:inf);
+    parameter real r_u = 34.467 from (0:inf);
+    parameter real r_0 = 0.48087 from [0:inf);
+    parameter real tc1 = 4.6764e-05;
+    parameter real tc2 = 3.5579e-07;
+
+    // Supply, the sink's output conductance and its knee
+    parameter real a_v = 0.028159;
+    parameter real lambda = 0.008639;
+    parameter real v_knee = 0.11298 from (0:inf);
+    parameter real knee_order = 1.1512 from (0:inf);
 
     // Fixed by the design
     parameter real ratio = 8.0 from (1:inf);
@@ -41,7 +61,7 @@ module umabias_va(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, re
     parameter real i_knee = 100e-6 from (0:inf);
     parameter real v_edge = 0.02 from (0:inf);
 
-    real code, delta_t, v_t, delta_v, r_e, core, current, v_k, enable;
+    real code, delta_t, v_t, delta_v, r_e, equal, skew_now, second, core, current, v_k, enable;
 
     // Saturation of one sink: linear near vss, flat above v_k
     analog function real knee;
@@ -64,12 +84,17 @@ module umabias_va(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, re
         delta_t = $temperature - (tnom + `P_CELSIUS0);
         v_t = $vt($temperature);
         delta_v = eta * v_t * ln(ratio) + v_os;
-        r_e = (r_max - code * r_u + r_sw) * (1.0 + tc1 * delta_t + tc2 * delta_t * delta_t);
+        r_e = (r_max - code * r_u * r_u / (r_u + r_0)) * (1.0 + tc1 * delta_t + tc2 * delta_t * delta_t);
 
-        core = delta_v / r_e;
+        // Loop: r_e I2 = delta_v + r_pair (I2 - i_nom) + v_t ln(I1/I2), and Q1 carries I1. The
+        // skew is taken at the current of equal branches, which it moves by under 1%.
+        equal = (delta_v - r_pair * i_nom) / (r_e - r_pair);
+        skew_now = skew + skew_tc * delta_t + skew_current * (i_nom / equal - 1.0);
+        second = (delta_v - r_pair * i_nom + v_t * skew_now) / (r_e - r_pair);
+        core = exp(skew_now) * second;
 
         // Mirror, five units a leg
-        current = scale * legs * gain * (1.0 + gain_slope * (core - i_nom)) * core
+        current = scale * legs * gain * (1.0 + gain_slope * (core - i_nom) + gain_tc * delta_t) * core
                 * (1.0 + a_v * (V(vdd, vss) - v_nom));
 
         // Sinks, with the node's conductance and a knee that grows with the current
