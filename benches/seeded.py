@@ -71,7 +71,9 @@ def failed(log, returncode=0):
     """The first line that voids a run, or None."""
     match = FAILED.search(log)
     if match:
-        return log[log.rfind("\n", 0, match.start()) + 1:].splitlines()[0].strip()
+        # The pattern's leading \s* can start on a blank line above the one that failed.
+        start = match.end() - len(match.group(0).lstrip())
+        return log[log.rfind("\n", 0, start) + 1:].splitlines()[0].strip()
     if returncode != 0:
         return f"exit code {returncode}"
     return None

@@ -101,6 +101,12 @@ def test_failed_runs_are_seen():
     assert seeded.failed("clean\n", returncode=1) == "exit code 1"
 
 
+def test_failed_line_after_a_blank_line():
+    log = "Note: Starting source stepping\n\nError: The operating point could not be simulated successfully.\n"
+    assert seeded.failed(log) == "Error: The operating point could not be simulated successfully."
+    assert seeded.failed("nominal_ua = 0\n\n   \nop simulation(s) aborted\n") == "op simulation(s) aborted"
+
+
 def test_figures_keep_names_and_numbers_only():
     log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nugf_hz              =  2.488500e+06\n" \
           "v(xdut.vb) = 7.6e-01\npm_deg = 79.158\nstart = \n"
