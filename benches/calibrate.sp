@@ -35,11 +35,12 @@ xcmpbuf cmp_sense cmp_out vdig 0 sg13g2_buf_2
 .model logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=0.2n t_fall=0.2n)
 .model sar d_cosim simulation="$ROOT/build/umabias_sar_cosim.so"
 abridge_in [cmp_sense rst_n clk] [cmp_d rst_d clk_d] logic_in
-asar [cmp_d rst_d clk_d] [done_d strobe_d rep_d t5_d t4_d t3_d t2_d t1_d t0_d] sar
-abridge_out [done_d strobe_d rep_d t5_d t4_d t3_d t2_d t1_d t0_d]
-+ [done_a strobe_a rep_a t5_a t4_a t3_a t2_a t1_a t0_a] logic_out
+asar [cmp_d rst_d clk_d] [fail_d done_d strobe_d rep_d t5_d t4_d t3_d t2_d t1_d t0_d] sar
+abridge_out [fail_d done_d strobe_d rep_d t5_d t4_d t3_d t2_d t1_d t0_d]
++ [fail_a done_a strobe_a rep_a t5_a t4_a t3_a t2_a t1_a t0_a] logic_out
 
 * kit buffers between the bridges and the analog inputs
+xbfail cal_fail fail_a vdig 0 sg13g2_buf_2
 xbdone done done_a vdig 0 sg13g2_buf_2
 xbstrobe cmp_clk strobe_a vdig 0 sg13g2_buf_2
 xbrep rep_en rep_a vdig 0 sg13g2_buf_2
@@ -72,14 +73,14 @@ xdut vdd 0 out0 out1 out2 out3 out4 out5 out6 out7 rext vref
 + trim0 trim1 trim2 trim3 trim4 trim5 rep_en cmp_clk cmp_out umabias
 
 .control
-save v(clk) v(done) v(rep_en) v(cmp_clk) v(rext) v(xdut.vb) v(xdut.nbias) i(vdd)
+save v(clk) v(done) v(cal_fail) v(rep_en) v(cmp_clk) v(rext) v(xdut.vb) v(xdut.nbias) i(vdd)
 + i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) i(vmeas4) i(vmeas5) i(vmeas6) i(vmeas7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 1n 13.5u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata calibrate.txt v(clk) v(done) v(rep_en) v(cmp_clk) v(rext) v(xdut.vb) v(xdut.nbias) i(vdd)
+wrdata calibrate.txt v(clk) v(done) v(cal_fail) v(rep_en) v(cmp_clk) v(rext) v(xdut.vb) v(xdut.nbias) i(vdd)
 + i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) i(vmeas4) i(vmeas5) i(vmeas6) i(vmeas7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc

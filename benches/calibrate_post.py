@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -17,7 +19,7 @@ TRIMS = [f"v(trim{bit})" for bit in range(6)]
 
 
 def figures(path, t0, level, settle=250e-9, window=750e-9):
-    data = read_wrdata(path, ["v(clk)", "v(done)", "i(vdd)", "v(rep_en)"] + OUTPUTS + TRIMS)
+    data = read_wrdata(path, ["v(clk)", "v(done)", "v(cal_fail)", "i(vdd)", "v(rep_en)"] + OUTPUTS + TRIMS)
     time = data["time"]
 
     done = first_rising(time, data["v(done)"], level, after=t0)
@@ -30,11 +32,20 @@ def figures(path, t0, level, settle=250e-9, window=750e-9):
     if replica > level:
         raise ValueError("the replica is still enabled after done")
 
+    # the flag may only rise with done, and must hold a logic level after it
+    flag = data["v(cal_fail)"]
+    if np.any(flag[(time > t0) & (time < done - 2e-9)] > level):
+        raise ValueError("cal_fail was high before done")
+    flag_level = mean_between(time, flag, start, stop)
+    if abs(flag_level - level) < 0.8 * level:
+        raise ValueError(f"cal_fail sits at {flag_level:.3g} V after done, no logic level")
+
     return {
         "err_pct": error_pct(currents, TARGET),
         "cal_cycles": cycles,
         "idd_ua": idd * 1e6,
         "code": code,
+        "cal_fail": int(flag_level > level),
         "done_us": done * 1e6,
         "out_min_ua": min(currents) * 1e6,
         "out_max_ua": max(currents) * 1e6,

@@ -17,9 +17,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure.logic_checks import (CODES, SIGNALS, TRIM, best_code, judge, parse_reset_log, pin_volts,  # noqa: E402
+from measure.logic_checks import (BITS, CODES, SIGNALS, TRIM, best_code, judge, parse_reset_log,  # noqa: E402
                                   read_waves)
+from measure.search import finish  # noqa: E402
 from seeded import compile_va, failed, read_columns, spiceinit, stdcells  # noqa: E402
+from trim import reset_code  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "logic_cases.csv"
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
@@ -33,6 +35,10 @@ WORKERS = 2
 
 # trip points closer than this to a code's pin voltage leave the case undecided
 MARGIN = 0.5e-3
+
+# An open pin keeps only its pad, so the replica pulls it to ground. A shorted pin sits on its
+# reference or on ground through 1 ohm.
+FAULTS = {"open": (1e9, VREF_REXT), "short_reference": (1.0, VREF_REXT), "short_ground": (1.0, 0.0)}
 
 
 def fail(message):
@@ -95,41 +101,69 @@ def ngspice(folder, init, name, body):
 class Case:
     name: str
     clock_hz: float
-    target: int
+    target: int | None
     mover: str
     offset_to: int | None
     reset_at: int | None
+    pin: str
+    code: int
+    flag: bool
     scale: float = 1.0
     vref_rext: float = VREF_REXT
+    resistor: float = RESISTOR
     offset: float = 0.0
-    expected: int = -1
+    strobes: int = BITS
     margin: float = 0.0
+    problem: str = ""
+
+
+def span(text):
+    """Codes of a field written N or A..B."""
+    found = re.fullmatch(r"(-?\d+)\.\.(-?\d+)", text)
+    return list(range(int(found[1]), int(found[2]) + 1)) if found else [int(text)]
 
 
 def read_cases(path):
-    """Cases of the csv; a target written A..B stands for one case a code."""
+    """Cases of the csv; a target written A..B stands for one case a code, with a code column of
+    the same span or a single code."""
     try:
         rows = list(csv.DictReader(line for line in path.read_text().splitlines() if not line.startswith("#")))
     except FileNotFoundError:
         fail(f"{path} is missing")
-    columns = ["name", "clock_mhz", "target", "mover", "offset_to", "reset_at"]
+    columns = ["name", "clock_mhz", "target", "mover", "offset_to", "reset_at", "pin", "code", "flag"]
     cases = []
     for row in rows:
         if sorted(row) != sorted(columns) or None in row.values():
             fail(f"{path}: row {row} does not have the columns {', '.join(columns)}")
         try:
-            span = re.fullmatch(r"(-?\d+)\.\.(-?\d+)", row["target"])
-            targets = range(int(span[1]), int(span[2]) + 1) if span else [int(row["target"])]
-            for target in targets:
-                name = f"{row['name']}_{target:02d}" if span else row["name"]
+            faulted = row["pin"] != ""
+            targets = [None] if faulted and not row["target"] else span(row["target"])
+            codes = span(row["code"])
+            if len(codes) == 1:
+                codes *= len(targets)
+            if len(codes) != len(targets) or row["flag"] not in ("0", "1"):
+                raise ValueError
+            for target, code in zip(targets, codes):
+                name = f"{row['name']}_{target:02d}" if len(targets) > 1 else row["name"]
                 cases.append(Case(name, float(row["clock_mhz"]) * 1e6, target, row["mover"],
                                   int(row["offset_to"]) if row["offset_to"] else None,
-                                  int(row["reset_at"]) if row["reset_at"] else None))
+                                  int(row["reset_at"]) if row["reset_at"] else None,
+                                  row["pin"], code, row["flag"] == "1"))
         except (TypeError, ValueError):
             fail(f"{path}: unparsed row {row}")
     for case in cases:
-        if case.mover not in ("reference", "scale") or not -1 <= case.target < CODES:
+        if case.pin and case.pin not in FAULTS:
+            fail(f"{path}: case {case.name} has an unknown pin {case.pin}")
+        if case.pin:
+            if case.target is not None or case.mover or case.offset_to is not None:
+                fail(f"{path}: case {case.name} has a faulted pin and also a target, mover or offset")
+            continue
+        if case.mover not in ("reference", "scale") or case.target is None or not -1 <= case.target < CODES:
             fail(f"{path}: case {case.name} has a mover or target out of range")
+        if case.offset_to is not None and not -1 <= case.offset_to < CODES:
+            fail(f"{path}: case {case.name} has an offset_to out of range")
+        if not 0 <= case.code < CODES:
+            fail(f"{path}: case {case.name} has a code out of range")
     if len({case.name for case in cases}) != len(cases):
         fail(f"{path}: case names repeat")
     return cases
@@ -146,7 +180,11 @@ def midpoint(currents, code):
 
 def place(case, currents):
     """Scale or pin reference that puts the trip halfway between the target and the next code,
-    and the comparator offset that moves it on to offset_to."""
+    and the comparator offset that moves it on to offset_to. A faulted pin gets its own
+    resistor and reference instead."""
+    if case.pin:
+        case.resistor, case.vref_rext = FAULTS[case.pin]
+        return
     middle = midpoint(currents, case.target)
     if case.mover == "scale":
         case.scale = (VREF_REXT - VREF) / (RESISTOR * middle)
@@ -157,7 +195,8 @@ def place(case, currents):
 
 
 def dc_deck(header, setups):
-    """Replica current of the model at every code, one instance a (scale, vref_rext) setup."""
+    """Replica current and pin voltage of the model at every code, one instance a
+    (scale, vref_rext, resistor) setup."""
     lines = ["logic: replica current by code", f".include {header}", "vsupply vdd 0 {vdd}",
              "vstep step 0 0", "vhigh high 0 {vdd}", "vload load 0 0.7"]
     for bit in range(6):
@@ -165,48 +204,55 @@ def dc_deck(header, setups):
         lines.append(f"btrim{bit} trim{bit} 0 v = pwl(v(step), {table})")
     trims = " ".join(TRIM)
     loads = " ".join(["load"] * 8)
-    for index, (scale, vref_rext) in enumerate(setups):
+    for index, (scale, vref_rext, resistor) in enumerate(setups):
         lines += [f"vpin{index} pinref{index} 0 {vref_rext:.9g}",
                   f"vsense{index} pinref{index} sense{index} 0",
-                  f"rpin{index} sense{index} rext{index} {RESISTOR:g}",
+                  f"rpin{index} sense{index} rext{index} {resistor:.9g}",
                   f"n{index} vdd 0 {trims} high rext{index} {loads} model{index}",
                   f".model model{index} umabias_va scale={scale:.9g}"]
-    currents = " ".join(f"i(vsense{index})" for index in range(len(setups)))
+    columns = " ".join(f"i(vsense{index}) v(rext{index})" for index in range(len(setups)))
     lines += [".control", "dc vstep 0 63 1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"wrdata dc.txt v(step) {currents}", ".endc", ".end", ""]
+              f"wrdata dc.txt v(step) {columns}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def replica_currents(folder, init, header, name, setups):
+def replica_dc(folder, init, header, name, setups):
+    """Replica currents and pin voltages by code, one row a setup."""
     ngspice(folder, init, name, dc_deck(header, setups))
-    names = [f"i(vsense{index})" for index in range(len(setups))]
+    currents = [f"i(vsense{index})" for index in range(len(setups))]
+    pins = [f"v(rext{index})" for index in range(len(setups))]
     try:
-        data = read_columns(folder / "dc.txt", ["v(step)", *names])
+        data = read_columns(folder / "dc.txt", ["v(step)", *currents, *pins])
     except (OSError, ValueError) as error:
         fail(str(error))
     if not np.allclose(data["v(step)"], np.arange(CODES)):
         fail(f"{folder / 'dc.txt'} does not hold the {CODES} codes in order")
-    currents = np.array([data[name] for name in names])
-    if np.any(currents <= 0) or np.any(np.diff(currents, axis=1) <= 0):
-        fail(f"the model's replica current does not rise with the code, see {folder / 'dc.txt'}")
-    return currents
+    return np.array([data[name] for name in currents]), np.array([data[name] for name in pins])
 
 
-def prepare_cases(folder, init, header, cases):
-    """Place every case on the model's own currents, then find its expected code at its setup."""
-    base = replica_currents(folder / "dc_base", init, header, "dc_base", [(1.0, VREF_REXT)])[0]
+def prepare_cases(folder, init, header, cases, reset):
+    """Place every case on the model's own currents, then find the code it keeps, the code it
+    leaves and its flag at its setup. A case whose stated code or flag differs from the model's
+    is a miss."""
+    base, _ = replica_dc(folder / "dc_base", init, header, "dc_base", [(1.0, VREF_REXT, RESISTOR)])
+    if np.any(base <= 0) or np.any(np.diff(base, axis=1) <= 0):
+        fail(f"the model's replica current does not rise with the code, see {folder / 'dc_base' / 'dc.txt'}")
     for case in cases:
-        place(case, base)
+        place(case, base[0])
 
-    currents = replica_currents(folder / "dc_cases", init, header, "dc_cases",
-                                [(case.scale, case.vref_rext) for case in cases])
-    for case, row in zip(cases, currents):
-        pins = pin_volts(row, case.vref_rext, RESISTOR)
+    _, pins = replica_dc(folder / "dc_cases", init, header, "dc_cases",
+                         [(case.scale, case.vref_rext, case.resistor) for case in cases])
+    for case, row in zip(cases, pins):
         trip = VREF + case.offset
-        case.expected = best_code(pins, trip)
-        case.margin = float(np.min(np.abs(pins - trip)))
+        kept = best_code(row, trip)
+        case.strobes = BITS + (kept == 0)
+        case.margin = float(np.min(np.abs(row - trip)))
         if case.margin < MARGIN:
             fail(f"case {case.name} puts the trip {case.margin * 1e3:.2f} mV from a code's pin voltage")
+        code, flag = finish(kept, row[0] > trip, reset)
+        if (code, flag) != (case.code, case.flag):
+            case.problem = (f"the model leaves code {code} and flag {int(flag)}, "
+                            f"the case states {case.code} and {int(case.flag)}")
 
 
 # search transients
@@ -246,7 +292,7 @@ def search_deck(case, header, library):
         "",
         "* pin and references",
         f"vrextref rextref 0 {case.vref_rext:.9g}",
-        f"rpin rextref rext {RESISTOR:g}",
+        f"rpin rextref rext {case.resistor:.9g}",
         "cpin rext 0 5p",
         f"vrefsrc vrefsrc 0 {VREF}",
         "rref vrefsrc vref 50",
@@ -264,9 +310,10 @@ def search_deck(case, header, library):
         ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)",
         f'.model sar d_cosim simulation="{library}"',
         "abridge_in [cmp_out rst_n clock] [cmp_digital rst_digital clock_digital] logic_in",
-        f"asar [cmp_digital rst_digital clock_digital] [done_digital cmp_clk_digital rep_en_digital {digital}] sar",
-        f"abridge_out [done_digital cmp_clk_digital rep_en_digital {digital}]",
-        f"+ [done cmp_clk_bridge rep_en_bridge {bridged}] logic_out",
+        "asar [cmp_digital rst_digital clock_digital]",
+        f"+ [cal_fail_digital done_digital cmp_clk_digital rep_en_digital {digital}] sar",
+        f"abridge_out [cal_fail_digital done_digital cmp_clk_digital rep_en_digital {digital}]",
+        f"+ [cal_fail done cmp_clk_bridge rep_en_bridge {bridged}] logic_out",
         "",
         "* kit buffers drive the model's inputs",
         "xcmp_clk cmp_clk cmp_clk_bridge vdd 0 sg13g2_buf_2",
@@ -298,9 +345,10 @@ def run_case(folder, init, header, library, case):
         fail(str(error))
     period, edges, _ = timing(case)
     try:
-        return judge(waves, edges[-1], period, case.expected, VDD / 2)
+        reasons = judge(waves, edges[-1], period, case.code, VDD / 2, case.flag, case.strobes)
     except ValueError as error:
         fail(f"case {case.name}: {error}")
+    return [case.problem] + reasons if case.problem else reasons
 
 
 # reset test in Icarus
@@ -335,7 +383,7 @@ def main():
     cases = read_cases(CASES)
     library = build_library(folder)
     spiceinit(folder, build_osdi(folder))
-    prepare_cases(folder, folder, header, cases)
+    prepare_cases(folder, folder, header, cases, reset_code())
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda case: run_case(folder / "cases" / case.name, folder, header, library, case),
@@ -344,12 +392,13 @@ def main():
     failures = []
     for case, reasons in zip(cases, results):
         where = (f"{case.clock_hz / 1e6:g} MHz, scale {case.scale:.4f}, vref_rext {case.vref_rext:.4f} V, "
-                 f"offset {case.offset * 1e3:+.2f} mV, margin {case.margin * 1e3:.2f} mV")
+                 f"pin resistor {case.resistor:.4g} ohm, offset {case.offset * 1e3:+.2f} mV, "
+                 f"margin {case.margin * 1e3:.2f} mV")
         if reasons:
             failures.append(case.name)
             print(f"case {case.name} FAILED ({where}): {'; '.join(reasons)}")
         else:
-            print(f"case {case.name} passed ({where}): code {case.expected}")
+            print(f"case {case.name} passed ({where}): code {case.code}, cal_fail {int(case.flag)}")
 
     for name in ["reset_errors", "search_errors"]:
         if reset_counts[name]:

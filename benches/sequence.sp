@@ -24,14 +24,15 @@ vdecision cmp_out 0 pwl(0 {vdd} 3.8u {vdd} 3.802u 0 4.8u 0 4.802u {vdd} 6.8u {vd
 .model sar d_cosim simulation="$ROOT/build/umabias_sar_cosim.so"
 abridge_in [cmp_out rst_n clock] [cmp_digital rst_digital clock_digital] logic_in
 asar [cmp_digital rst_digital clock_digital]
-+ [done_digital cmp_clk_digital rep_en_digital trim5_digital trim4_digital trim3_digital
-+ trim2_digital trim1_digital trim0_digital] sar
-abridge_out [done_digital cmp_clk_digital rep_en_digital trim5_digital trim4_digital
-+ trim3_digital trim2_digital trim1_digital trim0_digital]
-+ [done_bridge cmp_clk_bridge rep_en_bridge trim5_bridge trim4_bridge trim3_bridge
-+ trim2_bridge trim1_bridge trim0_bridge] logic_out
++ [cal_fail_digital done_digital cmp_clk_digital rep_en_digital trim5_digital trim4_digital
++ trim3_digital trim2_digital trim1_digital trim0_digital] sar
+abridge_out [cal_fail_digital done_digital cmp_clk_digital rep_en_digital trim5_digital
++ trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital]
++ [cal_fail_bridge done_bridge cmp_clk_bridge rep_en_bridge trim5_bridge trim4_bridge
++ trim3_bridge trim2_bridge trim1_bridge trim0_bridge] logic_out
 
 * kit buffers as the drivers of the analog inputs
+xcal_fail cal_fail cal_fail_bridge vdd 0 sg13g2_buf_2
 xdone done done_bridge vdd 0 sg13g2_buf_2
 xcmp_clk cmp_clk cmp_clk_bridge vdd 0 sg13g2_buf_2
 xrep_en rep_en rep_en_bridge vdd 0 sg13g2_buf_2
@@ -44,7 +45,7 @@ xtrim0 trim0 trim0_bridge vdd 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-save clock rst_n done cmp_clk rep_en trim5 trim4 trim3 trim2 trim1 trim0 vdd
+save clock rst_n cal_fail done cmp_clk rep_en trim5 trim4 trim3 trim2 trim1 trim0 vdd
 tran 1n 10u
 let half = v(vdd)[0] / 2
 let trim_code = (trim5 gt half) * 32 + (trim4 gt half) * 16 + (trim3 gt half) * 8
@@ -55,6 +56,7 @@ meas tran t_done when v(done)=$&half rise=1
 meas tran t_replica_off when v(rep_en)=$&half fall=1
 meas tran strobe_time integ v(cmp_clk) from=0 to=10u
 meas tran code find trim_code at=9.9u
+meas tran flag_level find v(cal_fail) at=9.9u
 let t_after = t_replica_off + 20n
 meas tran code_replica_off find trim_code at=$&t_after
 
@@ -65,6 +67,8 @@ print cal_cycles
 print strobes
 print code
 print code_replica_off
+let cal_fail = flag_level gt half
+print cal_fail
 .endc
 
 .end

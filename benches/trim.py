@@ -222,13 +222,15 @@ def main():
     offset_mv = parse_offset(run(folder, "comparator", comparator_deck(header, cells), bench="trim"))
     vref = float(os.environ["SIGNOFF_VREF_CMP"])
 
-    code = replay_search(pin, vref, offset_mv * 1e-3)
+    reset = reset_code()
+    code, flagged = replay_search(pin, vref, offset_mv * 1e-3, reset)
     steps = trim_steps_pct(outputs.mean(axis=1))
 
     print(f"offset_mv = {offset_mv:.3f}")
     print(f"code = {code}")
+    print(f"cal_fail = {int(flagged)}")
     print(f"err_pct = {error_pct(outputs[code], TARGET):.3f}")
-    print(f"untrimmed_pct = {error_pct(outputs[reset_code()], TARGET):.3f}")
+    print(f"untrimmed_pct = {error_pct(outputs[reset], TARGET):.3f}")
     print(f"weakest_ua = {outputs[0].max() * 1e6:.3f}")
     print(f"strongest_ua = {outputs[CODES - 1].min() * 1e6:.3f}")
     print(f"spread_pct = {spread_pct(outputs[code]):.3f}")

@@ -35,6 +35,7 @@ set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
 # The outputs drive the core's trim switches, the replica enable and the comparator's strobe,
-# none of which samples them on a clock, so each is given half the period to arrive.
+# none of which samples them on a clock, and done and cal_fail, which the tile reads long after
+# they settle. Each is given half the period to arrive.
 set_output_delay -clock clk -min 0.0 [all_outputs]
 set_output_delay -clock clk -max [expr {0.5 * $period}] [all_outputs]

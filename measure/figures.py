@@ -20,6 +20,14 @@ def error_pct(currents, target):
     return float(np.max(np.abs(currents / target - 1.0)) * 100.0)
 
 
+def worst_current(currents, target):
+    """The current farthest from target."""
+    currents = _currents(currents)
+    if not target > 0:
+        raise ValueError("target must be positive")
+    return float(currents[np.argmax(np.abs(currents - target))])
+
+
 def spread_pct(currents):
     """Largest deviation of one current from the mean of all, in percent of the mean."""
     currents = _currents(currents)

@@ -7,8 +7,8 @@ import numpy as np
 BITS = 6
 CODES = 1 << BITS
 TRIM = [f"trim{bit}" for bit in range(BITS)]
-SIGNALS = ["clock", "rst_n", "done", "cmp_clk", "rep_en", *TRIM]
-STATES = {"SYNC", "SETTLE", "SEARCH", "RECOVER", "FINISHED"}
+SIGNALS = ["clock", "rst_n", "done", "cal_fail", "cmp_clk", "rep_en", *TRIM]
+STATES = {"SYNC", "SETTLE", "SEARCH", "CHECK", "RECOVER", "FINISHED"}
 
 
 def read_waves(path, names):
@@ -51,16 +51,12 @@ def codes(waves, level):
     return sum((np.asarray(waves[name]) > level).astype(int) << bit for bit, name in enumerate(TRIM))
 
 
-def pin_volts(currents, vref_rext, resistor=5e3):
-    return vref_rext - np.asarray(currents, dtype=float) * resistor
-
-
 def best_code(pins, trip):
     """The code that the search must keep: the largest whose pin lies above the trip point.
 
     The comparator reports the current as too low while the pin is above the trip, and the
-    search keeps a bit on that answer, so with currents rising by code it ends on the last code
-    still too low, or on 0 where even code 0 is too high.
+    search keeps a bit on that answer, so with currents rising by code it keeps the last code
+    still too low, or 0 where even code 0 is too high.
     """
     pins = np.asarray(pins, dtype=float)
     if pins.shape != (CODES,) or not np.all(np.isfinite(pins)):
@@ -71,12 +67,13 @@ def best_code(pins, trip):
     return int(above[-1]) if above.size else 0
 
 
-def judge(waves, release, period, expected, level, cycles_limit=40, watch_cycles=4):
+def judge(waves, release, period, expected, level, flag=False, strobes=BITS, cycles_limit=40, watch_cycles=4):
     """Reasons that one search transient failed, empty when it passed.
 
-    release is the time of the last release of reset. The search must make exactly one strobe a
-    bit, leave the expected code with the last one, switch the replica off with it, and raise
-    done within cycles_limit clock edges of the release.
+    release is the time of the last release of reset. The search must make exactly strobes
+    strobes (one a bit, and one more where it checks code 0), leave the expected code with the
+    last one, switch the replica off with it, raise done within cycles_limit clock edges of the
+    release, and raise cal_fail with done exactly when flag is set.
     """
     time = waves["time"]
     reasons = []
@@ -96,17 +93,28 @@ def judge(waves, release, period, expected, level, cycles_limit=40, watch_cycles
     if np.any(waves["done"][time >= done_time] < level):
         reasons.append("done fell again")
 
+    # done and cal_fail leave the logic at the same clock edge
+    before = (time > release) & (time < done_time - 0.1 * period)
+    after = time > done_time + 0.1 * period
+    if np.any(waves["cal_fail"][before] > level):
+        reasons.append("cal_fail rose before done")
+    raised = waves["cal_fail"][after] > level
+    if np.any(raised != raised[0]):
+        reasons.append("cal_fail moved after done")
+    elif raised[0] != bool(flag):
+        reasons.append(f"cal_fail {int(raised[0])}, expected {int(bool(flag))}")
+
     strobe_ends = crossings(time, waves["cmp_clk"], level, rising=False)
     strobe_ends = strobe_ends[strobe_ends > release]
-    if strobe_ends.size < BITS:
-        reasons.append(f"{strobe_ends.size} strobes after the release")
+    if strobe_ends.size < strobes:
+        reasons.append(f"{strobe_ends.size} strobes after the release, expected {strobes}")
         return reasons
-    if strobe_ends.size > BITS or waves["cmp_clk"][-1] > level:
+    if strobe_ends.size > strobes or waves["cmp_clk"][-1] > level:
         reasons.append("cmp_clk still runs after the final code")
 
     # Trim, rep_en and cmp_clk leave the logic at the same clock edge, through buffers of a
     # few ns, so they are read a tenth of a period after the last strobe.
-    final = time > strobe_ends[BITS - 1] + 0.1 * period
+    final = time > strobe_ends[strobes - 1] + 0.1 * period
     trim = codes(waves, level)[final]
     if np.any(trim != trim[0]):
         reasons.append("the code moved after the final strobe")

@@ -35,6 +35,7 @@ LEFT_OUT = {
     "logic": "the logic around the model and in Icarus, which no analog corner bears on",
     "flow": "the logic's OpenROAD flow, timed at the standard cells' own Liberty corners",
     "model": "the model's block runs and its 64-code comparison, run at the four corners in CI",
+    "pin_fault": "the logic's answer to an open or shorted pin, which sits near ground or at 1.2 V at every corner",
 }
 
 

@@ -12,14 +12,16 @@ spec.loader.exec_module(calibrate_post)
 PERIOD = 250e-9
 
 
-def write_record(path, done_at, replica_off=True, out_values=None, code=37):
+def write_record(path, done_at, replica_off=True, out_values=None, code=37, flag_at=None, flag=True):
     time = np.arange(0, 14e-6, 1e-9)
     clock = np.where((time % PERIOD) < PERIOD / 2, 1.2, 0.0)
     done = np.where(time > done_at, 1.2, 0.0)
     rep_en = np.where(time > done_at - 3 * PERIOD, 0.0, 1.2) if replica_off else np.full_like(time, 1.2)
     idd = np.full_like(time, -80e-6)
     out_values = out_values or [100e-6] * 8
-    columns = {"time": time, "v(clk)": clock, "v(done)": done, "i(vdd)": idd, "v(rep_en)": rep_en}
+    cal_fail = np.where(time > (done_at if flag_at is None else flag_at), 1.2, 0.0) if flag else np.zeros_like(time)
+    columns = {"time": time, "v(clk)": clock, "v(done)": done, "v(cal_fail)": cal_fail, "i(vdd)": idd,
+               "v(rep_en)": rep_en}
     for index, value in enumerate(out_values):
         columns[f"i(vmeas{index})"] = np.full_like(time, value)
     for bit in range(6):
@@ -36,8 +38,9 @@ def test_known_record(tmp_path):
     t0 = 1.9e-6
     done_at = 2.0e-6 + 36 * PERIOD + 5e-9
     outputs = [100e-6] * 6 + [102.5e-6, 98e-6]
-    write_record(path, done_at, out_values=outputs)
+    write_record(path, done_at, out_values=outputs, flag=False)
     result = calibrate_post.figures(path, t0, 0.6)
+    assert result["cal_fail"] == 0
     assert result["cal_cycles"] == 37
     assert result["err_pct"] == pytest.approx(2.5, abs=1e-6)
     assert result["idd_ua"] == pytest.approx(80.0)
@@ -61,4 +64,37 @@ def test_no_done_fails(tmp_path):
     path = tmp_path / "calibrate.txt"
     write_record(path, 20e-6)
     with pytest.raises(ValueError):
+        calibrate_post.figures(path, 1.9e-6, 0.6)
+
+
+def test_flag_with_done(tmp_path):
+    path = tmp_path / "calibrate.txt"
+    write_record(path, 11e-6 + 5e-9, code=42)
+    result = calibrate_post.figures(path, 1.9e-6, 0.6)
+    assert result["cal_fail"] == 1
+    assert result["code"] == 42
+
+
+def test_flag_before_done_fails(tmp_path):
+    path = tmp_path / "calibrate.txt"
+    write_record(path, 11e-6 + 5e-9, flag_at=10e-6)
+    with pytest.raises(ValueError, match="before done"):
+        calibrate_post.figures(path, 1.9e-6, 0.6)
+
+
+def test_flag_between_levels_fails(tmp_path):
+    path = tmp_path / "calibrate.txt"
+    write_record(path, 11e-6 + 5e-9, flag_at=11.5e-6)
+    with pytest.raises(ValueError, match="logic level"):
+        calibrate_post.figures(path, 1.9e-6, 0.6)
+
+
+def test_missing_flag_column_fails(tmp_path):
+    path = tmp_path / "calibrate.txt"
+    write_record(path, 11e-6 + 5e-9)
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(cal_fail)")
+    path.write_text("\n".join(" ".join(part for index, part in enumerate(line.split()) if index != column)
+                              for line in lines) + "\n")
+    with pytest.raises(ValueError, match="cal_fail"):
         calibrate_post.figures(path, 1.9e-6, 0.6)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.figures import change_pct, error_pct, spread_pct, trim_steps_pct
+from measure.figures import change_pct, error_pct, spread_pct, trim_steps_pct, worst_current
 
 
 def test_error_takes_the_worst_side_in_both_orders():
@@ -49,3 +49,16 @@ def test_garbled_currents_fail(bad):
 def test_target_must_be_positive():
     with pytest.raises(ValueError):
         error_pct([1.0], 0.0)
+
+
+def test_worst_current_in_both_orders():
+    assert worst_current([97.0, 101.0], 100.0) == 97.0
+    assert worst_current([101.0, 97.0], 100.0) == 97.0
+    assert worst_current([96.0, 105.0], 100.0) == 105.0
+    assert worst_current([105.0, 96.0], 100.0) == 105.0
+
+
+@pytest.mark.parametrize("bad, target", [([], 100.0), ([np.nan, 97.0], 100.0), ([97.0], 0.0)])
+def test_worst_current_refuses_bad_input(bad, target):
+    with pytest.raises(ValueError):
+        worst_current(bad, target)
