@@ -301,3 +301,81 @@ The first model gave each output a linear output conductance only. At the fast c
 3.4% above the transistors there (0.75% for the outputs at the crossing). The model now has a
 knee voltage and order fitted from two sweeps of the output node from 0.25 V, and the
 largest difference is 0.84% (fast) in the CI run.
+
+Trim switches following the supply
+----------------------------------
+
+With the trim inputs driven from kit buffers on ``vdd``, as a tile with its logic on the analog
+rail drives them, the bypass switches' on-resistance fell by about a fifth from 1.14 V to 1.32 V.
+At code 63 about 31 ohm of switch stands in R_E, so the line change reached 1.00% to 1.25% at
+code 63 over the four corners. The switches are now driven by ``umabias_trimdrive``, two
+inverters a bit on a rail ``vhigh`` of their own. The first rail was a copy of half the core
+current into two stacked NMOS diodes (2 um by 1 um and 1 um by 2 um). At code 63 the core runs
+at 1.4 times its nominal current, and the stack rose to 1.06 V (slow) and 1.07 V (crossing) at
+1.14 V. The source then had under 0.1 V of VSD and ``vhigh`` followed the supply by 100 mV to
+134 mV, which left 1.10% at slow and code 63. Three wide diodes (24 um by 1 um) in weak inversion
+move less with the code's current and keep ``vhigh`` near 0.94 V at slow and code 63. The line
+change then fell to 0.64% (slow) and 0.66% (crossing) at code 63, from ``signoff sim
+signoff/umabias.toml output`` at each corner.
+
+The copy cascode's bias sink shortened
+--------------------------------------
+
+Hot at ss, the sink of the copy cascode's gate diode was in triode, and ``pcas`` followed the
+supply only 99 mV of 180 mV at the crossing and code 63. The copy then changed 0.53% more than
+MP1 over the supply range. A shorter sink (L = 3 um) made it worse, with 59 mV of 180 mV: at the
+same gate voltage it doubled the current, the diode's VSG grew, and ``pcas`` fell further into
+the sink's triode region. A sink gated from ``ncas`` has about 0.3 V of overdrive whatever its
+length, so the sink now mirrors a diode of its own (12 um by 8 um), fed by 1.5 um of MP1's
+16 um. At 1.9 uA both sit under 0.2 V of overdrive, and ``pcas`` follows 160 mV of 180 mV at the
+crossing. Stacked PMOS diodes (body on source) for a flatter VSG put ``pcas`` within 25 mV of
+ground and were dropped, as was ``pcas`` taken straight from c1, which left MP3 only 0.18 V.
+
+OTA offset moving with the supply at high codes
+-----------------------------------------------
+
+At slow and code 63, with the switch drive fixed, MP1's current still rose 0.69% from 1.14 V to
+1.32 V while MP2's rose 0.20%, so the OTA's offset moved by about 0.6 mV. The tail follows the
+supply, the output-side input device has only 0.16 V across it at 1.14 V against 0.47 V on the
+diode side, and at L = 1 um their drain sensitivities differ. The pair is now 80 um by 2 um at
+the same W/L, which brings MP1's change to 0.45%. A pair of 40 um by 2 um gave 0.56% and one of
+80 um by 1 um gave 0.55%. The loop's phase margin fell from 79.1 to 72.9 degrees at slow and
+from 73.0 to 68.2 degrees at fast.
+
+Seeded operating points that stopped after the redesign
+-------------------------------------------------------
+
+With the new pair, the driver's stack and the cascode's new bias together, the ``output``
+bench's operating point failed at slow and code 32 and at the crossing and code 42, from full
+seeds: Newton, gmin stepping and source stepping all gave up. Taking back any one of the three
+changes made it converge, so the state sat at the edge of what the default gmin allows. The
+seeded analyses now try gmin at 1e-15 and then 1e-14 after the default, as the ``model`` bench's
+sweeps do, and each bench still checks the state it reads against the start-up.
+
+The search for this showed that a failed run could pass unseen. The check that reads a log for
+"Error" let its pattern start on the blank line above the error, so the line it returned was
+empty and counted as no failure. The run's figures were then missing, which the benches reported
+as a missing figure and not as a failed run. The check now returns the line that failed.
+
+A negative series resistance in the model
+-----------------------------------------
+
+The model first fitted eta, V_os and a series term r_sw against the loop's branch current. At the
+typical corner r_sw came to -50.5 ohm with eta at 1.11, which no resistor or switch gives. The
+pair's own emitter and base resistance raises its voltage by about 14 ohm times the current, and
+the OTA's systematic offset runs Q1's branch 0.2% to 0.8% below Q2's, which lowers the pair
+voltage by (kT/q) ln(I1/I2). Both grow with the code's current, and the free fit took them as a
+negative resistance and a steeper eta. The mirror's gain, fitted against current alone over three
+temperatures, had taken the temperature drift into its slope. The ``model`` bench now runs the
+npn pair alone at equal collector currents for eta, V_os and the pair's resistance, fits the
+branch skew from the loop's own currents, reads R_E as the drawn string less a switch residue per
+code step, and gives the mirror's gain a temperature term.
+
+A decoupling capacitor on ncas
+------------------------------
+
+A 1.9 pF MIM capacitor on ``ncas`` shortened the other outputs' settling after one lane's pair
+turned off at typical (0.52 us to 0.31 us) and at fast (0.64 us to 0.52 us). At slow the response
+is already overdamped and the tail is ``ncas`` recharging through its 5 uA diode leg, which more
+capacitance slows down, so the worst settling grew from 0.85 us to 0.93 us. The capacitor was not
+kept.
