@@ -314,9 +314,9 @@ current into two stacked NMOS diodes (2 um by 1 um and 1 um by 2 um). At code 63
 at 1.4 times its nominal current, and the stack rose to 1.06 V (slow) and 1.07 V (crossing) at
 1.14 V. The source then had under 0.1 V of VSD and ``vhigh`` followed the supply by 100 mV to
 134 mV, which left 1.10% at slow and code 63. Three wide diodes (24 um by 1 um) in weak inversion
-move less with the code's current and keep ``vhigh`` near 0.94 V at slow and code 63. The line
-change then fell to 0.64% (slow) and 0.66% (crossing) at code 63, from ``signoff sim
-signoff/umabias.toml output`` at each corner.
+move less with the code's current and keep ``vhigh`` near 0.94 V at slow and code 63. With the
+two changes below as well, the line change at code 63 is 0.64% (slow) and 0.66% (crossing), from
+``signoff sim signoff/umabias.toml output`` at each corner.
 
 The copy cascode's bias sink shortened
 --------------------------------------
