@@ -2,16 +2,18 @@
 .subckt umabias_trimdrive vdd vss pgate trim0 trim1 trim2 trim3 trim4 trim5
 + gate0 gate1 gate2 gate3 gate4 gate5
 
-* Rail for the switch gates. A copy of half the core current into three wide NMOS diodes
-* sets vhigh near 0.94 V at ss, 0 C and code 63, so the source keeps about 0.2 V of VSD at
-* 1.14 V, and the switches' on-resistance no longer moves with the supply. In weak inversion
-* the stack moves little with the code's current, and it tracks the switches' threshold across
-* process. The drivers draw no static current, so all of the source's current is free to
-* recharge the switch gates (3 pF for bit 0) after a code change, in under 0.5 us.
+* Rail for the switch gates. A copy of half the core current into two NMOS diodes sets vhigh
+* near 0.93 V at ss, 0 C and code 63, where the source keeps 0.2 V of VSD at 1.14 V, so the
+* switches' on-resistance no longer moves with the supply. At ss, 85 C and code 63 the stack
+* asks for 1.02 V, and at 1.14 V the source runs short of VSD and vhigh falls 58 mV, a third of
+* the supply's move. At ff and 85 C vhigh sits near 0.73 V. The MSB's switch sits highest in
+* the string, so a lower rail costs it more overdrive than bit 0's, and three weak-inversion
+* diodes (0.5 V at ff) took the step from 31 to 32 down to 2% of a code. The stack tracks the
+* switches' threshold across process. The drivers draw no static current, so all of the
+* source's current is free to recharge the switch gates (3 pF for bit 0) after a code change.
 xmsource vhigh pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmupper vhigh vhigh stack2 vss sg13_lv_nmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xmmiddle stack2 stack2 stack1 vss sg13_lv_nmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xmlower stack1 stack1 vss vss sg13_lv_nmos w=24u l=1u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmupper vhigh vhigh stack vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmlower stack stack vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Two inverters a bit on vhigh. The input stage takes the tile's logic level, which may sit
 * above vhigh: its PMOS is then off with VSG below zero.
