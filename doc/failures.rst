@@ -305,24 +305,24 @@ largest difference is 0.84% (fast) in the CI run.
 Trim switches following the supply
 ----------------------------------
 
-With the trim inputs driven from kit buffers on ``vdd``, as a tile with its logic on the analog
-rail drives them, the bypass switches' on-resistance fell by about a fifth from 1.14 V to 1.32 V.
-At code 63 about 31 ohm of switch stands in R_E, so the line change reached 1.00% to 1.25% at
-code 63 over the four corners. The switches are now driven by ``umabias_trimdrive``, two
-inverters a bit on a rail ``vhigh`` of their own. The first rail was a copy of half the core
-current into two stacked NMOS diodes (2 um by 1 um and 1 um by 2 um). At code 63 the core runs
-at 1.4 times its nominal current, and the stack rose to 1.06 V (slow) and 1.07 V (crossing) at
-1.14 V. The source then had under 0.1 V of VSD and ``vhigh`` followed the supply by 100 mV to
-134 mV, which left 1.10% at slow and code 63. Three wide diodes (24 um by 1 um) in weak inversion
-moved less with the code's current and kept ``vhigh`` near 0.94 V at slow and code 63, but at the
-fast corner they gave only 0.45 V to 0.54 V. The MSB's switch sits highest in the string, where
-its source is about 28 mV above bit 0's, and at that low overdrive its on-resistance grew more
-than the others'. The step from code 31 to 32 fell to 2% of its neighbours' and the ``model``
-bench stopped on it at the fast corner. With the rail held by a source in a test deck, that step was 75% of a code at
-0.6 V, 97% at 0.7 V and 99% at 0.8 V. The rail is now two diodes in moderate inversion (8 um by
-1 um over 2 um by 2 um). They give 0.73 V at the fast corner and 0.93 V at slow and code 63. At
-ss, 85 C and code 63 they ask for 1.02 V, so at 1.14 V the source runs short of VSD and ``vhigh``
-moves 58 mV over the supply range, a third of the supply's move, which costs about 0.03% there.
+With the trim inputs driven from kit buffers on ``vdd``, as a tile with its logic on the analog rail
+drives them, the bypass switches' on-resistance fell by about a fifth from 1.14 V to 1.32 V. At code
+63 about 31 ohm of switch stands in R_E, so the line change reached 1.00% to 1.25% at code 63 over
+the four corners. The switches are now driven by ``umabias_trimdrive``, two inverters a bit on a
+rail ``vhigh`` of their own. The first rail was a copy of half the core current into two stacked
+NMOS diodes (2 um by 1 um and 1 um by 2 um). At code 63 the core runs at 1.4 times its nominal
+current, and the stack rose to 1.06 V (slow) and 1.07 V (crossing) at 1.14 V. The source then had
+under 0.1 V of VSD and ``vhigh`` followed the supply by 100 mV to 134 mV, which left 1.10% at slow
+and code 63. Three wide diodes (24 um by 1 um) in weak inversion moved less with the code's current
+and kept ``vhigh`` near 0.94 V at slow and code 63, but at the fast corner they gave only 0.45 V to
+0.54 V. The MSB's switch sits highest in the string, where its source is about 28 mV above bit 0's,
+and at that low overdrive its on-resistance grew more than the others'. The step from code 31 to 32
+fell to 2% of its neighbours' and the ``model`` bench stopped on it at the fast corner. With the
+rail held by a source in a test deck, that step was 75% of a code at 0.6 V, 97% at 0.7 V and 99% at
+0.8 V. The rail is now two diodes in moderate inversion (8 um by 1 um over 2 um by 2 um). They give
+0.73 V at the fast corner and 0.93 V at slow and code 63. At ss, 85 C and code 63 they ask for 1.02
+V, so at 1.14 V the source runs short of VSD and ``vhigh`` moves 58 mV over the supply range, a
+third of the supply's move, which costs about 0.03% there.
 
 The copy cascode's bias sink shortened
 --------------------------------------
