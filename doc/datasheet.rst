@@ -17,7 +17,11 @@ stands across the emitter resistor R_E of Q2, an rppd string of about 2.7 kohm, 
 1.42 times its nominal value. A five-transistor OTA holds the two collectors equal on
 diode-connected PMOS loads and drives the common bases. A start-up cell pulls the bases up until
 the core carries current. A PMOS copy of the load feeds an NMOS wide-swing cascode mirror, and
-nine identical legs sink five times the core current.
+nine identical legs sink five times the core current. The bypass switches are driven inside the
+macro by two inverters a bit on a rail of their own (``umabias_trimdrive``), set by a copy of half
+the core current into two NMOS diodes at 0.73 V (fast) to 0.93 V (slow). That rail sits below the
+lowest supply, so the switches' on-resistance does not follow ``vdd``, and the trim inputs can come
+from logic on any rail, the analog rail included.
 
 Eight legs are the outputs. The ninth is a replica that draws its current through the off-chip
 resistor from a 1.2 V reference, so its pin (``rext``) sits at 0.7 V when the current is right. A
@@ -74,10 +78,37 @@ The analog macro ``umabias`` (``ip/umabias.spice``):
      - digital out
      - High while the pin is above the trip point, meaning the current is still too low
 
-The search logic ``umabias_sar`` (``rtl/umabias_sar.sv``) takes ``clk`` (4 MHz), ``rst_n``
-(asserted low asynchronously, released through a two-stage synchroniser) and ``cmp_out``, and
-drives ``trim[5:0]``, ``rep_en``, ``cmp_clk`` and ``done``. Drive every digital input of the
-macro from a standard cell of sg13g2_stdcell on the 1.2 V rail.
+The search logic ``umabias_sar`` (``rtl/umabias_sar.sv``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - Clock, 1 MHz to 4 MHz
+   * - ``rst_n``
+     - in
+     - Reset, asserted low asynchronously and released through a two-stage synchroniser
+   * - ``cmp_out``
+     - in
+     - Comparator decision from the macro
+   * - ``trim[5:0]``, ``rep_en``, ``cmp_clk``
+     - out
+     - To the macro's inputs of the same names
+   * - ``done``
+     - out
+     - High from the end of calibration until the next reset
+   * - ``cal_fail``
+     - out
+     - Rises with ``done`` when the search could not bring ``rext`` to the reference inside the
+       code range. The reset code is then held.
+
+Drive the macro's digital inputs from standard cells of sg13g2_stdcell on any rail from 1.14 V
+to 1.32 V, the analog rail included. Every bench drives them from kit buffers on ``vdd``.
 
 Operating conditions
 --------------------
@@ -144,14 +175,48 @@ recovered from the replica's switch-off. The comparator's clock then stays low.
      - 1
    * - Recovery of the outputs, then ``done``
      - 3
+   * - Check of code 0, only when the search keeps code 0
+     - 3
    * - Total, with one more for the clock's phase at the release
-     - 36 to 37 (9 us at 4 MHz), against 40
+     - 36 to 37 (9 us at 4 MHz), or 39 to 40 when code 0 is checked, against 40
 
 The outputs carry current from the end of the supply ramp, but they are within 3% only once
 ``done`` is high. During the search they step with each trial code, between about 0.67 and 1.42
 times the final value, and the core overshoots at start-up (below).
 
 .. image:: calibrate_typical.png
+
+A reset at any time, ``done`` high or not, puts the reset code (42) back at once and keeps it
+until the search ends again, so the outputs carry the untrimmed current (82 uA to 134 uA across
+the corners) for those 9 us. The tile's supply monitor should therefore assert ``rst_n`` when
+``vdd`` falls below 1.14 V and release it only once ``vdd`` is back above 1.14 V with some
+hysteresis, so that a noisy supply near its minimum does not restart the search again and
+again. A supply that dips and recovers without a reset needs no new search: the code is held,
+and the outputs come back to the same current. The clock must run until ``done``. If it stops
+in the middle of the search, the replica keeps drawing its 100 uA from the pin, ``done`` stays
+low and the code is the trial code of the moment.
+
+Pin faults
+----------
+
+The search can bring the pin to 0.7 V only if the off-chip resistor is in place and near
+5 kohm. With the pin open, the replica pulls it to ground and every decision says that the
+current is too high. With the pin shorted to its 1.2 V reference, every decision says that it is
+too low. Without a check the code would end at 0 or 63, and at typical the outputs would carry
+64.6 uA or 135.1 uA while ``done`` rises as usual.
+
+The logic therefore checks the ends of the range. The search keeps the last code that the
+comparator judged too low, so a kept code of 63 means that code 63 itself was too low. A kept code
+of 0 only says that code 1 was too high. Code 0 is then applied with the replica still on,
+settles for two cycles (one LSB, under 1% of the current) and is strobed once more. When code 63
+is kept, or code 0 is still too high, the logic puts back the reset code (42), switches the
+replica off and raises ``cal_fail`` together with ``done``. The lanes then run on the untrimmed
+current, which is closer to 100 uA than either end of the range. The flag also rises for a pin
+shorted to ground and for a resistor beyond what the range can trim, and it stays high until the
+next reset. The tile should treat it as a board fault.
+
+The check of code 0 adds three cycles, so that search takes 39 to 40 cycles. A good die does not
+take that path, since code 1 carries under 97 uA at every corner and in every mismatch sample.
 
 Electrical characteristics
 --------------------------

@@ -16,40 +16,40 @@ module umabias_va(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, re
     parameter real scale = 1.0 from (0:inf);
 
     // Fitted parameters, each from a block run of the model bench. Defaults from its typical
-    // corner with the extracted core at commit 37c5b42 (signoff sim signoff/umabias.toml model
-    // --corner typical, err_pct = 0.16%).
+    // corner with the extracted core at commit 0056c79
+    // (signoff sim signoff/umabias.toml model --corner typical, err_pct = 0.25%).
 
     // Mirror from Q1's branch to one sink. Its ratio drifts with current and temperature as
     // the diodes' gate voltages move against the copies' drains.
-    parameter real gain = 0.991666 from (0:inf);
-    parameter real gain_slope = 156.228;
-    parameter real gain_tc = 9.13582e-05;
+    parameter real gain = 0.98743 from (0:inf);
+    parameter real gain_slope = 198.05;
+    parameter real gain_tc = 0.00010933;
 
     // Pair alone at equal collector currents of 20 uA, and the emitter and base resistance
     // that Q1's two units add over Q2's sixteen
-    parameter real eta = 1.08089 from (0:inf);
-    parameter real v_os = -0.00279916;
-    parameter real r_pair = 13.9297 from [0:inf);
+    parameter real eta = 1.0809 from (0:inf);
+    parameter real v_os = -0.0027991;
+    parameter real r_pair = 13.928 from [0:inf);
 
     // ln(I1/I2), set by the OTA's systematic offset: at 20 uA and 27 C, per kelvin, and a
     // part in 20 uA / I, since Q1's shortfall in current stays near constant
-    parameter real skew = -0.00401104;
-    parameter real skew_tc = 7.49622e-05;
-    parameter real skew_current = -0.00809928;
+    parameter real skew = -0.0011592;
+    parameter real skew_tc = 5.6772e-05;
+    parameter real skew_current = -0.0084242;
 
     // R_E: the string at code 0, its drawn unit (r_max / 121), bit 0's switch, and the
     // resistor's temperature terms
-    parameter real r_max = 4170.54 from (0:inf);
-    parameter real r_u = 34.4673 from (0:inf);
-    parameter real r_0 = 0.480875 from [0:inf);
-    parameter real tc1 = 4.67642e-05;
-    parameter real tc2 = 3.55793e-07;
+    parameter real r_max = 4176.9 from (0:inf);
+    parameter real r_u = 34.52 from (0:inf);
+    parameter real r_0 = 0.83342 from [0:inf);
+    parameter real tc1 = 3.454e-05;
+    parameter real tc2 = 3.8221e-07;
 
     // Supply, the sink's output conductance and its knee
-    parameter real a_v = 0.0281594;
-    parameter real lambda = 0.00863895;
-    parameter real v_knee = 0.112976 from (0:inf);
-    parameter real knee_order = 1.15124 from (0:inf);
+    parameter real a_v = 0.023396;
+    parameter real lambda = 0.0086054;
+    parameter real v_knee = 0.11221 from (0:inf);
+    parameter real knee_order = 1.1398 from (0:inf);
 
     // Fixed by the design
     parameter real ratio = 8.0 from (1:inf);

@@ -15,7 +15,15 @@ off-chip resistor from a 1.2 V reference, so its pin sits at 0.7 V when the curr
 power-up a 6-bit successive-approximation search, written in SystemVerilog, trims the emitter
 resistor until a StrongARM comparator finds the pin at the 0.7 V reference. The search starts from
 the reset code 42. The code is then held, the replica is switched off and the comparator clock
-stops.
+stops. If the search cannot bring the pin to the reference inside the code range (the resistor
+missing, or the pin shorted), the logic puts back the reset code and raises `cal_fail` with
+`done`.
+
+The six bypass switches of the emitter resistor are driven inside the macro, by two inverters a
+bit on a rail of their own (`umabias_trimdrive`). A copy of half the core current into two NMOS
+diodes sets that rail near 0.73 V (fast) to 0.93 V (slow), below the lowest supply, so the
+switches' on-resistance does not follow `vdd`. The trim inputs can therefore come from logic on
+any rail, the analog rail included, which is how every bench drives them.
 
 ```
         vdd                                      vdd
@@ -166,7 +174,7 @@ lists each unmet row with its reason and best figure, and each part that is not 
 | `rtl/` | The search logic `umabias_sar.sv` and its d_cosim wrapper |
 | `model/` | The Verilog-A model `umabias.va` and the clocked comparator model that the logic bench uses |
 | `flow/` | The OpenROAD flow script of the search logic, its configuration and constraints |
-| `benches/` | ngspice decks, and the Python command benches (`trim.py`, `tempco.py`, `output.py`, `core.py`, `model.py`, `logic.py` with its Icarus testbench `logic_reset_tb.sv`, `flow.py`, and `seeded.py`, which seeds every node of a deck from a start-up transient) |
+| `benches/` | ngspice decks, and the Python command benches (`trim.py`, `tempco.py`, `output.py`, `core.py`, `model.py`, `logic.py` with its Icarus testbench `logic_reset_tb.sv`, `flow.py`, `pin_fault.py`, `psrr.py`, `lane_step.py`, and `seeded.py`, which seeds every node of a deck from a start-up transient) |
 | `layout/` | The core's klayout.db script and our own rule script `rules.py` |
 | `measure/` | Measurement code that the benches use |
 | `scripts/` | Plotting, and `crossings.py`, which writes `doc/crossings.rst` |
