@@ -149,9 +149,14 @@ found sound.
        ``vdd`` the switches' on-resistance moves with the supply, and line regulation at the slow
        corner reads 0.97% at code 57 and 1.09% at code 63, and 1.11% at ss, wcs, 85 C and code 63.
      - serious where the logic shares the analog rail
-     - Open. The datasheet requires the trim inputs to be driven from a fixed 1.2 V logic rail.
-       Switches whose resistance does not depend on the supply need a redraw of the core.
-     - The reviewer's decks only. Listed in ``signoff/pending``.
+     - The switches are driven inside the macro (``umabias_trimdrive``) from a rail of two NMOS
+       diodes fed by half the core current, 0.73 V (fast) to 0.93 V (slow), which does not follow
+       the supply. Every bench drives the trim inputs from kit buffers on ``vdd``, and the
+       ``output`` bench reads the line change at code 0, at the code found at 0 C and at code 63,
+       each at 0 C and 85 C.
+     - ``output`` at every corner: worst of the three codes 0.64% (typical), 0.66% (slow), 0.64%
+       (fast) and 0.71% (crossing), all at code 63, from ``signoff sim signoff/umabias.toml
+       output`` at commit 0056c79.
    * - R15
      - The OTA's tail sits 14 to 18 mV short of its saturation voltage at every corner and carries
        about 5% less than its quarter share (3.93 uA against 4.13 uA at slow).
@@ -163,9 +168,13 @@ found sound.
        70% of the way, and the cascode keeps 47 mV of margin at the crossing (23 mV at ss, wcs,
        85 C, code 63).
      - minor
-     - None yet. Line regulation still holds there (0.60% and 0.81% in the reviewer's decks). A
-       shorter sink (L = 3 um) would keep it saturated.
-     - ``output`` at the crossing corner, and ``doc/crossings.rst``.
+     - The sink mirrors a diode of its own (12 um by 8 um at 1.9 uA) instead of taking its gate
+       from ``ncas``, so it runs under 0.2 V of overdrive. A shorter sink (L = 3 um) doubled its
+       current and made ``pcas`` follow less (59 mV of 180 mV), so it was not used.
+     - At the crossing and 1.14 V, ``pcas`` follows 160 mV of the supply's 180 mV at code 63. The
+       sink keeps 80 mV above its saturation voltage at the code found at 0 C (44) and 187 mV at
+       code 0, and reaches its edge (1 mV) at code 63, from operating points of the ``output``
+       bench's decks at commit 0056c79.
    * - R17
      - The copy now runs with less voltage across it, so code 63 at the slow corner gives 1.3%
        less current (111.1 uA), about 2.8 sigma above the target.
@@ -179,5 +188,5 @@ found sound.
      - None. The datasheet states the overshoot.
      - ``startup`` at every corner and ``doc/crossings.rst`` at every crossing.
 
-Every finding but R14 has a run at every corner where its bench runs. The crossings of the ranges are
-recorded in ``doc/crossings.rst``.
+Every finding has a run at every corner where its bench runs. The crossings of the ranges are
+recorded in ``doc/crossings.rst`` (from commit 40c0968, before the changes below).
