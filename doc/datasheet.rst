@@ -446,15 +446,76 @@ Model
 -----
 
 ``model/umabias.va`` gives every output and the replica from the trim pins, the temperature and
-the supply. The pair voltage is eta (kT/q) ln 8 + V_os over the emitter resistor of the code,
-R_E = (R_max - code R_u + R_sw)(1 + tc1 dT + tc2 dT²), times the mirror's gain of five with its
-small code dependence, a linear supply term and the sinks' output conductance and knee. The
-``model`` bench fits these from block runs at each corner (the core loop over every code at
-three temperatures and two supplies, the mirror with one sink, and the output node sweeps), and
-compares the model with the whole circuit over all 64 codes. The model's defaults are the
-typical corner's fit. ``make sweeps`` runs it over every code at seven temperatures from 0 C to
-85 C and four supplies at the three locked corners, in ``doc/sweeps/sweeps.rst`` (run from commit
-5543c28).
+the supply, and its terms follow the circuit. The npn pair alone, at equal collector currents of
+20 uA, gives ΔVBE = eta (kT/q) ln 8 + V_os, and its own emitter and base resistance adds r_pair
+times the current above 20 uA. The emitter resistor is the drawn string,
+
+    R_E = (R_max - code R_u² / (R_u + r_0)) (1 + tc1 dT + tc2 dT²),
+
+where R_u = R_max / 121 is one drawn unit and r_0 is bit 0's switch. A set bit leaves its segment
+in parallel with its switch, so each code step takes a little less than R_u off. The OTA's
+systematic offset runs Q1's branch slightly below Q2's, which the model carries as a skew
+ln(I1/I2) with a temperature term and a term in 1/I, and which also moves the pair voltage by
+(kT/q) ln(I1/I2). The mirror copies Q1's branch, five units to a leg, with a gain that drifts with
+current and temperature. A linear supply term and the sinks' output conductance and knee complete
+each output.
+
+The ``model`` bench fits every term from its own block runs at each corner: the npn pair alone at
+0, 27 and 85 C, the core loop over every code at three temperatures and two supplies, the mirror
+with one sink, and two sweeps of the output node. It then compares the model with the whole
+circuit over all 64 codes. The model's defaults are the typical corner's fit (``signoff sim
+signoff/umabias.toml model --corner typical`` at commit 0056c79). At 20 uA the pair gives ΔVBE of
+50.11, 55.34 and 66.57 mV at 0, 27 and 85 C, 8% steeper than (kT/q) ln 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Unit
+     - Block run
+   * - eta
+     - 1.0809
+     -
+     - pair alone
+   * - V_os
+     - -2.80
+     - mV
+     - pair alone
+   * - r_pair
+     - 13.9
+     - ohm
+     - pair alone
+   * - R_max
+     - 4176.9
+     - ohm
+     - loop
+   * - R_u
+     - 34.52
+     - ohm
+     - loop (R_max / 121)
+   * - r_0
+     - 0.833
+     - ohm
+     - loop
+   * - tc1, tc2
+     - 3.45e-5, 3.82e-7
+     - 1/K, 1/K²
+     - loop
+   * - gain
+     - 0.98743
+     -
+     - mirror
+   * - a_v
+     - 0.0234
+     - 1/V
+     - loop and mirror at 1.14 V and 1.32 V
+
+R_E is read from Q2's collector current, so R_max and R_u include Q2's 1/β of about 0.15%. r_0 is
+0.83 ohm at typical, 0.80 ohm at slow, 0.88 ohm at fast and 0.75 ohm at the crossing, from the
+switches' rail of 0.73 V to 0.93 V (0.48 ohm at typical with the gates at a 1.2 V logic rail, at
+commit 37c5b42). ``make sweeps`` runs the model over every code at seven temperatures from 0 C to 85
+C and four supplies at the three locked corners, in ``doc/sweeps/sweeps.rst``.
 
 .. image:: datasheet_code.png
 
