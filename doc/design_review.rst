@@ -190,3 +190,109 @@ found sound.
 
 Every finding has a run at every corner where its bench runs. The crossings of the ranges are
 recorded in ``doc/crossings.rst`` (from commit 40c0968, before the changes below).
+
+
+Review of the switch drive and the pin-fault flag
+-------------------------------------------------
+
+A review then used the macro as a lane tile would: its logic on the analog rail, every code a die
+can land on, the pin open or shorted, a resistor off its value, ripple on the supply and a lane
+switched off. Its findings R19 to R23 are below with their fixes. The switch drive, the copy
+cascode's new bias and the longer OTA pair then went through a review of their own, with decks on
+the extracted core. It found R25 to R27 and found the following sound: the switch gates recharge
+within 0.05% of the final output 500 ns after a code change (0.006% at 750 ns), ``vhigh`` moves
+1 mV to 8 mV over the supply range, its source keeps at least 0.21 V of VSD, start-up from 1 us
+and 100 us ramps with ``vhigh`` at zero shows no second or stuck state, and the loop keeps 58.8
+degrees of phase margin at the crossing and code 63 (68.1 at slow, 61.6 at fast), its thinnest
+case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R19
+     - The off-chip resistor open or shorted: the search saturates silently. With the pin open
+       every decision says "too high" and the code ends at 0 (64.6 uA at typical, 53.1 uA at
+       slow). With the pin shorted to its 1.2 V reference the code ends at 63 (135.1 uA at
+       typical, 181.4 uA at fast). ``done`` rises at the same time as in a good run.
+     - serious
+     - ``umabias_sar`` raises a new output ``cal_fail`` with ``done`` when the kept code is 63, or
+       when the kept code is 0 and code 0, strobed once more after two settling cycles, is still
+       too high. The reset code is then held and the replica is off. The check costs three
+       cycles, and only when code 0 is kept (39 to 40 cycles against 40).
+     - ``pin_fault`` at typical (pin open and pin shorted to 1.2 V). The logic bench's cases
+       with the pin open, shorted to 1.2 V and to ground, and beyond and inside each end of the
+       range. The Icarus reset test with every decision high and every decision low. Project rows
+       on ``calibrate.cal_fail`` at every corner and on ``trim.cal_fail`` over 30 samples at slow
+       and at fast show that no good die flags.
+   * - R20
+     - The calibration is as good as the resistor and the difference of its two references. At
+       5.25 kohm the code ends at 39 with the outputs 4.35% low. Each 1% of resistor or 5 mV of
+       reference difference is 1% of output, mismatch and offset already take up to 1.9% of the
+       3%, and the datasheet stated no tolerance for either.
+     - serious
+     - The datasheet's error budget gives every term and what the board must supply.
+     - The ``trim`` runs at slow and fast and the ``comparator`` run, in the CI run.
+   * - R21
+     - Ripple on ``vdd`` near the loop's unity-gain frequency (about 3 MHz) reaches every output
+       at up to 14 uA/V, so 50 mV there moves the outputs by about 0.7%.
+     - minor
+     - None in the circuit. The datasheet states the sensitivity and the filtering the rail
+       needs.
+     - ``psrr`` at every corner in the CI run.
+   * - R22
+     - A lane whose pair turns off pulls its output to ground. ``ncas`` swings and the other
+       outputs dip by up to about 10% and take up to about 0.9 us to settle within 0.1%.
+     - minor
+     - None. A 1.9 pF MIM capacitor on ``ncas`` shortened the settling at typical (0.52 us to
+       0.31 us) and fast (0.64 us to 0.52 us) but lengthened it at slow (0.85 us to 0.93 us),
+       where the 5 uA leg's recharge of ``ncas`` sets the tail, so it was not kept.
+     - ``lane_step`` at every corner in the CI run.
+   * - R23
+     - A reset drops the code to the reset code until the search ends again, a supply hovering
+       near 1.14 V could restart the search again and again, and a clock that stops mid-search
+       leaves the replica drawing current with ``done`` low. The datasheet said none of this.
+     - minor
+     - The datasheet states the three and asks for a supply monitor with hysteresis below
+       1.14 V.
+     - The Icarus reset test (reset in every state and after ``done``) and the logic bench's
+       resets in the middle of the search.
+   * - R24
+     - The model's series term ``r_sw`` fitted to -50.5 ohm at typical, with eta at 1.11, which
+       no resistor or switch gives.
+     - minor
+     - eta, V_os and the pair's own resistance come from a run of the npn pair alone. R_E is the
+       drawn string less a switch residue r_0 per code step, and the OTA's branch skew and the
+       mirror's temperature drift have terms of their own.
+     - ``model`` at every corner in the CI run. r_0 is 0.75 ohm to 0.88 ohm across the corners.
+   * - R25
+     - With the first switch rail (three weak-inversion diodes), ``vhigh`` fell to 0.54 V at the
+       fast corner. The MSB's switch sits highest in the string and lost more overdrive than the
+       others, so the step from code 31 to 32 fell to 0.021% against 1.0% around it, and the
+       ``model`` bench stopped on it.
+     - serious
+     - Two diodes in moderate inversion, 0.73 V at the fast corner. With the rail held by a
+       source in a test deck, that step was 97% of a code at 0.7 V.
+     - ``model`` and ``trim`` at the fast corner in the CI run.
+   * - R26
+     - The longer OTA pair puts about four times the gate area on c1 and c2, and the start-up
+       overshoot of the core current grew from 80% to 138% at slow, and from 106% to 186% at ss,
+       wcs, 1.32 V, 0 C, in the review's decks. With the old pair and the other changes kept, it
+       was 80% at slow.
+     - minor
+     - None. The pair halves the OTA's offset drift with the supply at high codes, which line
+       regulation at code 63 needs, and the outputs are not valid before ``done``. The datasheet
+       states the overshoot.
+     - ``startup`` at every corner in the CI run.
+   * - R27
+     - The weaker gate drive adds switch resistance at the top of the range. In the review's decks
+       with the first rail, code 63 at slow gave 110.46 uA, 0.8% less than with the gates on
+       ``vdd`` (111.35 uA).
+     - minor
+     - None. The 30-sample run keeps every sample above 100 uA.
+     - ``trim`` with 30 samples at the slow corner (``reach_strong``) in the CI run.
