@@ -16,7 +16,10 @@ xmupper vhigh vhigh stack vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=1
 xmlower stack stack vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Two inverters a bit on vhigh. The input stage takes the tile's logic level, which may sit
-* above vhigh: its PMOS is then off with VSG below zero.
+* above vhigh: its PMOS is then off with VSG below zero. It is near minimum size, since it only
+* drives the output stage. The output stage's PMOS passes far more than the source's 5 uA to
+* 18 uA, so the rail and not the driver sets how fast the gates charge, and its NMOS empties
+* bit 0's 3 pF of gate in under 10 ns.
 xmin0p first0 trim0 vhigh vhigh sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmin0n first0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmout0p gate0 first0 vhigh vhigh sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
