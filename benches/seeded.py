@@ -134,9 +134,11 @@ def settle(folder, name, netlist, temp, stop="10u", bench="bench"):
 
 
 # Newton from the seeds, then gmin and source stepping, at the default gmin first. Where the
-# drawn core's idle dummy npns stop all three, a lower gmin solves the same state. The benches
-# check the state they read against the start-up.
-GMIN = (None, 1e-15, 1e-14)
+# drawn core's idle dummy npns stop all three, a lower gmin solves the same state. The tempco
+# operating point at slow and 0 C needed a higher one, which moves the currents of the typical
+# corner's tempco points by under 0.01% against the default. The benches check the state they
+# read against the start-up.
+GMIN = (None, 1e-15, 1e-14, 1e-11)
 
 SUPPLY = re.compile(r"^vdd vdd 0 \{vdd\}\s*$", re.MULTILINE)
 FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.IGNORECASE)

@@ -222,8 +222,10 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, every figure comes from the whole ``signoff run
-signoff/umabias.toml`` that ``.ci/run`` made on a clean clone of commit 5543c28 on 2026-12-24
-(called the CI run below). Minimum and maximum are taken over the typical, slow, fast and
+signoff/umabias.toml`` that ``.ci/run`` made on a clean clone of commit 4c8af45 on 2026-12-24
+(called the CI run below). In that run the ``tempco`` operating point at slow and 0 C did not
+converge, and its slow figure comes from ``signoff sim signoff/umabias.toml tempco --corner
+slow`` with the seeded analyses' higher gmin step that the next commit added. Minimum and maximum are taken over the typical, slow, fast and
 crossing corners, and over the 30 mismatch samples where a row has them. The corners are typical
 (tt, 1.2 V, 27 C), slow (ss, wcs rppd, MIM and HBT, 1.14 V, 0 C), fast (ff, bcs, 1.32 V, 85 C)
 and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
@@ -246,9 +248,9 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
      - View
    * - Output current after calibration
      - every output, each corner without mismatch
-     - 99.1
-     - 99.3
-     - 99.8
+     - 99.75
+     - 99.75
+     - 100.4
      - uA
      - extracted layout
    * - Output error after calibration
@@ -256,7 +258,7 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
        sample
      -
      -
-     - 1.68
+     - 2.07
      - %
      - extracted layout
    * - Calibration time
@@ -266,46 +268,60 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
      - 36
      - cycles
      - extracted layout
+   * - Calibration time, pin open
+     - code 0 checked once more, typical
+     -
+     - 39
+     -
+     - cycles
+     - extracted layout
+   * - ``cal_fail`` after ``done``
+     - pin open or shorted to 1.2 V, typical, code then held at 42
+     -
+     - 1
+     -
+     -
+     - extracted layout
    * - Output at code 0
-     - each corner, and 30 samples at slow and fast
-     - 48.6
-     - 64.6
-     - 94.8
+     - 30 samples at slow and fast
+     - 49.0
+     -
+     - 96.1
      - uA
      - extracted layout
    * - Output at code 63
-     - each corner, and 30 samples at slow and fast
+     - 30 samples at slow and fast
      - 101.8
-     - 135.1
-     - 196.9
+     -
+     - 195.9
      - uA
      - extracted layout
    * - Step of one code
      - 30 samples at slow and fast
-     - 0.56
+     - 0.39
      -
-     - 1.87
+     - 1.83
      - %
      - extracted layout
    * - Error before trim, at the reset code
      - 30 samples at slow and fast
-     - 12.0
+     - 11.3
      -
      - 45.5
      - %
      - extracted layout
    * - Spread of the eight outputs about their mean
      - 30 samples at slow and fast
-     - 0.20
+     - 0.12
      -
-     - 0.91
+     - 0.89
      - %
      - extracted layout
    * - I(85 C) / I(0 C)
      - reset code, each corner
-     - 1.342
-     - 1.352
-     - 1.359
+     - 1.343
+     - 1.353
+     - 1.360
      -
      - extracted layout
    * - Output change, node from 0.5 V to ``vdd``
@@ -316,31 +332,32 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
      - %
      - extracted layout
    * - Output change, ``vdd`` from 1.14 V to 1.32 V
-     - code found at 0 C, each corner at 0 C and 85 C, trim inputs from a fixed 1.2 V rail
+     - code 0, the code found at 0 C and code 63, each corner at 0 C and 85 C, trim inputs from
+       kit buffers on ``vdd``
      -
-     - 0.69
-     - 0.73
+     - 0.64
+     - 0.71
      - %
      - extracted layout
    * - Supply current after calibration
      - delivered outputs excluded, replica off
-     - 72.6
-     - 73.1
-     - 73.2
+     - 84.6
+     - 85.2
+     - 85.3
      - uA
      - extracted layout
    * - Loop phase margin
      - reset code, each corner
+     - 64.1
+     - 69.4
      - 73.0
-     - 76.5
-     - 79.1
      - degrees
      - extracted layout
    * - Loop unity-gain frequency
      - reset code, each corner
-     - 2.46
-     - 3.04
-     - 3.82
+     - 2.43
+     - 2.98
+     - 3.73
      - MHz
      - extracted layout
    * - Comparator offset
@@ -352,16 +369,16 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
      - schematic
    * - Core branch current at the end of the settling wait
      - 1 us and 100 us supply ramps, each corner, and 30 samples at slow
-     - 15.4
-     - 20.1
+     - 15.5
+     - 20.0
      - 26.7
      - uA
      - extracted layout
    * - Model against transistors
      - worst of 64 codes and every output, each corner
      -
-     - 0.45
-     - 0.84
+     - 0.25
+     - 0.31
      - %
      - model
    * - Core area
@@ -378,23 +395,75 @@ each corner come from one transient of the whole circuit with the logic in d_cos
 (``calibrate``). The output changes use the code that the search finds at 0 C, read at 0 C and
 at 85 C, so a tile that calibrates cold and warms up is covered.
 
-The trim inputs must be driven from a fixed 1.2 V logic rail, as every bench does. With their
-drivers on ``vdd`` the switches' on-resistance moves with the supply, and a review deck read
-0.97% to 1.11% for the line change at the slow corner (the design review, R14).
+The line change is read at code 0, at the code found at 0 C and at code 63, because a die can
+calibrate anywhere in the range. It is largest at code 63, where the core runs at 1.4 times its
+nominal current: 0.64% at typical, 0.66% at slow, 0.64% at fast and 0.71% at the crossing. At
+code 0 it is 0.45% to 0.46%. The trim inputs come from kit buffers on ``vdd`` in every bench.
+
+Calibration error budget
+------------------------
+
+The search sets the replica's current to (1.2 V - 0.7 V) / R, the difference of the two
+references over the off-chip resistor. Every output then carries that current within the errors
+of the macro, so the 3% must cover the macro's own terms and what the board supplies. The
+macro's terms are measured together in the ``trim`` runs, which replay the search on DC code
+sweeps of 30 mismatch samples at slow and at fast with each sample's own comparator offset. The
+board's terms act on the target itself: each 1% of resistor is 1% of output, and so is each 5 mV
+of error in the 0.5 V between the two references.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Term
+     - Figure
+     - Source
+   * - Worst output after calibration, mismatch, offset and quantization together
+     - 2.07%
+     - ``trim``, 60 samples at slow and fast, CI run
+   * - Of which, comparator offset
+     - 1.11 mV sigma, 0.22% sigma of the current
+     - ``comparator``, 30 samples at slow, CI run
+   * - Of which, half a code step
+     - 0.19% to 0.92%
+     - ``trim``, largest and smallest step over 60 samples, CI run
+   * - Of which, spread of the eight outputs about their mean
+     - up to 0.89%
+     - ``trim``, 60 samples, CI run
+   * - Resistor tolerance
+     - 1% of output per 1%
+     - board
+   * - Resistor temperature coefficient
+     - its drift between 25 C and the temperature at which the macro calibrates
+     - board
+   * - Difference of the two references (1.2 V and 0.7 V)
+     - 1% of output per 5 mV
+     - board
+
+The worst sample leaves 0.93% of the 3% to the board. A 1% resistor takes all of that and more,
+so with a 1% part the 3% holds only away from the worst of the mismatch run, and only with exact
+references. A 0.1% resistor of 25 ppm/K drifts 0.15% between 25 C and 85 C, which leaves 0.68%
+for the references: their difference may be off by up to 3.4 mV (0.68% of 0.5 V). We recommend a
+0.1% resistor of 25 ppm/K or better, and references whose difference the board holds within
+3 mV. The sum is a worst case, since the worst sample and the board's worst part rarely meet.
 
 Start-up
 --------
 
 The core carries no current until the supply reaches about 1.1 V, and then the start-up cell
 pulls the bases up until the core current flows. On a 1 us ramp the core current overshoots
-before the loop takes over, and it settles within 2% within 0.19 us of the supply passing
+before the loop takes over, and it settles within 2% within 0.2 us of the supply passing
 1.14 V. The overshoot of the core current (``startup.overshoot_pct``, the worse of a 1 us and a
-100 us ramp) is 52% at typical, 80% at slow, 15% at fast and 18% at the crossing in the CI run.
-The largest in the crossings record (``doc/crossings.rst``, commit 40c0968) is 106% at ss, wcs,
-1.32 V and 0 C. The outputs follow
-it through the mirror, slowed by the sinks' gate capacitance on ``nbias``. In the calibrate transient at typical
-they rise to 103 uA at most, within 0.3 us of the end of the 2 us ramp. The outputs are not
-valid before ``done``, and a lane should not depend on them until then.
+100 us ramp) is 92% at typical, 139% at slow (128% to 154% over the 30 samples), 32% at fast and
+38% at the crossing in the CI run. The OTA's input pair of 80 um by 2 um loads c1 and c2 with
+about four times the gate of the earlier 40 um by 1 um pair, which slows the collectors as the
+loop takes over, and the overshoot at slow was 80% with the earlier pair. At ss, wcs, 1.32 V and
+0 C the decks of the review of the switch drive gave 186%. The crossings record
+(``doc/crossings.rst``) is from commit 40c0968, before that change. The outputs follow the core
+through the mirror, slowed by the sinks' gate capacitance on ``nbias``. In the calibrate transient
+at typical they rise to 133 uA at most, 0.24 us after the end of the 2 us ramp, and are within 2%
+of their value at the reset code by 2.6 us. The outputs are not valid before ``done``, and a lane
+should not depend on them until then.
 
 .. image:: datasheet_startup.png
 
@@ -463,7 +532,8 @@ each output.
 The ``model`` bench fits every term from its own block runs at each corner: the npn pair alone at
 0, 27 and 85 C, the core loop over every code at three temperatures and two supplies, the mirror
 with one sink, and two sweeps of the output node. It then compares the model with the whole
-circuit over all 64 codes. The model's defaults are the typical corner's fit (``signoff sim
+circuit over all 64 codes. In the CI run the largest difference is 0.25% at typical, 0.26% at
+slow, 0.31% at fast and 0.25% at the crossing. The model's defaults are the typical corner's fit (``signoff sim
 signoff/umabias.toml model --corner typical`` at commit 0056c79). At 20 uA the pair gives ΔVBE of
 50.11, 55.34 and 66.57 mV at 0, 27 and 85 C, 8% steeper than (kT/q) ln 8.
 
@@ -521,10 +591,10 @@ C and four supplies at the three locked corners, in ``doc/sweeps/sweeps.rst``.
 
 .. image:: sweeps/sweeps_temperature.png
 
-The search logic passes its bench around the model (84 cases and the Icarus checks, no failure)
+The search logic passes its bench around the model (98 cases and the Icarus checks, no failure)
 and its reset test in Icarus (no output unknown after reset), and the stock OpenROAD flow places
-and routes it on sg13g2_stdcell with no violation. Its worst setup slack is 123.1 ns and its
-worst hold slack 0.206 ns at the slow and fast Liberty corners with a 5% derate, at 4 MHz, in the
+and routes it on sg13g2_stdcell with no violation. Its worst setup slack is 123.2 ns and its
+worst hold slack 0.205 ns at the slow and fast Liberty corners with a 5% derate, at 4 MHz, in the
 CI run.
 
 The drawn core:
