@@ -50,15 +50,19 @@ layout:
 rules: layout
 	$(KLAYOUT_PYTHON) layout/rules.py $(BUILD)/layout/umabias_core.gds --cell umabias_core
 
-# The datasheet's curves from a whole signoff run (RUN names its spec folder, NOTE the run)
+# The datasheet's curves from a whole signoff run (RUN names its spec folder, NOTE the run).
+# The whole run leaves psrr out, so its curve comes from a run of that bench alone
+# (PSRR_RUN, PSRR_NOTE).
 RUN ?= $(BUILD)/signoff/umabias/spec
 NOTE ?= last signoff run
+PSRR_RUN ?= $(BUILD)/signoff/doc_ripple/spec
+PSRR_NOTE ?= last psrr run
 plots:
 	$(PYTHON) scripts/plot_calibrate.py $(RUN)/calibrate/typical/calibrate.txt \
 	  doc/calibrate_typical.png --title "calibrate, typical corner ($(NOTE))"
 	$(PYTHON) scripts/plot_datasheet.py startup $(RUN) doc/datasheet_startup.png --note "$(NOTE)"
 	$(PYTHON) scripts/plot_datasheet.py code $(RUN) doc/datasheet_code.png --note "$(NOTE)"
-	$(PYTHON) scripts/plot_datasheet.py psrr $(RUN) doc/datasheet_psrr.png --note "$(NOTE)"
+	$(PYTHON) scripts/plot_datasheet.py psrr $(PSRR_RUN) doc/datasheet_psrr.png --note "$(PSRR_NOTE)"
 
 # Outside CI: every bench once at the crossings of the ranges, recorded in doc/crossings.rst
 crossings: $(LIBRARY)

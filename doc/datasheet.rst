@@ -467,14 +467,117 @@ should not depend on them until then.
 
 .. image:: datasheet_startup.png
 
+Supply ripple
+-------------
+
+Ripple on ``vdd`` reaches every output through the core, whose loop rejects it well below its
+unity-gain frequency and not near it. The ``psrr`` bench gives the change of out0, held at 0.8 V,
+per volt of ``vdd`` from an AC analysis at the reset code (42) about an operating point seeded as
+the other DC benches are. The figures come from ``signoff sim signoff/umabias.toml psrr lane_step
+--corner typical,slow,fast,crossing`` at commit 6d557c2, since no row reads them and the CI run
+leaves both benches out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Typical
+     - Slow
+     - Fast
+     - Crossing
+   * - Output current (uA)
+     - 98.5
+     - 81.0
+     - 132.5
+     - 132.5
+   * - At 1 kHz (uA/V)
+     - 3.15
+     - 4.29
+     - 2.11
+     - 5.95
+   * - Peak (uA/V)
+     - 16.9
+     - 15.7
+     - 16.7
+     - 16.9
+   * - Frequency of the peak (MHz)
+     - 3.35
+     - 2.82
+     - 3.98
+     - 4.73
+   * - Peak (% of the output per V)
+     - 17.2
+     - 19.4
+     - 12.6
+     - 12.8
+   * - At 100 MHz (uA/V)
+     - 1.31
+     - 1.24
+     - 1.27
+     - 1.82
+
+50 mV of ripple at the peak moves every output by up to about 0.85 uA, 0.97% of the output at
+slow. The outputs move together, so the lanes see it as a common swing of their tail currents.
+The macro's ``vdd`` should be a quiet rail of its own, not the lanes' supply, with ripple
+between 1 MHz and 10 MHz held below about 10 mV (0.2% of the output at most). An RC filter
+of 100 ohm and 4.7 nF in the rail (a corner at 340 kHz) cuts 3 MHz about nine times; the macro's
+85 uA drops 8.5 mV across the 100 ohm, which the 1.14 V minimum at the macro's pin must include.
+Such a capacitor is too large for the macro and belongs to the rail outside it.
+
+.. image:: datasheet_psrr.png
+
+Lane steps
+----------
+
+All eight sinks share the ``nbias`` and ``ncas`` lines, so a lane that turns its pair off and
+pulls its output to ground disturbs the others. The ``lane_step`` bench pulls out0 from 0.5 V to
+0 V and back after calibration and reads out1 (same run as the ripple figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Typical
+     - Slow
+     - Fast
+     - Crossing
+   * - Largest change of out1 (uA)
+     - 9.81
+     - 6.78
+     - 15.42
+     - 9.28
+   * - Largest change of out1 (% of its current)
+     - 9.96
+     - 8.37
+     - 11.64
+     - 7.00
+   * - Settling within 0.1% (us)
+     - 0.92
+     - 0.69
+     - 0.92
+     - 0.88
+   * - Swing of ``ncas`` (mV)
+     - 137
+     - 143
+     - 159
+     - 98
+
+The largest change comes as out0 is released back to 0.5 V and its cascode pulls charge from
+``ncas``, and the other outputs then settle back. A lane
+should not switch its pair off and on within about 1 us of another lane's measurement that
+needs the 0.1%. A 1.9 pF MIM capacitor on ``ncas`` was tried on the core of the earlier
+``lane_step`` runs, before the switch drive and the longer OTA pair: it shortened the settling at
+typical and fast and lengthened it at slow, where the tail is ``ncas`` recharging through its
+5 uA diode leg, so it was not kept (the design failure notes, "A decoupling capacitor on ncas"). It was not tried on the present core.
+
 Noise
 -----
 
 The output noise is an estimate from ngspice's ``.noise``, because ngspice has no periodic
 noise analysis and its devices are silent in transient. It is the short-circuit noise current of
 out0 held at 0.8 V, with the comparator idle and the replica off, at the reset code (42), where
-the outputs carry 82 uA (slow) to 134 uA (fast). The figures come from ``signoff sim
-signoff/umabias.toml noise --corner typical,slow,fast,crossing --samples 0`` at commit 5543c28,
+the outputs carry 81 uA (slow) to 133 uA (fast). The figures come from ``signoff sim
+signoff/umabias.toml noise --corner typical,slow,fast,crossing --samples 0`` at commit 6d557c2,
 since no row reads them and the CI run leaves the bench out.
 
 .. list-table::
@@ -486,25 +589,25 @@ since no row reads them and the CI run leaves the bench out.
      - Fast
      - Crossing
    * - Density at 1 kHz (pA per root Hz)
-     - 322
-     - 294
-     - 377
-     - 388
+     - 280
+     - 254
+     - 330
+     - 340
    * - Density at 1 MHz (pA per root Hz)
-     - 38.7
-     - 34.8
-     - 43.7
-     - 43.0
+     - 39.7
+     - 35.7
+     - 44.7
+     - 43.9
    * - Total from 10 Hz to 1 GHz (nA rms)
      - 169
      - 153
      - 193
-     - 190
+     - 191
    * - Total from 10 kHz to 1 GHz (nA rms)
-     - 166
-     - 151
-     - 190
-     - 188
+     - 167
+     - 152
+     - 191
+     - 189
 
 That is about 0.17% rms of the output current. The same bench checks that the kit's rppd
 resistors make noise. One core unit gives 1.0006 to 1.0010 times the noise power of a plain

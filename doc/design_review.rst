@@ -240,19 +240,23 @@ case.
      - The ``trim`` runs at slow and fast and the ``comparator`` run, in the CI run.
    * - R21
      - Ripple on ``vdd`` near the loop's unity-gain frequency (about 3 MHz) reaches every output
-       at up to 14 uA/V, so 50 mV there moves the outputs by about 0.7%.
+       at up to 17 uA/V, so 50 mV there moves the outputs by up to about 0.97% (slow).
      - minor
      - None in the circuit. The datasheet states the sensitivity and the filtering the rail
        needs.
-     - ``psrr`` at every corner in the CI run.
+     - ``signoff sim signoff/umabias.toml psrr --corner typical,slow,fast,crossing`` at commit
+       6d557c2 (no row; the CI run leaves the bench out).
    * - R22
      - A lane whose pair turns off pulls its output to ground. ``ncas`` swings and the other
-       outputs dip by up to about 10% and take up to about 0.9 us to settle within 0.1%.
+       outputs move by up to 11.6% (fast) and take up to 0.92 us to settle within 0.1%.
      - minor
-     - None. A 1.9 pF MIM capacitor on ``ncas`` shortened the settling at typical (0.52 us to
-       0.31 us) and fast (0.64 us to 0.52 us) but lengthened it at slow (0.85 us to 0.93 us),
-       where the 5 uA leg's recharge of ``ncas`` sets the tail, so it was not kept.
-     - ``lane_step`` at every corner in the CI run.
+     - None. On the core of the earlier ``lane_step`` runs, before the switch drive and the
+       longer OTA pair, a 1.9 pF MIM capacitor on ``ncas`` shortened the settling at typical
+       (0.52 us to 0.31 us) and fast (0.64 us to 0.52 us) but lengthened it at slow (0.85 us to
+       0.93 us), where the 5 uA leg's recharge of ``ncas`` sets the tail, so it was not kept.
+       The datasheet states the step.
+     - ``signoff sim signoff/umabias.toml lane_step --corner typical,slow,fast,crossing`` at
+       commit 6d557c2 (no row; the CI run leaves the bench out).
    * - R23
      - A reset drops the code to the reset code until the search ends again, a supply hovering
        near 1.14 V could restart the search again and again, and a clock that stops mid-search

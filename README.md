@@ -148,7 +148,9 @@ make flow       # the OpenROAD flow of the search logic alone, into build/flow
 ```
 
 `make plots` redraws `doc/calibrate_typical.png` and the datasheet's curves from the last whole
-signoff run (`RUN=` names another run's spec folder), and
+signoff run (`RUN=` names another run's spec folder). The supply-ripple curve comes from a run of
+`psrr` alone, which the whole run leaves out: `signoff sim signoff/umabias.toml psrr lane_step
+--corner typical,slow,fast,crossing --out build/signoff/doc_ripple` (`PSRR_RUN=` names another).
 `$PYTHON_EXE scripts/plot_layout.py` draws `doc/umabias_core_layout.png` from the GDS.
 
 ## Sign-off
