@@ -187,7 +187,7 @@ times the final value, and the core overshoots at start-up (below).
 .. image:: calibrate_typical.png
 
 A reset at any time, ``done`` high or not, puts the reset code (42) back at once and keeps it
-until the search ends again, so the outputs carry the untrimmed current (82 uA to 134 uA across
+until the search ends again, so the outputs carry the untrimmed current (81 uA to 133 uA across
 the corners) for those 9 us. The tile's supply monitor should therefore assert ``rst_n`` when
 ``vdd`` falls below 1.14 V and release it only once ``vdd`` is back above 1.14 V with some
 hysteresis, so that a noisy supply near its minimum does not restart the search again and
@@ -222,10 +222,8 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, every figure comes from the whole ``signoff run
-signoff/umabias.toml`` that ``.ci/run`` made on a clean clone of commit 4c8af45 on 2026-12-24
-(called the CI run below). In that run the ``tempco`` operating point at slow and 0 C did not
-converge, and its slow figure comes from ``signoff sim signoff/umabias.toml tempco --corner
-slow`` with the seeded analyses' higher gmin step that the next commit added. Minimum and maximum are taken over the typical, slow, fast and
+signoff/umabias.toml`` that ``.ci/run`` made on a clean clone of commit 3f45bcf on 2026-12-25
+(called the CI run below). Minimum and maximum are taken over the typical, slow, fast and
 crossing corners, and over the 30 mismatch samples where a row has them. The corners are typical
 (tt, 1.2 V, 27 C), slow (ss, wcs rppd, MIM and HBT, 1.14 V, 0 C), fast (ff, bcs, 1.32 V, 85 C)
 and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
