@@ -363,6 +363,27 @@ The search for this showed that a failed run could pass unseen. The check that r
 empty and counted as no failure. The run's figures were then missing, which the benches reported
 as a missing figure and not as a failed run. The check now returns the line that failed.
 
+The tempco operating point at slow after the switch drive
+---------------------------------------------------------
+
+In the CI run of commit 4c8af45 the ``tempco`` bench's operating point at slow and 0 C stopped at
+the default gmin, at 1e-15 and at 1e-14, from full seeds. The seeded analyses now try a fourth
+step, gmin at 1e-11, only after those three fail. By the comment beside the steps in
+``benches/seeded.py``, the higher gmin moves the typical corner's tempco currents by under 0.01%
+against the default, and each bench still checks the state it reads against the start-up. The
+CI run of 3f45bcf met every row with it.
+
+Planted faults that stopped failing after the flag
+--------------------------------------------------
+
+In the same CI run two planted faults passed their rows. The replica-left-on patch was written
+against the search's old last strobe and no longer applied to the logic with its end checks. With
+the comparator's inputs swapped, the search walked to an end of the range, the new logic flagged
+it and held the reset code, and the outputs at the reset code lay within 3% at typical, so the
+calibration rows met. The replica patch now leaves ``rep_en`` on where a search that ends inside
+the range goes to its final code, and fails the logic bench. The swapped comparator is now
+required to fail ``no_flag_calibrate``, the row that no good die may miss.
+
 A negative series resistance in the model
 -----------------------------------------
 
