@@ -146,7 +146,10 @@ Operating conditions
      - 4 MHz
 
 The reference of the off-chip resistor and ``vref`` must stay fixed while the supply moves. The
-calibration is as good as the resistor and these two references. The logic bench runs the search
+calibration is as good as the resistor and these two references. The 1.2 V reference carries the
+replica's 100 uA during the search. After ``done`` the replica is off and leaks 0.13 uA at
+typical, 0.01 uA at slow, 0.40 uA at the crossing and 2.8 uA at fast (85 C), read from the pin's
+voltage at the end of the calibrate transients of the CI run. The logic bench runs the search
 at 1 MHz and at 4 MHz, and the analog benches at 4 MHz only.
 
 Calibration
