@@ -31,16 +31,22 @@ xrst rst_n rst_src vdig 0 sg13g2_inv_1
 * comparator output into the logic
 xcmpbuf cmp_sense cmp_out vdig 0 sg13g2_buf_2
 
+* power-down from the tile, low throughout, to the macro and the logic; every lane on
+vpd pd_src 0 0
+xbpd pd pd_src vdig 0 sg13g2_buf_2
+xben lanes_on vdig vdig 0 sg13g2_buf_2
+
 * search logic
 .model logic_in adc_bridge(in_low=0.4 in_high=0.8)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 .model sar d_cosim simulation="$ROOT/build/umabias_sar_cosim.so"
-abridge_in [cmp_sense rst_n clk] [cmp_d rst_d clk_d] logic_in
-asar [cmp_d rst_d clk_d] [fail_d done_d strobe_d rep_d t5_d t4_d t3_d t2_d t1_d t0_d] sar
-abridge_out [fail_d done_d strobe_d rep_d t5_d t4_d t3_d t2_d t1_d t0_d]
-+ [fail_a done_a strobe_a rep_a t5_a t4_a t3_a t2_a t1_a t0_a] logic_out
+abridge_in [pd cmp_sense rst_n clk] [pd_d cmp_d rst_d clk_d] logic_in
+asar [pd_d cmp_d rst_d clk_d] [hold_d fail_d done_d strobe_d rep_d t5_d t4_d t3_d t2_d t1_d t0_d] sar
+abridge_out [hold_d fail_d done_d strobe_d rep_d t5_d t4_d t3_d t2_d t1_d t0_d]
++ [hold_a fail_a done_a strobe_a rep_a t5_a t4_a t3_a t2_a t1_a t0_a] logic_out
 
 * kit buffers between the bridges and the analog inputs
+xbhold hold hold_a vdig 0 sg13g2_buf_2
 xbfail cal_fail fail_a vdig 0 sg13g2_buf_2
 xbdone done done_a vdig 0 sg13g2_buf_2
 xbstrobe cmp_clk strobe_a vdig 0 sg13g2_buf_2
@@ -71,7 +77,8 @@ xload6 tail6 lane vgate 0 cml_load
 xload7 tail7 lane vgate 0 cml_load
 
 xdut vdd 0 out0 out1 out2 out3 out4 out5 out6 out7 rext vref
-+ trim0 trim1 trim2 trim3 trim4 trim5 rep_en cmp_clk cmp_out umabias
++ trim0 trim1 trim2 trim3 trim4 trim5 rep_en hold pd
++ lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on cmp_clk cmp_out umabias
 
 .control
 save v(clk) v(done) v(cal_fail) v(rep_en) v(cmp_clk) v(rext) v(xdut.vb) v(xdut.nbias) i(vdd)

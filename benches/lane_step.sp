@@ -5,7 +5,8 @@ lane_step: one lane's tail pulled to ground and let go, the others in their CML 
 vdd vdd 0 {vdd}
 
 xdut vdd 0 out0 out1 out2 out3 out4 out5 out6 out7 rext vref
-+ trim0 trim1 trim2 trim3 trim4 trim5 rep_en cmp_clk cmp_out umabias
++ trim0 trim1 trim2 trim3 trim4 trim5 rep_en hold pd
++ lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on cmp_clk cmp_out umabias
 
 * reset code 42 through kit buffers on vdd
 xbuf0 trim0 0 vdd 0 sg13g2_buf_2
@@ -18,6 +19,11 @@ xbuf5 trim5 vdd vdd 0 sg13g2_buf_2
 * replica off and comparator idle
 xbufrep rep_en 0 vdd 0 sg13g2_buf_2
 xbufclk cmp_clk 0 vdd 0 sg13g2_buf_2
+
+* code held, powered up, every lane on
+xbufhold hold vdd vdd 0 sg13g2_buf_2
+xbufpd pd 0 vdd 0 sg13g2_buf_2
+xbufen lanes_on vdd vdd 0 sg13g2_buf_2
 
 * bench references onto their pads
 vrefsource vref_in 0 {vref_cmp}

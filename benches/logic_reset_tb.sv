@@ -16,6 +16,7 @@ module logic_reset_tb;
   logic       cmp_clk;
   logic       done;
   logic       cal_fail;
+  logic       hold;
 
   logic [9:0] outputs;
   logic [9:0] seen_unknown = '0;
@@ -30,11 +31,13 @@ module logic_reset_tb;
     .clk      (clk),
     .rst_n    (rst_n),
     .cmp_out  (cmp_out),
+    .pd       (1'b0),
     .trim     (trim),
     .rep_en   (rep_en),
     .cmp_clk  (cmp_clk),
     .done     (done),
-    .cal_fail (cal_fail)
+    .cal_fail (cal_fail),
+    .hold     (hold)
   );
 
   assign outputs = {cal_fail, done, cmp_clk, rep_en, trim};

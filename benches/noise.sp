@@ -19,10 +19,15 @@ xb5 trim5 vdd vdd 0 sg13g2_buf_2
 xbrep rep_en 0 vdd 0 sg13g2_buf_2
 xbclk cmp_clk 0 vdd 0 sg13g2_buf_2
 
+* code held, powered up, every lane on
+xbufhold hold vdd vdd 0 sg13g2_buf_2
+xbufpd pd 0 vdd 0 sg13g2_buf_2
+xbufen lanes_on vdd vdd 0 sg13g2_buf_2
+
 * out0 held at 0.8 V, so all of its noise current flows in vmeas; the 1 ohm transresistance
 * turns it into the voltage that .noise needs
-vhold hold 0 dc 0.8 ac 1
-vmeas hold out0 0
+vheld held 0 dc 0.8 ac 1
+vmeas held out0 0
 hsense sense 0 vmeas 1
 xload1 tail1 lane vgate 0 cml_load
 xload2 tail2 lane vgate 0 cml_load
@@ -32,7 +37,8 @@ xload5 tail5 lane vgate 0 cml_load
 xload6 tail6 lane vgate 0 cml_load
 xload7 tail7 lane vgate 0 cml_load
 xdut vdd 0 out0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 rext vref
-+ trim0 trim1 trim2 trim3 trim4 trim5 rep_en cmp_clk cmp_out umabias
++ trim0 trim1 trim2 trim3 trim4 trim5 rep_en hold pd
++ lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on cmp_clk cmp_out umabias
 
 * rppd check: one core unit against a plain resistor of 275 ohm, whose noise is 4kT/R
 iunit 0 unit dc 1u ac 1
@@ -52,7 +58,7 @@ let unit_ohm = v(unit) / 1e-6
 let plain_ohm = v(plain) / 1e-6
 echo "unit_ohm = $&unit_ohm"
 
-noise v(sense) vhold dec 20 10 1g
+noise v(sense) vheld dec 20 10 1g
 setplot noise1
 let density_1khz_pa = onoise_spectrum[40] * 1e12
 let density_1mhz_pa = onoise_spectrum[100] * 1e12
@@ -67,7 +73,7 @@ let total_na = onoise_total * 1e9
 echo "total_na = $&total_na"
 
 * total from 10 kHz up, where the lanes' own bandwidth starts to matter
-noise v(sense) vhold dec 20 10k 1g
+noise v(sense) vheld dec 20 10k 1g
 setplot noise4
 let band_na = onoise_total * 1e9
 echo "band_na = $&band_na"

@@ -6,7 +6,8 @@ Umabias output compliance and line regulation at one code and temperature
 vdd vdd 0 {vdd}
 
 xdut vdd 0 out0 out1 out2 out3 out4 out5 out6 out7 rext vref
-+ trim0 trim1 trim2 trim3 trim4 trim5 rep_en cmp_clk cmp_out umabias
++ trim0 trim1 trim2 trim3 trim4 trim5 rep_en hold pd
++ lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on cmp_clk cmp_out umabias
 
 * trim code ahead of kit buffers on the analog rail, as a lane tile's logic would drive it
 vbit0 bit0 0 {1.2 * (code - 2 * floor(code / 2))}
@@ -25,6 +26,11 @@ xbuf5 trim5 bit5 vdd 0 sg13g2_buf_2
 * replica off and comparator idle
 xbufrep rep_en 0 vdd 0 sg13g2_buf_2
 xbufclk cmp_clk 0 vdd 0 sg13g2_buf_2
+
+* code held, powered up, every lane on
+xbufhold hold vdd vdd 0 sg13g2_buf_2
+xbufpd pd 0 vdd 0 sg13g2_buf_2
+xbufen lanes_on vdd vdd 0 sg13g2_buf_2
 
 * bench references onto their pads
 vrefsource vref_in 0 {vref_cmp}

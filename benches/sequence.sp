@@ -22,16 +22,18 @@ vdecision cmp_out 0 pwl(0 {vdd} 3.8u {vdd} 3.802u 0 4.8u 0 4.802u {vdd} 6.8u {vd
 .model logic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 .model sar d_cosim simulation="$ROOT/build/umabias_sar_cosim.so"
-abridge_in [cmp_out rst_n clock] [cmp_digital rst_digital clock_digital] logic_in
-asar [cmp_digital rst_digital clock_digital]
-+ [cal_fail_digital done_digital cmp_clk_digital rep_en_digital trim5_digital trim4_digital
+vpd pd 0 0
+abridge_in [pd cmp_out rst_n clock] [pd_digital cmp_digital rst_digital clock_digital] logic_in
+asar [pd_digital cmp_digital rst_digital clock_digital]
++ [hold_digital cal_fail_digital done_digital cmp_clk_digital rep_en_digital trim5_digital trim4_digital
 + trim3_digital trim2_digital trim1_digital trim0_digital] sar
-abridge_out [cal_fail_digital done_digital cmp_clk_digital rep_en_digital trim5_digital
+abridge_out [hold_digital cal_fail_digital done_digital cmp_clk_digital rep_en_digital trim5_digital
 + trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital]
-+ [cal_fail_bridge done_bridge cmp_clk_bridge rep_en_bridge trim5_bridge trim4_bridge
++ [hold_bridge cal_fail_bridge done_bridge cmp_clk_bridge rep_en_bridge trim5_bridge trim4_bridge
 + trim3_bridge trim2_bridge trim1_bridge trim0_bridge] logic_out
 
 * kit buffers as the drivers of the analog inputs
+xhold hold hold_bridge vdd 0 sg13g2_buf_2
 xcal_fail cal_fail cal_fail_bridge vdd 0 sg13g2_buf_2
 xdone done done_bridge vdd 0 sg13g2_buf_2
 xcmp_clk cmp_clk cmp_clk_bridge vdd 0 sg13g2_buf_2

@@ -19,6 +19,11 @@ xb5 trim5 vdd vdd 0 sg13g2_buf_2
 xbrep rep_en 0 vdd 0 sg13g2_buf_2
 xbclk cmp_clk 0 vdd 0 sg13g2_buf_2
 
+* code held, powered up, every lane on
+xbufhold hold vdd vdd 0 sg13g2_buf_2
+xbufpd pd 0 vdd 0 sg13g2_buf_2
+xbufen lanes_on vdd vdd 0 sg13g2_buf_2
+
 vmeas tail out0 0
 xload tail lane vgate 0 cml_load
 xload1 tail1 lane vgate 0 cml_load
@@ -29,7 +34,8 @@ xload5 tail5 lane vgate 0 cml_load
 xload6 tail6 lane vgate 0 cml_load
 xload7 tail7 lane vgate 0 cml_load
 xdut vdd 0 out0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 rext vref
-+ trim0 trim1 trim2 trim3 trim4 trim5 rep_en cmp_clk cmp_out umabias
++ trim0 trim1 trim2 trim3 trim4 trim5 rep_en hold pd
++ lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on cmp_clk cmp_out umabias
 
 * The bench runs this deck at 0 C and at 85 C, each time with every node seeded from a
 * start-up transient at that temperature, and takes the ratio.

@@ -49,6 +49,10 @@ def netlist(header, cells, step, ramp=False):
         "vstrobe strobe_in 0 0",
         "xbrep rep_en rep_in vdd 0 sg13g2_buf_2",
         "xbstrobe cmp_clk strobe_in vdd 0 sg13g2_buf_2",
+        # as during the search: isolation bypassed, powered up, every lane on
+        "xbhold hold 0 vdd 0 sg13g2_buf_2",
+        "xbpd pd 0 vdd 0 sg13g2_buf_2",
+        "xben lanes_on vdd vdd 0 sg13g2_buf_2",
     ]
     # One DC sweep, so each point starts from the last one's solution. The sweep visits the codes
     # in Gray order, so one bit flips between points; the sweep from 31 to 32 in binary order flips
@@ -64,7 +68,8 @@ def netlist(header, cells, step, ramp=False):
         lines.append(f"xload{index} tail{index} lane vgate 0 cml_load")
     outs = " ".join(f"out{index}" for index in range(OUTPUTS))
     trims = " ".join(f"trim{bit}" for bit in range(6))
-    lines.append(f"xdut vdd 0 {outs} rext vref {trims} rep_en cmp_clk cmp_out umabias")
+    lanes = " ".join(["lanes_on"] * OUTPUTS)
+    lines.append(f"xdut vdd 0 {outs} rext vref {trims} rep_en hold pd {lanes} cmp_clk cmp_out umabias")
     return lines
 
 

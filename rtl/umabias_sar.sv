@@ -11,11 +11,13 @@ module umabias_sar #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp_out,
+  input  logic       pd,
   output logic [5:0] trim,
   output logic       rep_en,
   output logic       cmp_clk,
   output logic       done,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       hold
 );
 
   typedef enum logic [2:0] {
@@ -39,8 +41,8 @@ module umabias_sar #(
   logic       fault;
 
   // reset synchroniser
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) reset_sync <= 2'b00;
+  always_ff @(posedge clk or negedge rst_n or posedge pd) begin
+    if (!rst_n || pd) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
   end
 
@@ -63,6 +65,7 @@ module umabias_sar #(
       done     <= 1'b0;
       fault    <= 1'b0;
       cal_fail <= 1'b0;
+      hold     <= 1'b0;
     end else begin
       case (state)
         SETTLE: begin
@@ -94,10 +97,12 @@ module umabias_sar #(
               trim   <= RESET_CODE;
               fault  <= 1'b1;
               rep_en <= 1'b0;
+              hold   <= 1'b1;
               state  <= RECOVER;
             end else begin
               trim   <= kept;
               rep_en <= 1'b0;
+              hold   <= 1'b1;
               state  <= RECOVER;
             end
           end
@@ -109,6 +114,7 @@ module umabias_sar #(
           if (phase == 2'd2) begin
             cmp_clk <= 1'b0;
             rep_en  <= 1'b0;
+            hold    <= 1'b1;
             state   <= RECOVER;
             // code 0 still too high
             if (!cmp_out) begin
