@@ -28,7 +28,7 @@ $(MODEL): model/umabias.va
 	mkdir -p $(BUILD)
 	openvaf $< -o $@
 
-calibrate: $(LIBRARY)
+calibrate: $(LIBRARY) layout
 	signoff sim signoff/umabias.toml calibrate --corner typical
 
 test: pytest rules signoff

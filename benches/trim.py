@@ -184,8 +184,13 @@ def suspects(currents, low=0.3, high=2.0, span=3):
     return sorted(codes)
 
 
-def resolve(folder, header, cells, rows, rounds=2):
-    """Solve each suspect code again from a fresh start-up."""
+def resolve(solve, rows, rounds=2, bench="trim"):
+    """Solve each suspect code again from a fresh start-up, and fail where a step stays out of line.
+
+    solve(step) sweeps the one-step segment at that Gray step from a start-up and returns its
+    rows. A code whose step is still out of line after the last round would put a wrong point
+    into the search's replay, so the sample fails rather than being read.
+    """
     inverse = {gray(step): step for step in range(CODES)}
     solved = set()
     for _ in range(rounds):
@@ -195,8 +200,12 @@ def resolve(folder, header, cells, rows, rounds=2):
             break
         solved.update(codes)
         for code in codes:
-            step = inverse[code]
-            rows.update(segment(folder, header, cells, step, step))
+            rows.update(solve(inverse[code]))
+    _, outputs = by_code(rows)
+    left = suspects(outputs.mean(axis=1))
+    if left:
+        raise SystemExit(f"{bench}: the code steps around codes {left} stay out of line after "
+                         f"{rounds} rounds of fresh start-ups")
     return rows
 
 
@@ -221,7 +230,8 @@ def main():
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     spiceinit(folder)
 
-    rows = resolve(folder, header, cells, sweep(folder, header, cells))
+    rows = resolve(lambda step: segment(folder, header, cells, step, step),
+                   sweep(folder, header, cells))
     pin, outputs = by_code(rows)
     offset_mv = parse_offset(run(folder, "comparator", comparator_deck(header, cells), bench="trim"))
     vref = float(os.environ["SIGNOFF_VREF_CMP"])

@@ -157,3 +157,30 @@ def test_suspects_keep_a_wide_carry_step():
     currents = 60e-6 * 1.012 ** np.arange(64)
     currents[32:] *= 1.006
     assert trim.suspects(currents) == []
+
+
+def rows_of(currents):
+    """Rows by Gray step, as the sweep gives them, from currents by code."""
+    return {step: [0.7] + [currents[trim.gray(step)]] * 8 for step in range(64)}
+
+
+def test_resolve_takes_the_fresh_point_of_a_suspect_code():
+    currents = 60e-6 * 1.012 ** np.arange(64)
+    wrong = currents.copy()
+    wrong[48] *= 0.985
+    asked = []
+
+    def solve(step):
+        asked.append(trim.gray(step))
+        return {step: rows_of(currents)[step]}
+
+    _, outputs = trim.by_code(trim.resolve(solve, rows_of(wrong)))
+    assert sorted(asked) == [47, 48, 49]
+    assert np.allclose(outputs[:, 0], currents)
+
+
+def test_resolve_fails_where_a_step_stays_out_of_line():
+    currents = 60e-6 * 1.012 ** np.arange(64)
+    currents[20] *= 1.03
+    with pytest.raises(SystemExit, match="20"):
+        trim.resolve(lambda step: {step: rows_of(currents)[step]}, rows_of(currents))
