@@ -30,8 +30,9 @@ xq2o c2 vb e2 vss npn13G2 Nx=1
 xq2p c2 vb e2 vss npn13G2 Nx=1
 
 * R_E from one rppd unit (about 275 ohm), R_u = unit/8 = 34 ohm
-* Fixed part, 58 R_u: seven units and four in parallel. The four move the span 3.6% down, so the
-* fast corner's code 0 and the slow corner's code 63 keep about equal margins.
+* Fixed part, 57.14 R_u: seven units and seven in parallel. With the switch drive's lower rail the
+* switches add more at code 63, so the last unit became seven in parallel. That lifts code 63 by
+* 1.5% at slow and code 0 by 0.7% at fast, and the two ends keep about equal margins.
 xrf1 e2 f1 vss rppd w=2u l=1.86u
 xrf2 f1 f2 vss rppd w=2u l=1.86u
 xrf3 f2 f3 vss rppd w=2u l=1.86u
@@ -43,6 +44,9 @@ xrf8 f7 s5 vss rppd w=2u l=1.86u
 xrf9 f7 s5 vss rppd w=2u l=1.86u
 xrf10 f7 s5 vss rppd w=2u l=1.86u
 xrf11 f7 s5 vss rppd w=2u l=1.86u
+xrf12 f7 s5 vss rppd w=2u l=1.86u
+xrf13 f7 s5 vss rppd w=2u l=1.86u
+xrf14 f7 s5 vss rppd w=2u l=1.86u
 
 * bit 5, 32 R_u: four units in series
 xr5a s5 r5a vss rppd w=2u l=1.86u

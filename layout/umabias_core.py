@@ -131,7 +131,7 @@ row_r = row_a + 10.62 + 1.5 + 6 * 0.9 + 1.5
 BOTTOM, TOP = -0.28, 2.14
 units = ([("vss", "vss")]
          + [("f1", "e2"), ("f1", "f2"), ("f3", "f2"), ("f3", "f4"), ("f5", "f4"), ("f5", "f6"), ("f7", "f6")]
-         + [("f7", "s5")] * 4
+         + [("f7", "s5")] * 7
          + [("r5a", "s5"), ("r5a", "r5b"), ("r5c", "r5b"), ("r5c", "s4")]
          + [("r4a", "s4"), ("r4a", "s3")]
          + [("s2", "s3")]
@@ -154,7 +154,7 @@ for x1, x2 in ((X0 - 0.6, X0 + 1.0), (last + 1.0, last + 2.6)):
 
 # Channel between the resistor row and the switches: one Metal2 track for each tap, reached
 # from a resistor head and from each run of switches by Metal3 risers.
-heads = {"s5": (12, TOP), "s4": (16, TOP), "s3": (18, TOP), "s2": (19, BOTTOM), "s1": (22, TOP), "s0": (26, BOTTOM)}
+heads = {"s5": (15, TOP), "s4": (19, TOP), "s3": (21, TOP), "s2": (22, BOTTOM), "s1": (25, TOP), "s0": (29, BOTTOM)}
 tracks = {f"s{bit}": row_r - 1.5 - (5 - bit) * 0.9 for bit in range(6)}
 for node, (k, end) in heads.items():
     x, y = X0 + k * PITCH + 1.0, row_r + end
@@ -288,7 +288,7 @@ for x in grid_x[1:-1]:
 label(1, "vss", left + 0.4, row_b)
 
 # the dummies' and bit 0's vss heads up to the tie, bit 0's source line across to the frame
-for x in (X0 + 0.7, X0 + 25 * PITCH + 0.7, last + 0.7):
+for x in (X0 + 0.7, X0 + units.index(("s0", "vss")) * PITCH + 0.7, last + 0.7):
     box(METAL[1], x, row_r + TOP, x + 0.6, resistor_tie + 0.5)
 box(METAL[2], row_end - 0.5, row_b + SOURCE_LINE[0], right, row_b + SOURCE_LINE[1])
 for y in (1.5, 2.5, 3.5):
