@@ -406,3 +406,23 @@ turned off at typical (0.52 us to 0.31 us) and at fast (0.64 us to 0.52 us). At 
 is already overdamped and the tail is ``ncas`` recharging through its 5 uA diode leg, which more
 capacitance slows down, so the worst settling grew from 0.85 us to 0.93 us. The capacitor was not
 kept.
+
+The worst sample after trim moved with the bench, not with the design
+---------------------------------------------------------------------
+
+The worst output after trim in the 30-sample run at slow grew from 1.66% (the CI run of 3fdf485)
+to 2.07% (sample 13, the CI runs of 3f45bcf and e27c17d), with the limit at 3%. ngspice draws
+each device's mismatch from the sample's one seed in netlist order, so a device added ahead of
+the macro in a deck gives every later instance a new draw, and the 30 samples become 30 other
+dies. Commit 69fab07 added kit buffers for the trim inputs and the replica ahead of the macro in
+the ``trim`` deck, and the trim drive ahead of the core, and the worst sample changed with them.
+The same happens again here: with three more kit buffers (``hold``, ``pd`` and the enables) ahead
+of the macro, two samples of ``trim`` at slow (``signoff sim signoff/umabias.toml trim --corner
+slow --samples 2``) gave the same comparator offsets as at e27c17d (-3.531 mV and -1.719 mV, from
+the comparator's own deck, whose netlist did not change) but an untrimmed error of 21.3% and
+24.0% against 19.1% and 20.4%, and an error after trim of 0.72% and 2.50% against 1.73% and
+1.76%. The 2.50% sample is a comparator offset 2.2 mV above its nominal -3.9 mV, which takes
+most of the search's centring away, a replica 0.66% above the mean of its outputs, and a spread
+of 0.67%. No term of the design grew. Such draws are what the 3% budget is for, and the worst of
+a new draw can land anywhere from about 1.7% to 2.5%. We did not rerun the old commits on the
+new draw, because their benches lack the new ports.
