@@ -423,6 +423,7 @@ the comparator's own deck, whose netlist did not change) but an untrimmed error 
 24.0% against 19.1% and 20.4%, and an error after trim of 0.72% and 2.50% against 1.73% and
 1.76%. The 2.50% sample is a comparator offset 2.2 mV above its nominal -3.9 mV, which takes
 most of the search's centring away, a replica 0.66% above the mean of its outputs, and a spread
-of 0.67%. No term of the design grew. Such draws are what the 3% budget is for, and the worst of
+of 0.67%. The largest code step of these two dies is 1.76%, against 1.72% for the two dies at
+e27c17d, which calibrate two codes lower. Such draws are what the 3% budget is for, and the worst of
 a new draw can land anywhere from about 1.7% to 2.5%. We did not rerun the old commits on the
 new draw, because their benches lack the new ports.
