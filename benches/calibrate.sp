@@ -84,7 +84,7 @@ xdut vdd 0 out0 out1 out2 out3 out4 out5 out6 out7 rext vref
 save v(clk) v(done) v(cal_fail) v(rep_en) v(cmp_clk) v(rext) v(xdut.vb) v(xdut.nbias) i(vdd)
 + i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) i(vmeas4) i(vmeas5) i(vmeas6) i(vmeas7)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 1n 13.5u uic
+tran 5n 13.5u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
