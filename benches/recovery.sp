@@ -46,7 +46,7 @@ let zero_ua = 0
 let supply = 0
 
 * start-up from the supply ramp, the intended current
-tran 10n 20u 0 10n
+tran 40n 20u 0 40n
 let last = length(time) - 1
 let ramp_ua = vcore#branch[last] / 2 * 1e6
 let supply = v(vdd)[last]
@@ -57,7 +57,7 @@ alterparam hold_vb = 0.75
 alterparam hold_c1 = 0.03
 alterparam hold_c2 = 0.33
 reset
-tran 10n 20u 0 10n
+tran 40n 20u 0 40n
 let last = length(time) - 1
 let collapsed_ua = vcore#branch[last] / 2 * 1e6
 
@@ -66,7 +66,7 @@ alterparam hold_vb = 0
 alterparam hold_c1 = $&supply
 alterparam hold_c2 = $&supply
 reset
-tran 10n 20u 0 10n
+tran 40n 20u 0 40n
 let last = length(time) - 1
 let zero_ua = vcore#branch[last] / 2 * 1e6
 

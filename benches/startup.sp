@@ -55,7 +55,7 @@ set first_overshoot = "$&overshoot_pct"
 * 100 us ramp, final value 20 us after it ends
 alterparam ramp=100u
 reset
-tran 20n 120u 0 20n
+tran 100n 120u 0 100n
 let supply = v(vdd)[length(time) - 1]
 let t0 = 100u * 1.14 / supply
 let core = vcore#branch / 2 * 1e6
