@@ -128,7 +128,7 @@ def settle(folder, name, netlist, temp, stop="10u", bench="bench"):
     """
     temperature = [] if temp is None else [f"option temp={temp}"]
     body = [f"{name}: start-up for the seeds", *netlist, ".control", *temperature,
-            f"tran 10n {stop}", f"wrnodev {name}.ic", ".endc", ".end", ""]
+            f"tran 10n {stop} 0 50n", f"wrnodev {name}.ic", ".endc", ".end", ""]
     run(folder, name, "\n".join(body), bench=bench)
     return nodesets((Path(folder) / f"{name}.ic").read_text())
 
