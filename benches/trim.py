@@ -93,6 +93,14 @@ def sweep_deck(header, cells, first, last, seeds):
 def comparator_deck(header, cells):
     text = (ROOT / "benches" / "comparator.sp").read_text().splitlines()
     body = [line for line in text[1:] if not re.match(r"\s*\.(include|lib)\b", line, re.IGNORECASE)]
+    # The search only meets the calibration's own sources, so the second pass behind ideal
+    # sources is left out.
+    passes = [index for index, line in enumerate(body) if line.strip() == "while pass lt 2"]
+    ideal = [index for index, line in enumerate(body) if line.strip() == "print offset_ideal_mv"]
+    if len(passes) != 1 or len(ideal) != 1:
+        raise SystemExit("trim: the comparator deck's two passes are not where the bench expects them")
+    body[passes[0]] = "while pass lt 1"
+    del body[ideal[0]]
     return "\n".join(["comparator offset", f".include {header}", f".include {cells}", f".include {stdcells()}"]
                      + body + [""])
 

@@ -184,3 +184,19 @@ def test_resolve_fails_where_a_step_stays_out_of_line():
     currents[20] *= 1.03
     with pytest.raises(SystemExit, match="20"):
         trim.resolve(lambda step: {step: rows_of(currents)[step]}, rows_of(currents))
+
+
+def test_comparator_deck_runs_the_calibration_pass_alone(monkeypatch):
+    monkeypatch.setattr(trim, "stdcells", lambda: "cells.spice")
+    deck = trim.comparator_deck("header.spice", "netlist.spice")
+    assert "while pass lt 1" in deck and "while pass lt 2" not in deck
+    assert "print offset_mv" in deck and "print offset_ideal_mv" not in deck
+
+
+def test_comparator_deck_without_its_passes_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(trim, "stdcells", lambda: "cells.spice")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "comparator.sp").write_text("title\n.control\nprint offset_mv\n.endc\n.end\n")
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    with pytest.raises(SystemExit):
+        trim.comparator_deck("header.spice", "netlist.spice")
