@@ -89,7 +89,13 @@ def current(folder, code, temp, drive):
 
 
 def nearest_code(measure, target=TARGET, codes=CODES):
-    """Code whose current is nearest target, for a current that rises with the code."""
+    """Code whose current is nearest target, for a current that rises with the code.
+
+    Both ends of the range are measured first, because the line figure reads them anyway. The
+    core current goes as 1 / R_E and R_E falls linearly with the code, so 1 / I is nearly linear
+    in the code: the first guess interpolates it, and the search then steps one code at a time
+    until the target is bracketed.
+    """
     known = {}
 
     def at(code):
@@ -97,15 +103,23 @@ def nearest_code(measure, target=TARGET, codes=CODES):
             known[code] = measure(code)
         return known[code]
 
-    low, high = 0, codes
-    while low < high:
-        middle = (low + high) // 2
-        if at(middle) < target:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = [code for code in (low - 1, low) if 0 <= code < codes]
-    return min(candidates, key=lambda code: abs(at(code) - target))
+    top = codes - 1
+    weakest, strongest = at(0), at(top)
+    if not 0 < weakest < strongest:
+        raise ValueError("the current must be positive and rise from code 0 to the last code")
+    if target <= weakest:
+        return 0
+    if target >= strongest:
+        return top
+    fraction = (1 / weakest - 1 / target) / (1 / weakest - 1 / strongest)
+    low = min(max(int(fraction * top), 0), top - 1)
+
+    # bracket: at(low) < target <= at(low + 1)
+    while at(low) >= target:
+        low -= 1
+    while at(low + 1) < target:
+        low += 1
+    return min((low, low + 1), key=lambda code: abs(at(code) - target))
 
 
 def change_pct(nominal, curves):
