@@ -71,6 +71,16 @@ The analog macro ``umabias`` (``ip/umabias.spice``):
    * - ``rep_en``
      - digital in
      - Replica enable, high during calibration
+   * - ``hold``
+     - digital in
+     - High once the code is final: each leg's gates are isolated from the shared bias lines,
+       so a lane event stays in its own lane. Low while the code moves (the search and a wake)
+   * - ``pd``
+     - digital in
+     - Power-down, high to stop every current of the macro. The code inputs may stay applied
+   * - ``en0`` to ``en7``
+     - digital in
+     - Lane enables, high for the lane's output to sink its current
    * - ``cmp_clk``
      - digital in
      - Comparator strobe, the latch decides while it is high
@@ -96,12 +106,17 @@ The search logic ``umabias_sar`` (``rtl/umabias_sar.sv``):
    * - ``cmp_out``
      - in
      - Comparator decision from the macro
-   * - ``trim[5:0]``, ``rep_en``, ``cmp_clk``
+   * - ``pd``
+     - in
+     - Power-down from the tile, the same signal as the macro's ``pd``. Clears the search at
+       once and is released through the reset synchroniser, so ``clk`` may stop while it is high
+   * - ``trim[5:0]``, ``rep_en``, ``cmp_clk``, ``hold``
      - out
      - To the macro's inputs of the same names
    * - ``done``
      - out
-     - High from the end of calibration until the next reset
+     - High from the end of calibration until the next reset or power-down, and again a counted
+       wake time after a power-down ends
    * - ``cal_fail``
      - out
      - Rises with ``done`` when the search could not bring ``rext`` to the reference inside the
