@@ -13,10 +13,11 @@ vreset resetsource 0 pwl(0 {vdd} 400n {vdd} 402n 0)
 xreset rst_n resetsource vdd 0 sg13g2_inv_1
 
 * comparator stand-in
-* The decisions 1 0 1 1 0 1 are held across the sampling edges 13, 17, 21, 25, 29 and 33 after
-* the release, so the search must end at code 45.
-vdecision cmp_out 0 pwl(0 {vdd} 3.8u {vdd} 3.802u 0 4.8u 0 4.802u {vdd} 6.8u {vdd} 6.802u 0
-+ 7.8u 0 7.802u {vdd})
+* The decisions 1 0 1 1 0 1 are held across the sampling edges 10, 14, 18, 22, 25 and 28 after
+* the release, so the search must end at code 45. Its check then reads code 44 as too low at
+* edge 31 and code 47 as too high at edge 34.
+vdecision cmp_out 0 pwl(0 {vdd} 3.3u {vdd} 3.302u 0 4.3u 0 4.302u {vdd} 6.175u {vdd} 6.177u 0
++ 6.925u 0 6.927u {vdd} 8.425u {vdd} 8.427u 0)
 
 * search logic and bridges
 .model logic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
@@ -47,8 +48,8 @@ xtrim0 trim0 trim0_bridge vdd 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-save clock rst_n cal_fail done cmp_clk rep_en trim5 trim4 trim3 trim2 trim1 trim0 vdd
-tran 1n 10u
+save clock rst_n cal_fail done hold cmp_clk rep_en trim5 trim4 trim3 trim2 trim1 trim0 vdd
+tran 1n 11u
 let half = v(vdd)[0] / 2
 let trim_code = (trim5 gt half) * 32 + (trim4 gt half) * 16 + (trim3 gt half) * 8
 + + (trim2 gt half) * 4 + (trim1 gt half) * 2 + (trim0 gt half)
@@ -56,9 +57,10 @@ meas tran t_edge when v(clock)=$&half rise=1
 meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 meas tran t_replica_off when v(rep_en)=$&half fall=1
-meas tran strobe_time integ v(cmp_clk) from=0 to=10u
-meas tran code find trim_code at=9.9u
-meas tran flag_level find v(cal_fail) at=9.9u
+meas tran t_hold when v(hold)=$&half rise=1
+meas tran strobe_time integ v(cmp_clk) from=0 to=11u
+meas tran code find trim_code at=10.9u
+meas tran flag_level find v(cal_fail) at=10.9u
 let t_after = t_replica_off + 20n
 meas tran code_replica_off find trim_code at=$&t_after
 
@@ -69,6 +71,8 @@ print cal_cycles
 print strobes
 print code
 print code_replica_off
+let hold_lead = (t_replica_off - t_hold) / 250n
+print hold_lead
 let cal_fail = flag_level gt half
 print cal_fail
 .endc
