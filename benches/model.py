@@ -262,12 +262,13 @@ def model_netlist(header, params):
         body = [f".include {header}", f".include {ROOT / 'benches' / 'cml_load.spice'}", supply_line("{vdd}", ramp),
                 "vlane lane 0 1.2", "vgate vgate 0 1.0",
                 "vrextref rextref 0 {vref_rext}", "rpin rextref rext 5k",
-                f"vrep rep_en 0 {LOGIC}", *code_lines(step)]
+                f"vrep rep_en 0 {LOGIC}", "vpd pd 0 0", f"vlanes lanes 0 {LOGIC}", *code_lines(step)]
         for index in range(OUTPUTS):
             body.append(f"vmeas{index} tail{index} out{index} 0")
             body.append(f"xload{index} tail{index} lane vgate 0 cml_load")
         outs = " ".join(f"out{index}" for index in range(OUTPUTS))
-        body.append(f"n1 vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 rep_en rext {outs} umabias_model")
+        lanes = " ".join(["lanes"] * OUTPUTS)
+        body.append(f"n1 vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 rep_en pd {lanes} rext {outs} umabias_model")
         body.append(model_fit.model_line(params))
         return body
     return lines

@@ -6,11 +6,17 @@
 // Smooth logic level, since OpenVAF has no event functions
 `define LEVEL(node) (0.5 * (1.0 + tanh((V(node, vss) - 0.5 * V(vdd, vss)) / v_edge)))
 
-module umabias_va(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, rext,
+// One sink's current at its node, with the node's conductance and a knee that grows with the current
+`define SINK(node) (current * (1.0 + lambda * (V(node, vss) - v_ref)) * knee(V(node, vss), v_k, knee_order))
+
+module umabias_va(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, pd,
+                  en0, en1, en2, en3, en4, en5, en6, en7, rext,
                   out0, out1, out2, out3, out4, out5, out6, out7);
-    inout vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, rext;
+    inout vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, pd, rext;
+    inout en0, en1, en2, en3, en4, en5, en6, en7;
     inout out0, out1, out2, out3, out4, out5, out6, out7;
-    electrical vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, rext;
+    electrical vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, pd, rext;
+    electrical en0, en1, en2, en3, en4, en5, en6, en7;
     electrical out0, out1, out2, out3, out4, out5, out6, out7;
 
     parameter real scale = 1.0 from (0:inf);
@@ -61,7 +67,7 @@ module umabias_va(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, re
     parameter real i_knee = 100e-6 from (0:inf);
     parameter real v_edge = 0.02 from (0:inf);
 
-    real code, delta_t, v_t, delta_v, r_e, equal, skew_now, second, core, current, v_k, enable;
+    real code, delta_t, v_t, delta_v, r_e, equal, skew_now, second, core, current, v_k, up;
 
     // Saturation of one sink: linear near vss, flat above v_k
     analog function real knee;
@@ -78,7 +84,7 @@ module umabias_va(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, re
     analog begin
         code = `LEVEL(trim0) + 2.0 * `LEVEL(trim1) + 4.0 * `LEVEL(trim2) + 8.0 * `LEVEL(trim3)
              + 16.0 * `LEVEL(trim4) + 32.0 * `LEVEL(trim5);
-        enable = `LEVEL(rep_en);
+        up = 1.0 - `LEVEL(pd);
 
         // PTAT core
         delta_t = $temperature - (tnom + `P_CELSIUS0);
@@ -97,16 +103,16 @@ module umabias_va(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, rep_en, re
         current = scale * legs * gain * (1.0 + gain_slope * (core - i_nom) + gain_tc * delta_t) * core
                 * (1.0 + a_v * (V(vdd, vss) - v_nom));
 
-        // Sinks, with the node's conductance and a knee that grows with the current
+        // Sinks, each on while the macro is up and its lane or the replica is enabled
         v_k = v_knee * sqrt(max(current, 1e-12) / i_knee);
-        I(out0, vss) <+ current * (1.0 + lambda * (V(out0, vss) - v_ref)) * knee(V(out0, vss), v_k, knee_order);
-        I(out1, vss) <+ current * (1.0 + lambda * (V(out1, vss) - v_ref)) * knee(V(out1, vss), v_k, knee_order);
-        I(out2, vss) <+ current * (1.0 + lambda * (V(out2, vss) - v_ref)) * knee(V(out2, vss), v_k, knee_order);
-        I(out3, vss) <+ current * (1.0 + lambda * (V(out3, vss) - v_ref)) * knee(V(out3, vss), v_k, knee_order);
-        I(out4, vss) <+ current * (1.0 + lambda * (V(out4, vss) - v_ref)) * knee(V(out4, vss), v_k, knee_order);
-        I(out5, vss) <+ current * (1.0 + lambda * (V(out5, vss) - v_ref)) * knee(V(out5, vss), v_k, knee_order);
-        I(out6, vss) <+ current * (1.0 + lambda * (V(out6, vss) - v_ref)) * knee(V(out6, vss), v_k, knee_order);
-        I(out7, vss) <+ current * (1.0 + lambda * (V(out7, vss) - v_ref)) * knee(V(out7, vss), v_k, knee_order);
-        I(rext, vss) <+ enable * current * (1.0 + lambda * (V(rext, vss) - v_ref)) * knee(V(rext, vss), v_k, knee_order);
+        I(out0, vss) <+ up * `LEVEL(en0) * `SINK(out0);
+        I(out1, vss) <+ up * `LEVEL(en1) * `SINK(out1);
+        I(out2, vss) <+ up * `LEVEL(en2) * `SINK(out2);
+        I(out3, vss) <+ up * `LEVEL(en3) * `SINK(out3);
+        I(out4, vss) <+ up * `LEVEL(en4) * `SINK(out4);
+        I(out5, vss) <+ up * `LEVEL(en5) * `SINK(out5);
+        I(out6, vss) <+ up * `LEVEL(en6) * `SINK(out6);
+        I(out7, vss) <+ up * `LEVEL(en7) * `SINK(out7);
+        I(rext, vss) <+ up * `LEVEL(rep_en) * `SINK(rext);
     end
 endmodule

@@ -58,9 +58,9 @@ def deck(params, temp, supply):
     for bit in range(6):
         table = ", ".join(f"{code},{1.2 if code >> bit & 1 else 0}" for code in range(CODES))
         lines.append(f"bbit{bit} trim{bit} 0 v = pwl(v(step), {table})")
-    lines += ["ven rep_en 0 0", f"vrext rext 0 {model_fit.V_REF}"]
+    lines += ["ven rep_en 0 0", "vpd pd 0 0", "vlanes lanes 0 1.2", f"vrext rext 0 {model_fit.V_REF}"]
     lines += [f"vout{index} out{index} 0 {model_fit.V_REF}" for index in range(8)]
-    lines.append("n1 vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 rep_en rext "
+    lines.append("n1 vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 rep_en pd " + " ".join(["lanes"] * 8) + " rext "
                  + " ".join(f"out{index}" for index in range(8)) + " umabias_model")
     lines.append(model_fit.model_line(params))
     lines += [".control", NO_FALLBACK, f"option temp={temp}", f"dc vstep 0 {CODES - 1} 1",

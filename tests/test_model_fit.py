@@ -273,10 +273,13 @@ def test_sweep_rows_back_in_code_order():
 DECK = """model point
 vdd vdd 0 {supply}
 {trims}
-ven rep_en 0 1.2
+ven rep_en 0 {replica}
+vpd pd 0 {pd}
+{lanes}
 vrext rext 0 0.7
 {outputs}
-n1 vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 rep_en rext out0 out1 out2 out3 out4 out5 out6 out7 umabias_model
+n1 vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 rep_en pd en0 en1 en2 en3 en4 en5 en6 en7 rext out0 out1 out2 out3 out4
++ out5 out6 out7 umabias_model
 {model}
 .control
 pre_osdi {osdi}
@@ -289,26 +292,46 @@ print {prints}
 """
 
 
-def test_verilog_a_model_computes_the_fitted_form(tmp_path):
-    osdi = tmp_path / "umabias.osdi"
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "umabias.va"), "-o", str(osdi)], capture_output=True,
-                            text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    code, temp, supply = 45, 60.0, 1.32
-    nodes = [0.2, 0.35, 0.5, 0.6, 0.7, 0.9, 1.1, 1.3]
+def model_point(folder, code, temp, supply, nodes, lanes=(1,) * 8, replica=1, pd=0):
+    """Currents of the compiled model into each output and the pin at one operating point."""
+    osdi = folder / "umabias.osdi"
+    if not osdi.is_file():
+        result = subprocess.run(["openvaf", str(ROOT / "model" / "umabias.va"), "-o", str(osdi)],
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
     trims = "\n".join(f"vt{bit} trim{bit} 0 {1.2 if code >> bit & 1 else 0}" for bit in range(6))
+    enables = "\n".join(f"ve{index} en{index} 0 {1.2 * on}" for index, on in enumerate(lanes))
     outputs = "\n".join(f"vo{index} out{index} 0 {node}" for index, node in enumerate(nodes))
     prints = " ".join(f"i(vo{index})" for index in range(8)) + " i(vrext)"
     deck = DECK.format(supply=supply, trims=trims, outputs=outputs, model=fit.model_line(PARAMS), osdi=osdi,
-                       temp=temp, prints=prints)
-    (tmp_path / "point.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=tmp_path, capture_output=True, text=True)
+                       temp=temp, prints=prints, replica=1.2 * replica, pd=1.2 * pd, lanes=enables)
+    (folder / "point.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True)
     values = dict(re.findall(r"^(i\(\w+\)) = (\S+)", result.stdout, re.MULTILINE))
     assert len(values) == 9, result.stdout + result.stderr
-    for index, node in enumerate(nodes):
-        expected = fit.output_current(PARAMS, code, temp, supply, node)
-        assert -float(values[f"i(vo{index})"]) == pytest.approx(expected, rel=1e-6)
-    assert -float(values["i(vrext)"]) == pytest.approx(fit.output_current(PARAMS, code, temp, supply, 0.7), rel=1e-6)
+    return [-float(values[f"i(vo{index})"]) for index in range(8)], -float(values["i(vrext)"])
+
+
+def test_verilog_a_model_computes_the_fitted_form(tmp_path):
+    code, temp, supply = 45, 60.0, 1.32
+    nodes = [0.2, 0.35, 0.5, 0.6, 0.7, 0.9, 1.1, 1.3]
+    outputs, replica = model_point(tmp_path, code, temp, supply, nodes)
+    for node, current in zip(nodes, outputs):
+        assert current == pytest.approx(fit.output_current(PARAMS, code, temp, supply, node), rel=1e-6)
+    assert replica == pytest.approx(fit.output_current(PARAMS, code, temp, supply, 0.7), rel=1e-6)
+
+
+def test_verilog_a_model_lanes_replica_and_power_down(tmp_path):
+    nodes = [0.7] * 8
+    full = fit.output_current(PARAMS, 30, 27.0, 1.2, 0.7)
+    lanes = (1, 0, 1, 1, 0, 1, 1, 0)
+    outputs, replica = model_point(tmp_path, 30, 27.0, 1.2, nodes, lanes=lanes, replica=0)
+    for on, current in zip(lanes, outputs):
+        assert current == pytest.approx(full, rel=1e-6) if on else abs(current) < 1e-12
+    assert abs(replica) < 1e-12
+
+    outputs, replica = model_point(tmp_path, 30, 27.0, 1.2, nodes, pd=1)
+    assert max(abs(current) for current in outputs + [replica]) < 1e-12
 
 
 
