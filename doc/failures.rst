@@ -406,3 +406,23 @@ turned off at typical (0.52 us to 0.31 us) and at fast (0.64 us to 0.52 us). At 
 is already overdamped and the tail is ``ncas`` recharging through its 5 uA diode leg, which more
 capacitance slows down, so the worst settling grew from 0.85 us to 0.93 us. The capacitor was not
 kept.
+
+A power-down in the first edges after reset
+-------------------------------------------
+
+The first version of the power-down marked the search as started on its second edge after the
+synchroniser's release, and a release after a started search waited out the wake. The Icarus
+reset test powered the logic down on each of the first three edges after reset and found the
+search restarting after the short settling wait of the power-up, with its first strobe on edge 9
+after the release, while the analog wake may take up to 5 us. A flop clocked by the fall of
+``pd`` and cleared only by ``rst_n`` now records every release from a power-down, including one
+held through the release of reset. It moves while the synchroniser still holds the search in
+reset, so the search reads it without a crossing hazard.
+
+The synchroniser's two asynchronous clears
+------------------------------------------
+
+The flow stopped in Yosys's SystemVerilog front end on the synchroniser written with both
+``rst_n`` and ``pd`` in its event list, because slang matches each event to one condition. The
+two are now combined into one active-low clear ahead of the flops, which Verilator and Icarus
+simulate the same way.

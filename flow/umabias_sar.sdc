@@ -17,7 +17,7 @@ set_timing_derate -late 1.05
 
 # drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n cmp_out}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n pd cmp_out}]
 
 # 50 fF stands for the trim switches' gates and the wire to the analog blocks
 set_load 0.05 [all_outputs]
@@ -29,10 +29,12 @@ set_load 0.05 [all_outputs]
 set_input_delay -clock clk -min 1.0 [get_ports cmp_out]
 set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports cmp_out]
 
-# rst_n is asserted asynchronously and released through the two-stage synchroniser, so it
-# has no timed path. The synchronised reset inside is timed like any register.
-set_input_delay -clock clk 0.0 [get_ports rst_n]
-set_false_path -from [get_ports rst_n]
+# rst_n and pd are asserted asynchronously and released through the two-stage synchroniser, so
+# they have no timed path. The synchronised reset inside is timed like any register. The flop
+# that pd's release sets changes while the synchroniser still holds the search in reset, at
+# least two clock edges before it is read.
+set_input_delay -clock clk 0.0 [get_ports {rst_n pd}]
+set_false_path -from [get_ports {rst_n pd}]
 
 # The outputs drive the core's trim switches, the replica enable and the comparator's strobe,
 # none of which samples them on a clock, and done and cal_fail, which the tile reads long after

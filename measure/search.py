@@ -1,23 +1,43 @@
-"""Successive-approximation search replayed on a DC code sweep."""
+"""Successive-approximation search with its final check, replayed on a code sweep or on decisions."""
 
 import numpy as np
 
 BITS = 6
+ATTEMPTS = 2
 
 
-def finish(kept, zero_too_low, reset_code, bits=BITS):
-    """Code the search leaves and whether it raises cal_fail, from the code it kept.
+def checked_search(decide, reset_code, bits=BITS):
+    """Code the search leaves, its flag, and the code of every strobe in order.
 
-    A kept code of all ones was itself judged too low. A kept code of 0 only says that code 1
-    was too high, so code 0 is judged on its own (zero_too_low). Where the pin cannot reach the
-    trip inside the range, the reset code is put back.
+    decide(strobe, code) answers the strobe-th strobe (counted from 0) of a code: True when the
+    current is still too low. After the bits, the found code c is checked: max(c - 1, 0) must
+    read too low and min(c + 2, top) too high. A failed check searches once more, then flags.
+    Code 0 still too high, or the top code still too low with the one below it agreeing, flags
+    at once. A flagged search puts back the reset code.
     """
     top = (1 << bits) - 1
-    if not 0 <= kept <= top or not 0 <= reset_code <= top:
-        raise ValueError(f"codes must lie in 0 to {top}")
-    if kept == top or (kept == 0 and not zero_too_low):
-        return reset_code, True
-    return kept, False
+    if not 0 <= reset_code <= top:
+        raise ValueError(f"the reset code must lie in 0 to {top}")
+    strobed = []
+
+    def strobe(code):
+        answer = bool(decide(len(strobed), code))
+        strobed.append(code)
+        return answer
+
+    for attempt in range(ATTEMPTS):
+        found = 0
+        for bit in reversed(range(bits)):
+            if strobe(found | 1 << bit):
+                found |= 1 << bit
+        low_ok = strobe(max(found - 1, 0))
+        high_ok = not strobe(min(found + 2, top))
+        if low_ok and high_ok:
+            return found, False, strobed
+        unreachable = (found == 0 and not low_ok) or (found == top and low_ok and not high_ok)
+        if unreachable or attempt == ATTEMPTS - 1:
+            return reset_code, True, strobed
+    raise AssertionError("unreachable")
 
 
 def replay_search(pin_volts, vref, offset, reset_code, bits=BITS):
@@ -36,9 +56,5 @@ def replay_search(pin_volts, vref, offset, reset_code, bits=BITS):
         raise ValueError("reference and offset must be finite")
 
     trip = vref + offset
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if pin_volts[trial] > trip:
-            code = trial
-    return finish(code, code == 0 and pin_volts[0] > trip, reset_code, bits)
+    code, flag, _ = checked_search(lambda strobe, code: pin_volts[code] > trip, reset_code, bits)
+    return code, flag

@@ -38,6 +38,7 @@ module umabias_sar #(
   localparam logic [5:0] TOP    = 6'd63;
   localparam logic [5:0] MSB    = 6'b100000;
 
+  logic       clear_n;
   logic [1:0] reset_sync;
   logic       rst_sync_n;
   state_t     state;
@@ -48,10 +49,9 @@ module umabias_sar #(
   logic       high_side;
   logic       low_ok;
   logic       retried;
-  logic       long_wait;
+  logic       woken;
 
   // kept through a power-down
-  logic       started;
   logic       calibrated;
   logic       fault;
 
@@ -71,12 +71,23 @@ module umabias_sar #(
   logic [5:0] next_trim;
 
   // reset synchroniser, cleared by reset and by power-down
-  always_ff @(posedge clk or negedge rst_n or posedge pd) begin
-    if (!rst_n || pd) reset_sync <= 2'b00;
-    else              reset_sync <= {reset_sync[0], 1'b1};
+  assign clear_n = rst_n & ~pd;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) reset_sync <= 2'b00;
+    else          reset_sync <= {reset_sync[0], 1'b1};
   end
 
   assign rst_sync_n = reset_sync[1];
+
+  // Set when a power-down is released and cleared only by reset, so every release after a
+  // power-down waits out the wake, whether or not a code is kept, and no strobe judges a replica
+  // that is still rising. It moves while pd still holds the synchroniser clear, at least two
+  // clock edges before the search reads it.
+  always_ff @(negedge pd or negedge rst_n) begin
+    if (!rst_n) woken <= 1'b0;
+    else        woken <= 1'b1;
+  end
 
   // strobe timing
   // Steps of the MSB to bit 2 settle for three cycles before their strobe, and the steps of one
@@ -95,7 +106,7 @@ module umabias_sar #(
     end
   end
 
-  assign settled = state == SETTLE && timer == 5'(long_wait ? WAKE_CYCLES : SETTLE_CYCLES);
+  assign settled = state == SETTLE && timer == 5'(woken ? WAKE_CYCLES : SETTLE_CYCLES);
 
   // The comparator's SR latch has held its decision since early in the strobe cycle, so cmp_out
   // is sampled directly at the edge that ends it.
@@ -137,13 +148,11 @@ module umabias_sar #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trim       <= RESET_CODE;
-      started    <= 1'b0;
       calibrated <= 1'b0;
       fault      <= 1'b0;
     end else if (!calibrated) begin
       trim <= next_trim;
       if (state == SETTLE) fault <= 1'b0;
-      if (state == SETTLE && timer == 5'd1) started <= 1'b1;
       if (verdict && !retry) fault <= !passed;
       if (finish)            calibrated <= 1'b1;
     end
@@ -164,7 +173,6 @@ module umabias_sar #(
       high_side <= 1'b0;
       low_ok    <= 1'b0;
       retried   <= 1'b0;
-      long_wait <= 1'b0;
       rep_en    <= 1'b0;
       cmp_clk   <= 1'b0;
       hold      <= 1'b0;
@@ -173,13 +181,6 @@ module umabias_sar #(
       case (state)
         SETTLE: begin
           rep_en <= !calibrated;
-
-          // A release after a power-down waits out the wake, whether or not a code is kept,
-          // so that no strobe judges a replica that is still rising. The search is marked as
-          // started on the second edge here, because the first one also comes while the
-          // synchroniser holds this block in reset.
-          if (timer == '0) long_wait <= started;
-
           if (!settled) begin
             timer <= timer + 5'd1;
           end else if (calibrated) begin
