@@ -30,11 +30,15 @@ set_input_delay -clock clk -min 1.0 [get_ports cmp_out]
 set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports cmp_out]
 
 # rst_n and pd are asserted asynchronously and released through the two-stage synchroniser, so
-# they have no timed path. The synchronised reset inside is timed like any register. The flop
-# that pd's release sets changes while the synchroniser still holds the search in reset, at
-# least two clock edges before it is read.
-set_input_delay -clock clk 0.0 [get_ports {rst_n pd}]
+# they have no timed path. The synchronised reset inside is timed like any register.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_false_path -from [get_ports {rst_n pd}]
+
+# The flop that records a release from power-down is clocked by pd's fall, so pd gets a clock of
+# its own, asynchronous to clk. The flop moves while pd still holds the synchroniser clear, at
+# least two clk edges before the search reads it.
+create_clock -name pd -period $period [get_ports pd]
+set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks pd]
 
 # The outputs drive the core's trim switches, the replica enable and the comparator's strobe,
 # none of which samples them on a clock, and done and cal_fail, which the tile reads long after

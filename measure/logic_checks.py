@@ -190,14 +190,14 @@ def judge_hold(waves, release, period, level, last_strobe, done_time):
     return reasons
 
 
-def judge_powerdown(waves, start, stop, period, level):
+def judge_powerdown(waves, start, stop, period, level, delay=10e-9):
     """Reasons that the outputs were wrong while pd was high from start to stop.
 
-    The replica, the strobe, hold and done must all be low from a hundredth of a period after
-    pd rises until it falls.
+    The replica, the strobe, hold and done must all be low from delay after pd rises until it
+    falls. The default covers the kit buffer, the bridges and the output buffers, about 4 ns.
     """
     time = waves["time"]
-    inside = (time > start + 0.01 * period) & (time < stop)
+    inside = (time > start + delay) & (time < stop)
     if not np.any(inside):
         raise ValueError("no samples while pd is high")
     return [f"{name} high in power-down" for name in ("rep_en", "cmp_clk", "hold", "done")
