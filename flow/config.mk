@@ -17,8 +17,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 250000
 export NUM_CORES = 2
 
 # floorplan
-export DIE_AREA  = 0 0 130 130
-export CORE_AREA = 25 25 105 105
+export DIE_AREA  = 0 0 160 160
+export CORE_AREA = 25 25 135 135
 export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
