@@ -426,3 +426,12 @@ The flow stopped in Yosys's SystemVerilog front end on the synchroniser written 
 ``rst_n`` and ``pd`` in its event list, because slang matches each event to one condition. The
 two are now combined into one active-low clear ahead of the flops, which Verilator and Icarus
 simulate the same way.
+
+The logic's flow in the old core area
+-------------------------------------
+
+With the final check, the power-down and ``hold``, the logic took 4991 um² at placement in the
+80 um square core, and hold repair at the fast corner and the clock tree brought it to 95% of the
+core by global routing. The detailed router was still left with 10 violations in its eighth
+iteration, and the run was stopped there. The core is now 110 um square (die 160 um), the logic
+fills 50% of it after routing, and the flow ends with no violations.
