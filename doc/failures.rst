@@ -427,3 +427,32 @@ of 0.67%. The largest code step of these two dies is 1.76%, against 1.72% for th
 e27c17d, which calibrate two codes lower. Such draws are what the 3% budget is for, and the worst of
 a new draw can land anywhere from about 1.7% to 2.5%. We did not rerun the old commits on the
 new draw, because their benches lack the new ports.
+
+A power-down in the first edges after reset
+-------------------------------------------
+
+The first version of the power-down marked the search as started on its second edge after the
+synchroniser's release, and a release after a started search waited out the wake. The Icarus
+reset test powered the logic down on each of the first three edges after reset and found the
+search restarting after the short settling wait of the power-up, with its first strobe on edge 9
+after the release, while the analog wake may take up to 5 us. A flop clocked by the fall of
+``pd`` and cleared only by ``rst_n`` now records every release from a power-down, including one
+held through the release of reset. It moves while the synchroniser still holds the search in
+reset, so the search reads it without a crossing hazard.
+
+The synchroniser's two asynchronous clears
+------------------------------------------
+
+The flow stopped in Yosys's SystemVerilog front end on the synchroniser written with both
+``rst_n`` and ``pd`` in its event list, because slang matches each event to one condition. The
+two are now combined into one active-low clear ahead of the flops, which Verilator and Icarus
+simulate the same way.
+
+The logic's flow in the old core area
+-------------------------------------
+
+With the final check, the power-down and ``hold``, the logic took 4991 um² at placement in the
+80 um square core, and hold repair at the fast corner and the clock tree brought it to 95% of the
+core by global routing. The detailed router was still left with 10 violations in its eighth
+iteration, and the run was stopped there. The core is now 110 um square (die 160 um), the logic
+fills 50% of it after routing, and the flow ends with no violations.
