@@ -22,11 +22,11 @@ CALIBRATE = ROOT / "benches" / "calibrate.sp"
 CLOCK = "vclk clk_src 0 pulse(0 1.2 50n 2n 2n 123n 250n)"
 CLOCK_DELAY = 50e-9
 PERIOD = 250e-9
-RUN = "tran 1n 13.5u uic"
+RUN = "tran 5n 13.5u uic"
 
 # A search that fails its check searches again, and done then rises on edge 67 instead of 39,
 # so the run is 28 cycles longer.
-LONGER_RUN = "tran 1n 20.5u uic"
+LONGER_RUN = "tran 5n 20.5u uic"
 
 GOOD_SUPPLY = [
     "vdd vdd 0 pwl(0 0 2u {vdd})",

@@ -29,7 +29,7 @@ xsink6 vdd 0 vdd nbias ncas vdd umabias_sink
 xsink7 vdd 0 vdd nbias ncas vdd umabias_sink
 xsink8 vdd 0 vdd nbias ncas vdd umabias_sink
 
-* The current is read 2 us after t0, the moment the ramp passes 1.14 V, which is the
+* The current is read 1.25 us after t0, the moment the ramp passes 1.14 V, which is the
 * end of the logic's settling wait at the reset code. The final value is the last point.
 .control
 save vdd vcore#branch vb c1 c2
@@ -43,7 +43,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata startup_1us.txt v(vdd) core
 let final = core[length(time) - 1]
-let read_time = t0 + 2u
+let read_time = t0 + 1.25u
 meas tran wait_ua find core at=$&read_time
 let outside = abs(core - final) gt 0.02 * final
 let settle_us = (vecmax(outside * time) - t0) * 1e6
@@ -60,7 +60,7 @@ let supply = v(vdd)[length(time) - 1]
 let t0 = 100u * 1.14 / supply
 let core = vcore#branch / 2 * 1e6
 let final = core[length(time) - 1]
-let read_time = t0 + 2u
+let read_time = t0 + 1.25u
 meas tran wait_ua find core at=$&read_time
 let outside = abs(core - final) gt 0.02 * final
 let settle_us = (vecmax(outside * time) - t0) * 1e6
