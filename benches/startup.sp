@@ -30,7 +30,7 @@ xsink7 vdd 0 vdd nbias ncas vdd umabias_sink
 xsink8 vdd 0 vdd nbias ncas vdd umabias_sink
 
 * The current is read 1.25 us after t0, the moment the ramp passes 1.14 V, which is the
-* end of the logic's settling wait at the reset code. The final value is the last point.
+* earliest end of the logic's settling wait at the reset code. The final value is the last point.
 .control
 save vdd vcore#branch vb c1 c2
 
