@@ -58,7 +58,7 @@ LOOP_CELLS = [
     "xdrive vdd 0 c1 trim0 trim1 trim2 trim3 trim4 trim5 gate0 gate1 gate2 gate3 gate4 gate5 umabias_trimdrive",
     "xcore core_vdd 0 vb c1 c2 gate0 gate1 gate2 gate3 gate4 gate5 umabias_core",
     "xota vdd 0 c1 c2 vb umabias_ota",
-    "xstart vdd 0 vb c1 umabias_startup",
+    "xstart vdd 0 vb c1 vdd umabias_startup",
 ]
 
 MIRROR_CELLS = [

@@ -15,8 +15,12 @@ vcore vdd core_vdd 0
 xdrive vdd 0 c1 trim0 trim1 trim2 trim3 trim4 trim5 gate0 gate1 gate2 gate3 gate4 gate5 umabias_trimdrive
 xcore core_vdd 0 vb c1 c2 gate0 gate1 gate2 gate3 gate4 gate5 umabias_core
 xota vdd 0 c1 c2 vb umabias_ota
-xstart vdd 0 vb c1 umabias_startup
+xstart vdd 0 vb c1 up umabias_startup
 xmirror vdd 0 c1 nbias ncas umabias_mirror
+
+* power-down cell, pd held low by a kit buffer
+xpower vdd 0 pd down up c1 c2 vb nbias ncas umabias_power
+xbpd pd 0 vdd 0 sg13g2_buf_2
 
 * nine sinks on the bias lines, outputs held at the supply
 xsink0 vdd 0 vdd nbias ncas vdd umabias_sink

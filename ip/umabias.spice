@@ -7,7 +7,10 @@
 xdrive vdd vss c1 trim0 trim1 trim2 trim3 trim4 trim5 gate0 gate1 gate2 gate3 gate4 gate5 umabias_trimdrive
 xcore vdd vss vb c1 c2 gate0 gate1 gate2 gate3 gate4 gate5 umabias_core
 xota vdd vss c1 c2 vb umabias_ota
-xstart vdd vss vb c1 umabias_startup
+xstart vdd vss vb c1 up umabias_startup
+
+* power-down
+xpower vdd vss pd down up c1 c2 vb nbias ncas umabias_power
 
 * bias distribution
 xmirror vdd vss c1 nbias ncas umabias_mirror

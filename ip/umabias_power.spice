@@ -1,0 +1,63 @@
+* umabias_power: the pd input, its vdd-level controls and the clamps that hold the macro off
+.subckt umabias_power vdd vss pd down up c1 c2 vb nbias ncas
+
+* rail for the pd inverter
+* One NMOS diode below vdd. With pd at 1.14 V and vdd at 1.32 V the diode and the inverter's
+* PMOS share the 0.18 V in weak inversion, so the leak falls about three decades below that of
+* an inverter on vdd. pd itself meets only this PMOS and NMOS gates.
+xmdrop vdd vdd low vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmlowp pd_n pd low vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmlown pd_n pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* level shifter
+* The pull-downs take pd at 1.14 V and pd_n a threshold below vdd, so they are four times the
+* width of the long cross-coupled loads.
+xmsetn set pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmresetn reset pd_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsetp set reset vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmresetp reset set vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* down and up drivers
+xmdownp down set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdownn down set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmupp up down vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmupn up down vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* core clamps
+* c1 and c2 at vdd turn off MP1, MP2 and everything that copies them (MP3, MP4, the trim
+* drive's rail, the start-up's sense and the OTA's tail). The long channel keeps their leak
+* into the collectors well under a nanoampere.
+xmc1 c1 up vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmc2 c2 up vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvb vb down vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* mirror release
+* A copy of the core current charges awake after each release, and the mirror stays clamped
+* until awake crosses the inverter's threshold. Releasing nbias with the core let the outputs
+* follow the core's start-up overshoot. The delay tracks the corner because both come from
+* the same current.
+xmcopy awake c1 vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmclear awake down vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcawake awake vss cap_cmim w=18u l=18u
+
+* Long first stage, because awake rises slowly through its threshold.
+xmwake1p wake1 awake vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmwake1n wake1 awake vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmwake2p wake2 wake1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmwake2n wake2 wake1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmwake3p mirror_off wake2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmwake3n mirror_off wake2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* mirror clamps
+xmnbias nbias mirror_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmncas ncas down vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire estimates
+cwpd pd vss 2f
+cwpdn pd_n vss 1f
+cwset set vss 1f
+cwreset reset vss 1f
+cwdown down vss 20f
+cwup up vss 20f
+cwoff mirror_off vss 5f
+.ends umabias_power
