@@ -406,3 +406,25 @@ turned off at typical (0.52 us to 0.31 us) and at fast (0.64 us to 0.52 us). At 
 is already overdamped and the tail is ``ncas`` recharging through its 5 uA diode leg, which more
 capacitance slows down, so the worst settling grew from 0.85 us to 0.93 us. The capacitor was not
 kept.
+
+Outputs overshot when the mirror's clamps were released together
+------------------------------------------------------------------
+
+The first power cell held ``nbias`` and ``ncas`` at ground until a copy of the core current had
+charged its release node, and then released both at once. The outputs overshot by 68.5% at
+typical and took 1.84 us to settle within 1%. ``ncas`` charges the cascode gates of every leg
+from the 5 uA bias leg alone, so it was still near 0.2 V when ``nbias`` was let go, and with the
+input leg's cascode off MP3 lifted ``nbias`` to 0.66 V. ``ncas`` is now released with the core
+and only ``nbias`` waits for the core's current. The overshoot is 2.6% at typical and 4.3% at
+fast.
+
+Start-up overshoot from the power cell's loading
+------------------------------------------------
+
+With the power cell in the ``startup`` bench and the start-up's pull-down gated by ``up``, the
+core's overshoot on a 1 us ramp rose from 92% to 97% at typical and from 139% to 143% at slow. No
+single device of the cell caused it: the pull-down's gates on ``up`` gave about 3 points and the
+clamps' and the sense pull-up's junctions the rest. The overshoot is set by the charge that the
+injector puts on ``vb`` before the sense node throttles it, so the injector is now 0.3 um wide in
+place of 1 um. The overshoot is 18% at typical, 14% at slow and 12% at fast, and the core still
+reaches its current within 0.5 us of the ramp's end at slow.
