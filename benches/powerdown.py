@@ -21,7 +21,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = read_wrdata(folder / "powerdown.txt", ["v(pd)", "i(vdd)", "i(vcell)"] + OUTPUTS)
     result = figures(data["time"], data["v(pd)"], [data[name] for name in OUTPUTS],
-                     -data["i(vdd)"], PD_LEVEL, cell=data["i(vcell)"])
+                     -data["i(vdd)"], PD_LEVEL, cell=-data["i(vcell)"])
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

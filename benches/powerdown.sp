@@ -3,9 +3,10 @@ powerdown: the whole macro at the reset code, powered down twice and woken with 
 .include benches/cml_load.spice
 
 * Events: settled at down1, a long power-down to measure its currents, a wake, then a short
-* power-down whose wake would show a second state. hold falls with pd and rises 5 us after
-* each release, as the logic drives it.
-.param down1 = 7u up1 = 10u down2 = 16u up2 = 17u stop = 23u
+* power-down whose wake would show a second state. hold is low from the supply ramp to hold_on,
+* as during the search, then falls with pd and rises 5 us (20 clock cycles) after each release,
+* as the logic drives it.
+.param down1 = 7u up1 = 10u down2 = 16u up2 = 17u
 .param hold_on = 5u wake = 5u
 
 * The analog rail ramps in 1 us, with the bench logic on a source of its own so that i(vdd) is
@@ -68,15 +69,16 @@ xdut vdd 0 out0 out1 out2 out3 out4 out5 out6 out7 rext vref
 + trim0 trim1 trim2 trim3 trim4 trim5 rep_en hold pd
 + lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on cmp_clk cmp_out umabias
 
-* A second power cell on an ammeter, its clamps on nets of their own, gives the cell's own
-* current with the same pd.
-vcell vdd cell_vdd 0
+* A second power cell on a supply of its own, its clamps on nets of their own, gives the cell's
+* own current with the same pd.
+vcell cell_vdd 0 pwl(0 0 1u {vdd})
 xcell cell_vdd 0 pd cell_down cell_up cell_c1 cell_c2 cell_vb cell_nbias cell_ncas umabias_power
 
 .control
 save v(vdd) v(pd) v(hold) i(vdd) i(vcell) v(xdut.down) v(xdut.vb) v(xdut.c1) v(xdut.nbias)
 + v(xdut.ncas) v(xdut.xpower.awake)
 + i(vmeas0) i(vmeas1) i(vmeas2) i(vmeas3) i(vmeas4) i(vmeas5) i(vmeas6) i(vmeas7)
+* to 6 us after the second release
 tran 5n 23u 0 5n
 set wr_singlescale
 set wr_vecnames

@@ -1,17 +1,17 @@
 * umabias_power: the pd input, its vdd-level controls and the clamps that hold the macro off
 .subckt umabias_power vdd vss pd down up c1 c2 vb nbias ncas
 
-* rail for the pd inverter
-* One NMOS diode below vdd. With pd at 1.14 V and vdd at 1.32 V the diode and the inverter's
-* PMOS share the 0.18 V in weak inversion, so the leak falls about three decades below that of
-* an inverter on vdd. pd itself meets only this PMOS and NMOS gates.
+* pd inverter, on a rail one NMOS diode below vdd
+* With pd at 1.14 V and vdd at 1.32 V the diode and the inverter's PMOS share the 0.18 V in
+* weak inversion. At fast the stage then draws 0.5 nA, against 7.6 nA for the same inverter on
+* vdd. pd meets only this PMOS and NMOS gates.
 xmdrop vdd vdd low vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmlowp pd_n pd low vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmlown pd_n pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * level shifter
-* The pull-downs take pd at 1.14 V and pd_n a threshold below vdd, so they are four times the
-* width of the long cross-coupled loads.
+* Short, wide pull-downs against long loads, so the latch flips with pd at 1.14 V and pd_n a
+* threshold below vdd.
 xmsetn set pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmresetn reset pd_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsetp set reset vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -25,17 +25,17 @@ xmupn up down vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 
 * core clamps
 * c1 and c2 at vdd turn off MP1, MP2 and everything that copies them (MP3, MP4, the trim
-* drive's rail, the start-up's sense and the OTA's tail). The long channel keeps their leak
-* into the collectors well under a nanoampere.
+* drive's rail, the start-up's sense and the OTA's tail).
 xmc1 c1 up vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmc2 c2 up vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmvb vb down vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* mirror release
-* A copy of the core current charges awake after each release, and the mirror stays clamped
-* until awake crosses the inverter's threshold. Releasing nbias with the core let the outputs
-* follow the core's start-up overshoot. The delay tracks the corner because both come from
-* the same current.
+* nbias release
+* A copy of the core current charges awake after each release, and nbias stays clamped until
+* awake crosses the first inverter's threshold, 0.4 us to 0.8 us after the core has come up. By
+* then ncas, released with the core, has charged the cascode gates. With both lines released
+* together the outputs overshot by 68%. The delay tracks the corner, since it comes from the
+* core current itself.
 xmcopy awake c1 vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmclear awake down vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcawake awake vss cap_cmim w=18u l=18u
@@ -48,7 +48,7 @@ xmwake2n wake2 wake1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 xmwake3p mirror_off wake2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmwake3n mirror_off wake2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* mirror clamps
+* mirror clamps, ncas on down
 xmnbias nbias mirror_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmncas ncas down vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -15,7 +15,7 @@ xmpull4 stack3 up vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps
 * Injector into the 9.6 pF on vb. Its gate is the sense node itself, so it throttles as the
 * core comes up. The charge it puts on vb before it throttles sets the core's overshoot: at
 * 1 um wide the core overshot by 97% (typical) and 143% (slow) on a 1 us ramp, and at 0.3 um
-* by about 18% and 14%, while it still lifts vb within 0.5 us of the ramp's end at slow.
+* by about 18% and 14%, while the core still settles within 0.5 us of the ramp's end at slow.
 xminj vb sense vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * In power-down sense is held at vdd, so the injector is off, and every release starts from
