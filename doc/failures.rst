@@ -423,8 +423,9 @@ Start-up overshoot from the power cell's loading
 
 With the power cell in the ``startup`` bench and the start-up's pull-down gated by ``up``, the
 core's overshoot on a 1 us ramp rose from 92% to 97% at typical and from 139% to 143% at slow. No
-single device of the cell caused it: the pull-down's gates on ``up`` gave about 3 points and the
+single device of the cell caused it. The pull-down's gates on ``up`` gave about 3 points, and the
 clamps' and the sense pull-up's junctions the rest. The overshoot is set by the charge that the
 injector puts on ``vb`` before the sense node throttles it, so the injector is now 0.3 um wide in
-place of 1 um. The overshoot is 18% at typical, 14% at slow and 12% at fast, and the core still
-reaches its current within 0.5 us of the ramp's end at slow.
+place of 1 um. The overshoot is 18% at typical, 14% at slow, 12% at fast and 0.1% at the
+crossing corner, and 55% at ss, wcs, 1.32 V and 0 C, where the review's decks had 186%. The
+core still settles within 2% 0.5 us after the ramp's end at slow.
