@@ -1,59 +1,144 @@
 #!/usr/bin/env python3
-"""lane_step bench: out1 and ncas while lane 0's tail is pulled to ground and let go."""
+"""lane_step bench: the other outputs while one lane is switched and pulled, and while the replica switches off."""
 
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure.step import largest, largest_change, settling_time  # noqa: E402
-from measure.waveform import read_wrdata  # noqa: E402
-from seeded import checked, seeded_deck, spiceinit  # noqa: E402
+from measure.search import replay_search  # noqa: E402
+from measure.step import entry_time, largest, largest_change, settling_time  # noqa: E402
+from measure.waveform import mean_between, read_wrdata  # noqa: E402
+from seeded import (NO_FALLBACK, SUPPLY, checked, deck_parts, run, seeded_deck, settle, spiceinit,  # noqa: E402
+                    stdcells, with_params)
+from trim import CODES, gray, read_segment, reset_code, restarted  # noqa: E402
 
 DECK = ROOT / "benches" / "lane_step.sp"
 STATE = {"vb_v": "xdut.vb", "c1_v": "xdut.c1"}
-EDGES = {"pull": (0.5e-6, 2.5e-6), "release": (2.5e-6, 4.5e-6)}
-BAND = 1e-3
+OUTPUTS = 8
+RESISTOR = 5e3
+
+# Lane 0's events and the replica's switch-off, each with the end of its window (s). The
+# windows follow the control block of the deck.
+LANE_EVENTS = {"disable": (0.5e-6, 5e-6), "enable": (5e-6, 19e-6), "pull": (19e-6, 25e-6),
+               "release": (25e-6, 33e-6)}
+REPLICA_EVENT = (33e-6, 37e-6)
+SETTLE_BAND = 1e-3
+ON_BAND = 1e-2
+QUIET = 0.5e-6
+
+# The search as the logic runs it, with hold low, replayed on a Gray-ordered DC sweep of every
+# code: the bit is kept while the pin sits above the reference (current still too low).
+SWEEP = ["v(step)", "v(rext)"]
+
+
+def sweep_segment(folder, header, cells, first, last):
+    """Pin voltage by step over one sweep segment, from a start-up at its first step."""
+    title, circuit, _ = deck_parts(DECK.read_text())
+    circuit = [f".include {ROOT / line.split()[1]}" if line.lower().startswith(".include ") else line
+               for line in circuit]
+    circuit = with_params(circuit, {"step": first, "held": 0})
+    base = [f".include {header}", f".include {cells}", f".include {stdcells()}"]
+    ramped = [SUPPLY.sub("vdd vdd 0 pwl(0 0 1u {vdd})", line) for line in circuit]
+    seeds = settle(folder, f"search_{first}", base + ramped, None, bench="lane_step")
+    name = f"search_{first}_{last}"
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    body = [title, *base, *circuit, *seeds, ".option itl1=400 itl2=400 gmin=1e-15", ".control", NO_FALLBACK,
+            f"dc vstep {first} {last} {1 if last >= first else -1}",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"wrdata {name}.txt v(step) v(rext)", ".endc", ".end", ""]
+    run(folder, name, "\n".join(body), check=False, bench="lane_step")
+    return read_segment(folder / f"{name}.txt", first, last, names=SWEEP, bench="lane_step")
+
+
+def calibrated_code(folder, header, cells):
+    rows = restarted(lambda first, last: sweep_segment(folder, header, cells, first, last), bench="lane_step")
+    if sorted(rows) != list(range(CODES)):
+        raise SystemExit(f"lane_step: the sweep gave {len(rows)} of {CODES} codes")
+    pin = np.zeros(CODES)
+    for step, (volts,) in rows.items():
+        pin[gray(step)] = volts
+    code, flagged = replay_search(pin, float(os.environ["SIGNOFF_VREF_CMP"]), 0.0, reset_code())
+    if flagged:
+        raise SystemExit(f"lane_step: the search flags at this corner and leaves code {code}")
+    return code, pin[code]
+
+
+def others(currents, outputs, event, start, end):
+    """Largest change (%) and settling time (us) of each listed output after an edge.
+
+    Prints each output's signed change and settling time, then the largest size and the longest
+    time over them, which it returns.
+    """
+    changes, settles = {}, {}
+    for index in outputs:
+        values = currents[index]
+        before = float(np.interp(start, currents["time"], values))
+        change = largest_change(currents["time"], values, start, end)
+        changes[index] = change / before * 100
+        settles[index] = settling_time(currents["time"], values, start, end, band=SETTLE_BAND) * 1e6
+        print(f"{event}_out{index}_pct = {changes[index]:.4f}")
+        print(f"{event}_out{index}_settle_us = {settles[index]:.4f}")
+    worst = abs(largest(list(changes.values())))
+    print(f"{event}_pct = {worst:.4f}")
+    print(f"{event}_settle_us = {max(settles.values()):.4f}")
+    return worst, max(settles.values())
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     spiceinit(folder)
-    log, seeds = seeded_deck(folder, "lane_step", DECK, os.environ["SIGNOFF_HEADER"],
-                             os.environ["SIGNOFF_NETLIST"], bench="lane_step")
+    code, searched = calibrated_code(folder, header, cells)
+    print(f"code = {code}")
+
+    step = [index for index in range(CODES) if gray(index) == code][0]
+    log, seeds = seeded_deck(folder, "lane_step", DECK, header, cells, params={"step": step, "held": 1},
+                             bench="lane_step")
     checked(log, seeds, STATE, "vb_v", "lane_step", "the transient's first point")
+    tail = checked(log, seeds, STATE, "tail_v", "lane_step", "the transient's first point")
+    print(f"tail_v = {tail:.4f}")
+
+    names = [f"vmeas{index}#branch" for index in range(OUTPUTS)] + ["vmeasrep#branch"]
     try:
-        data = read_wrdata(folder / "lane_step.txt", ["out1_ua", "ncas_v", "v(out0)"])
+        data = read_wrdata(folder / "lane_step.txt", names)
     except (OSError, ValueError) as error:
         raise SystemExit(f"lane_step: no waveform ({error})")
+    currents = {index: data[f"vmeas{index}#branch"] * 1e6 for index in range(OUTPUTS)}
+    currents["time"] = data["time"]
+    time = data["time"]
 
-    time, out1, ncas, out0 = data["time"], data["out1_ua"], data["ncas_v"], data["v(out0)"]
-    changes, settles, swings = [], [], []
     try:
-        for edge, (start, end) in EDGES.items():
-            change = largest_change(time, out1, start, end)
-            settle = settling_time(time, out1, start, end, band=BAND) * 1e6
-            swing = largest_change(time, ncas, start, end) * 1e3
-            level = float(out0[(time > end - 0.2e-6) & (time <= end)].mean())
-            print(f"{edge}_change_ua = {change:.4f}")
-            print(f"{edge}_settle_us = {settle:.4f}")
-            print(f"{edge}_ncas_mv = {swing:.3f}")
-            print(f"{edge}_out0_v = {level:.4f}")
-            changes.append(change)
-            settles.append(settle)
-            swings.append(swing)
+        lane = mean_between(time, currents[0], 0, LANE_EVENTS["disable"][0])
+        print(f"lane_ua = {lane:.4f}")
+        results = [others(currents, range(1, OUTPUTS), event, start, end)
+                   for event, (start, end) in LANE_EVENTS.items()]
+
+        start, end = LANE_EVENTS["disable"]
+        off = mean_between(time, currents[0], end - QUIET, end)
+        print(f"off_ua = {abs(off):.6f}")
+        start, end = LANE_EVENTS["enable"]
+        print(f"on_us = {entry_time(time, currents[0], start, end, lane, band=ON_BAND) * 1e6:.4f}")
+
+        start, end = REPLICA_EVENT
+        others(currents, range(OUTPUTS), "replica", start, end)
+        pin = data["vmeasrep#branch"] * 1e6
+        replica_on = mean_between(time, pin, start - QUIET, start)
+        print(f"replica_on_ua = {replica_on:.4f}")
+        print(f"replica_off_ua = {abs(mean_between(time, pin, end - QUIET, end)):.6f}")
     except ValueError as error:
         raise SystemExit(f"lane_step: {error}")
 
-    before = out1[time < EDGES["pull"][0]].mean()
-    print(f"out1_ua = {before:.4f}")
-    print(f"dip_ua = {abs(largest(changes)):.4f}")
-    print(f"dip_pct = {abs(largest(changes)) / before * 100:.4f}")
-    print(f"settle_us = {max(settles):.4f}")
-    print(f"ncas_swing_mv = {abs(largest(swings)):.3f}")
+    # the replica's current with hold high against its current in the search, with hold low
+    searched_ua = (float(os.environ["SIGNOFF_VREF_REXT"]) - searched) / RESISTOR * 1e6
+    print(f"hold_step_pct = {(replica_on - searched_ua) / searched_ua * 100:.4f}")
+    print(f"worst_pct = {max(change for change, _ in results):.4f}")
+    print(f"worst_settle_us = {max(settle for _, settle in results):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,72 +1,115 @@
-lane_step: one lane's tail pulled to ground and let go, the others in their CML pairs
+lane_step: lane 0 switched off and on, its tail pulled to ground and let go, then the replica switched off, with hold high
 .include ip/umabias.spice
 .include benches/cml_load.spice
 
+* The bench sets the code as a step of the Gray-ordered sweep that its search runs, and hold,
+* which is low for the search and high for the steps
+.param step=51 held=1
 vdd vdd 0 {vdd}
 
 xdut vdd 0 out0 out1 out2 out3 out4 out5 out6 out7 rext vref
 + trim0 trim1 trim2 trim3 trim4 trim5 rep_en hold pd
-+ lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on cmp_clk cmp_out umabias
++ lane0 lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on lanes_on cmp_clk cmp_out umabias
 
-* reset code 42 through kit buffers on vdd
-xbuf0 trim0 0 vdd 0 sg13g2_buf_2
-xbuf1 trim1 vdd vdd 0 sg13g2_buf_2
-xbuf2 trim2 0 vdd 0 sg13g2_buf_2
-xbuf3 trim3 vdd vdd 0 sg13g2_buf_2
-xbuf4 trim4 0 vdd 0 sg13g2_buf_2
-xbuf5 trim5 vdd vdd 0 sg13g2_buf_2
+* trim code through kit buffers on vdd, one bit flipping between neighbouring steps
+vstep step 0 {step}
+bbit0 bit0 0 v = pwl(v(step), 0,0, 1,1.2, 2,1.2, 3,0, 4,0, 5,1.2, 6,1.2, 7,0, 8,0, 9,1.2, 10,1.2, 11,0, 12,0, 13,1.2, 14,1.2, 15,0,
++ 16,0, 17,1.2, 18,1.2, 19,0, 20,0, 21,1.2, 22,1.2, 23,0, 24,0, 25,1.2, 26,1.2, 27,0, 28,0, 29,1.2, 30,1.2, 31,0,
++ 32,0, 33,1.2, 34,1.2, 35,0, 36,0, 37,1.2, 38,1.2, 39,0, 40,0, 41,1.2, 42,1.2, 43,0, 44,0, 45,1.2, 46,1.2, 47,0,
++ 48,0, 49,1.2, 50,1.2, 51,0, 52,0, 53,1.2, 54,1.2, 55,0, 56,0, 57,1.2, 58,1.2, 59,0, 60,0, 61,1.2, 62,1.2, 63,0)
+xbuf0 trim0 bit0 vdd 0 sg13g2_buf_2
+bbit1 bit1 0 v = pwl(v(step), 0,0, 1,0, 2,1.2, 3,1.2, 4,1.2, 5,1.2, 6,0, 7,0, 8,0, 9,0, 10,1.2, 11,1.2, 12,1.2, 13,1.2, 14,0, 15,0,
++ 16,0, 17,0, 18,1.2, 19,1.2, 20,1.2, 21,1.2, 22,0, 23,0, 24,0, 25,0, 26,1.2, 27,1.2, 28,1.2, 29,1.2, 30,0, 31,0,
++ 32,0, 33,0, 34,1.2, 35,1.2, 36,1.2, 37,1.2, 38,0, 39,0, 40,0, 41,0, 42,1.2, 43,1.2, 44,1.2, 45,1.2, 46,0, 47,0,
++ 48,0, 49,0, 50,1.2, 51,1.2, 52,1.2, 53,1.2, 54,0, 55,0, 56,0, 57,0, 58,1.2, 59,1.2, 60,1.2, 61,1.2, 62,0, 63,0)
+xbuf1 trim1 bit1 vdd 0 sg13g2_buf_2
+bbit2 bit2 0 v = pwl(v(step), 0,0, 1,0, 2,0, 3,0, 4,1.2, 5,1.2, 6,1.2, 7,1.2, 8,1.2, 9,1.2, 10,1.2, 11,1.2, 12,0, 13,0, 14,0, 15,0,
++ 16,0, 17,0, 18,0, 19,0, 20,1.2, 21,1.2, 22,1.2, 23,1.2, 24,1.2, 25,1.2, 26,1.2, 27,1.2, 28,0, 29,0, 30,0, 31,0,
++ 32,0, 33,0, 34,0, 35,0, 36,1.2, 37,1.2, 38,1.2, 39,1.2, 40,1.2, 41,1.2, 42,1.2, 43,1.2, 44,0, 45,0, 46,0, 47,0,
++ 48,0, 49,0, 50,0, 51,0, 52,1.2, 53,1.2, 54,1.2, 55,1.2, 56,1.2, 57,1.2, 58,1.2, 59,1.2, 60,0, 61,0, 62,0, 63,0)
+xbuf2 trim2 bit2 vdd 0 sg13g2_buf_2
+bbit3 bit3 0 v = pwl(v(step), 0,0, 1,0, 2,0, 3,0, 4,0, 5,0, 6,0, 7,0, 8,1.2, 9,1.2, 10,1.2, 11,1.2, 12,1.2, 13,1.2, 14,1.2, 15,1.2,
++ 16,1.2, 17,1.2, 18,1.2, 19,1.2, 20,1.2, 21,1.2, 22,1.2, 23,1.2, 24,0, 25,0, 26,0, 27,0, 28,0, 29,0, 30,0, 31,0,
++ 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0, 39,0, 40,1.2, 41,1.2, 42,1.2, 43,1.2, 44,1.2, 45,1.2, 46,1.2, 47,1.2,
++ 48,1.2, 49,1.2, 50,1.2, 51,1.2, 52,1.2, 53,1.2, 54,1.2, 55,1.2, 56,0, 57,0, 58,0, 59,0, 60,0, 61,0, 62,0, 63,0)
+xbuf3 trim3 bit3 vdd 0 sg13g2_buf_2
+bbit4 bit4 0 v = pwl(v(step), 0,0, 1,0, 2,0, 3,0, 4,0, 5,0, 6,0, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0,
++ 16,1.2, 17,1.2, 18,1.2, 19,1.2, 20,1.2, 21,1.2, 22,1.2, 23,1.2, 24,1.2, 25,1.2, 26,1.2, 27,1.2, 28,1.2, 29,1.2, 30,1.2, 31,1.2,
++ 32,1.2, 33,1.2, 34,1.2, 35,1.2, 36,1.2, 37,1.2, 38,1.2, 39,1.2, 40,1.2, 41,1.2, 42,1.2, 43,1.2, 44,1.2, 45,1.2, 46,1.2, 47,1.2,
++ 48,0, 49,0, 50,0, 51,0, 52,0, 53,0, 54,0, 55,0, 56,0, 57,0, 58,0, 59,0, 60,0, 61,0, 62,0, 63,0)
+xbuf4 trim4 bit4 vdd 0 sg13g2_buf_2
+bbit5 bit5 0 v = pwl(v(step), 0,0, 1,0, 2,0, 3,0, 4,0, 5,0, 6,0, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0,
++ 16,0, 17,0, 18,0, 19,0, 20,0, 21,0, 22,0, 23,0, 24,0, 25,0, 26,0, 27,0, 28,0, 29,0, 30,0, 31,0,
++ 32,1.2, 33,1.2, 34,1.2, 35,1.2, 36,1.2, 37,1.2, 38,1.2, 39,1.2, 40,1.2, 41,1.2, 42,1.2, 43,1.2, 44,1.2, 45,1.2, 46,1.2, 47,1.2,
++ 48,1.2, 49,1.2, 50,1.2, 51,1.2, 52,1.2, 53,1.2, 54,1.2, 55,1.2, 56,1.2, 57,1.2, 58,1.2, 59,1.2, 60,1.2, 61,1.2, 62,1.2, 63,1.2)
+xbuf5 trim5 bit5 vdd 0 sg13g2_buf_2
 
-* replica off and comparator idle
-xbufrep rep_en 0 vdd 0 sg13g2_buf_2
-xbufclk cmp_clk 0 vdd 0 sg13g2_buf_2
-
-* code held, powered up, every lane on
-xbufhold hold vdd vdd 0 sg13g2_buf_2
-xbufpd pd 0 vdd 0 sg13g2_buf_2
+* The control block gives the replica's enable, lane 0's enable and its pair's gates their
+* edges, so the start-up that seeds the deck sees none.
+vrep rep_in 0 pulse(1.2 1.2 0 2n 2n 1 2)
+xbufrep rep_en rep_in vdd 0 sg13g2_buf_2
+ven0 en0_in 0 pulse(1.2 1.2 0 2n 2n 1 2)
+xbufen0 lane0 en0_in vdd 0 sg13g2_buf_2
 xbufen lanes_on vdd vdd 0 sg13g2_buf_2
 
-* bench references onto their pads
+* comparator idle, powered up
+vhold hold_in 0 {held * vdd}
+xbufhold hold hold_in vdd 0 sg13g2_buf_2
+xbufclk cmp_clk 0 vdd 0 sg13g2_buf_2
+xbufpd pd 0 vdd 0 sg13g2_buf_2
+xbufdown xdut.down 0 vdd 0 sg13g2_buf_2
+xbufup xdut.up vdd vdd 0 sg13g2_buf_2
+
+* references onto their pads, the pin through an ammeter
 vrefsource vref_in 0 {vref_cmp}
 rvref vref_in vref 50
 cvref vref 0 5p
 vrextsource rext_in 0 {vref_rext}
-rrext rext_in rext 5k
+rrext rext_in pin 5k
+vmeasrep pin rext 0
 crext rext 0 5p
 
-* Lane 0's pair takes its gates from a source through 1 kohm. The source stays at 1.0 V in the
-* start-up, and the bench gives it its edges, so out0 falls from the tail voltage to ground
-* when the pair turns off and comes back when it turns on.
+* Every output into a CML pair with its gates at 1.0 V, each through an ammeter. Lane 0's
+* gates come through 1 kohm, and at 0 V the pair is off and the sink pulls its tail to ground.
 vlane lane 0 1.2
 vgate vgate 0 1.0
-vstep step 0 pulse(1.0 1.0 0 1n 1n 1 2)
-rstep step gate0 1k
-xload0 out0 lane gate0 0 cml_load
-
-* the other lanes, out1 through an ammeter
-vsense tail1 out1 0
+vpair pair 0 pulse(1.0 1.0 0 2n 2n 1 2)
+rpair pair gate0 1k
+vmeas0 tail0 out0 0
+xload0 tail0 lane gate0 0 cml_load
+vmeas1 tail1 out1 0
 xload1 tail1 lane vgate 0 cml_load
-xload2 out2 lane vgate 0 cml_load
-xload3 out3 lane vgate 0 cml_load
-xload4 out4 lane vgate 0 cml_load
-xload5 out5 lane vgate 0 cml_load
-xload6 out6 lane vgate 0 cml_load
-xload7 out7 lane vgate 0 cml_load
+vmeas2 tail2 out2 0
+xload2 tail2 lane vgate 0 cml_load
+vmeas3 tail3 out3 0
+xload3 tail3 lane vgate 0 cml_load
+vmeas4 tail4 out4 0
+xload4 tail4 lane vgate 0 cml_load
+vmeas5 tail5 out5 0
+xload5 tail5 lane vgate 0 cml_load
+vmeas6 tail6 out6 0
+xload6 tail6 lane vgate 0 cml_load
+vmeas7 tail7 out7 0
+xload7 tail7 lane vgate 0 cml_load
 
-* The bench runs this deck with every node seeded from a start-up transient and checks the
-* transient's first point against it. Pull at 0.5 us, release at 2.5 us.
+* Lane 0 off at 0.5 us and on at 5 us, its tail pulled to ground at 19 us and let go at 25 us,
+* the replica off at 33 us. The bench runs this deck with every node seeded from a start-up
+* transient and checks the transient's first point against it.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save vsense#branch out0 xdut.ncas xdut.vb xdut.c1
-alter @vstep[pulse] = [ 1.0 0 0.5u 1n 1n 2u 10u ]
-tran 1n 4.5u 0 5n
-let out1_ua = vsense#branch * 1e6
-let ncas_v = v(xdut.ncas)
-wrdata lane_step.txt out1_ua ncas_v v(out0)
+save vmeas0#branch vmeas1#branch vmeas2#branch vmeas3#branch vmeas4#branch vmeas5#branch vmeas6#branch vmeas7#branch vmeasrep#branch out1 xdut.vb xdut.c1
+alter @ven0[pulse] = [ 1.2 0 0.5u 2n 2n 4.5u 1 ]
+alter @vpair[pulse] = [ 1.0 0 19u 2n 2n 6u 1 ]
+alter @vrep[pulse] = [ 1.2 0 33u 2n 2n 1 2 ]
+tran 2n 37u 0 20n
+wrdata lane_step.txt vmeas0#branch vmeas1#branch vmeas2#branch vmeas3#branch vmeas4#branch vmeas5#branch vmeas6#branch vmeas7#branch vmeasrep#branch
 let vb_v = v(xdut.vb)[0]
 let c1_v = v(xdut.c1)[0]
+let tail_v = v(out1)[0]
 echo "vb_v = $&vb_v"
 echo "c1_v = $&c1_v"
+echo "tail_v = $&tail_v"
 .endc
 .end

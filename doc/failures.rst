@@ -406,3 +406,42 @@ turned off at typical (0.52 us to 0.31 us) and at fast (0.64 us to 0.52 us). At 
 is already overdamped and the tail is ``ncas`` recharging through its 5 uA diode leg, which more
 capacitance slows down, so the worst settling grew from 0.85 us to 0.93 us. The capacitor was not
 kept.
+
+Gate current through the lanes' isolation
+-----------------------------------------
+
+The first isolation of each leg's bottom gates was a transmission gate of 54 um long devices from
+``nbias``, its NMOS gate at ``vdd``. At the fast corner that NMOS passed about 10 nA of gate
+current into its channel, against about 0.6 nA that the five bottoms' gates draw out of the local
+node, and the difference, through the isolation, held the local gates 4.3 mV above ``nbias``
+once hold opened the bypass. Every output then sat 3% above the current that the search had set
+with the bypass closed. The shift grows as the square of the device's length, so the bottom path
+is now 18 um long (0.7 mV, 0.5% at the fast corner), which leaves the lane's own isolation shorter
+than the disturbance budget wanted.
+
+High-resistance poly as the isolation
+-------------------------------------
+
+A 1 Mohm rhigh resistor in each leg's bottom-gate path has no gate current. On a lane's enable
+it moved the other outputs by 0.74% at the fast corner, where the 18 um transmission gate moved
+them by 0.98%, and the shift at hold was 0.38% down instead of 0.5% up. With it the ``output`` bench's seeded
+operating point at code 52 and 0 C failed at every gmin step, and so did the same deck with rppd
+in its place, while ideal resistors of the same value converged. The resistors were dropped for
+the long transmission gates.
+
+A stiffer bias that spent the supply margin
+-------------------------------------------
+
+Two copies of MP3 into an input leg of two units halved the impedance of ``nbias`` and brought
+the other outputs' step on a lane's enable from 0.74% to 0.41% at the fast corner, but the supply
+current after calibration rose from 85.2 uA to 111.6 uA at typical, more than a fifth of that
+row's margin. The input leg now runs at 1.5 times the current on one and a half units, and the
+``ncas`` leg stays at 5 uA.
+
+The lane bench's search by operating points
+-------------------------------------------
+
+The ``lane_step`` bench first found its code by six operating points from one start-up, one for
+each trial of the search. Newton failed on the trials far from the seeds (codes 32, 44 and 48 at
+typical) at every gmin step. The bench now sweeps every code in Gray order from a start-up, with
+the ``trim`` bench's restarts, and replays the search on the sweep.

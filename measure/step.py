@@ -66,3 +66,29 @@ def largest(changes):
     if changes.ndim != 1 or changes.size == 0 or not np.all(np.isfinite(changes)):
         raise ValueError("changes must be a non-empty list of finite values")
     return float(changes[np.argmax(np.abs(changes))])
+
+
+def entry_time(time, values, edge, end, target, band=1e-2):
+    """Time from edge until values enter and stay within band (a fraction) of target.
+
+    Unlike settling_time, the level is given, so a waveform that settles elsewhere never
+    counts. Raises unless the last sample lies within the band.
+    """
+    time, values, inside = _window(time, values, edge, end)
+    if not 0 < band < 1:
+        raise ValueError("band must be a fraction between 0 and 1")
+    limit = band * abs(target)
+    if not limit > 0:
+        raise ValueError("the target is zero")
+    window_time, window_values = time[inside], values[inside]
+    error = np.abs(window_values - target)
+    if error[-1] > limit:
+        raise ValueError("the waveform is outside the band at the end of the window")
+    outside = np.nonzero(error > limit)[0]
+    if outside.size == 0:
+        return 0.0
+
+    index = outside[-1]
+    t0, t1 = window_time[index], window_time[index + 1]
+    d0, d1 = error[index], error[index + 1]
+    return float(t0 + (d0 - limit) * (t1 - t0) / (d0 - d1) - edge)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.step import largest, largest_change, settling_time
+from measure.step import entry_time, largest, largest_change, settling_time
 
 
 def dip(depth=-8.0, tau=0.1e-6, edge=1e-6, stop=4e-6, level=100.0, points=40001):
@@ -75,3 +75,44 @@ def test_garbled_input_fails():
         largest([])
     with pytest.raises(ValueError):
         largest([1.0, np.nan])
+
+
+def rise(level=100.0, tau=1e-6, edge=1e-6, stop=12e-6, points=120001):
+    """A lane that turns on at edge and approaches level with time constant tau."""
+    time = np.linspace(0, stop, points)
+    values = level * (1 - np.exp(-np.clip(time - edge, 0, None) / tau))
+    return time, values
+
+
+def test_entry_into_the_band_around_a_given_level():
+    time, values = rise()
+    # within 1% of 100 once exp(-t/tau) falls to 0.01
+    assert entry_time(time, values, 1e-6, 11e-6, 100.0) == pytest.approx(1e-6 * np.log(100), rel=1e-3)
+    assert entry_time(time, values, 1e-6, 11e-6, 100.0, band=0.1) == pytest.approx(1e-6 * np.log(10), rel=1e-3)
+
+
+def test_entry_counts_an_overshoot_that_comes_back():
+    time = np.linspace(0, 10e-6, 10001)
+    values = np.where(time < 2e-6, 0.0, np.where(time < 4e-6, 103.0, 100.5))
+    assert entry_time(time, values, 1e-6, 9e-6, 100.0) == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_entry_at_another_level_fails():
+    time, values = rise(level=95.0)
+    with pytest.raises(ValueError):
+        entry_time(time, values, 1e-6, 11e-6, 100.0)
+    time, values = rise(tau=3e-6)
+    with pytest.raises(ValueError):
+        entry_time(time, values, 1e-6, 11e-6, 100.0)
+
+
+def test_entry_with_a_garbled_input_fails():
+    time, values = rise()
+    with pytest.raises(ValueError):
+        entry_time(time, values, 1e-6, 11e-6, 0.0)
+    with pytest.raises(ValueError):
+        entry_time(time, values[:-1], 1e-6, 11e-6, 100.0)
+    with pytest.raises(ValueError):
+        entry_time(time, values, 1e-6, 11e-6, 100.0, band=1.5)
+    with pytest.raises(ValueError):
+        entry_time(time, values, 1e-6, 13e-6, 100.0)
