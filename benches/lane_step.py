@@ -21,13 +21,13 @@ from trim import CODES, gray, read_segment, reset_code, restarted  # noqa: E402
 DECK = ROOT / "benches" / "lane_step.sp"
 STATE = {"vb_v": "xdut.vb", "c1_v": "xdut.c1"}
 OUTPUTS = 8
-RESISTOR = 5e3
 
 # Lane 0's events and the replica's switch-off, each with the end of its window (s). The
 # windows follow the control block of the deck.
-LANE_EVENTS = {"disable": (0.5e-6, 5e-6), "enable": (5e-6, 19e-6), "pull": (19e-6, 25e-6),
-               "release": (25e-6, 33e-6)}
-REPLICA_EVENT = (33e-6, 37e-6)
+HOLD = 0.2e-6
+LANE_EVENTS = {"disable": (8e-6, 12.5e-6), "enable": (12.5e-6, 26.5e-6), "pull": (26.5e-6, 32.5e-6),
+               "release": (32.5e-6, 40.5e-6)}
+REPLICA_EVENT = (40.5e-6, 44.5e-6)
 SETTLE_BAND = 1e-3
 ON_BAND = 1e-2
 QUIET = 0.5e-6
@@ -42,7 +42,7 @@ def sweep_segment(folder, header, cells, first, last):
     title, circuit, _ = deck_parts(DECK.read_text())
     circuit = [f".include {ROOT / line.split()[1]}" if line.lower().startswith(".include ") else line
                for line in circuit]
-    circuit = with_params(circuit, {"step": first, "held": 0})
+    circuit = with_params(circuit, {"step": first})
     base = [f".include {header}", f".include {cells}", f".include {stdcells()}"]
     ramped = [SUPPLY.sub("vdd vdd 0 pwl(0 0 1u {vdd})", line) for line in circuit]
     seeds = settle(folder, f"search_{first}", base + ramped, None, bench="lane_step")
@@ -66,7 +66,7 @@ def calibrated_code(folder, header, cells):
     code, flagged = replay_search(pin, float(os.environ["SIGNOFF_VREF_CMP"]), 0.0, reset_code())
     if flagged:
         raise SystemExit(f"lane_step: the search flags at this corner and leaves code {code}")
-    return code, pin[code]
+    return code
 
 
 def others(currents, outputs, event, start, end):
@@ -94,11 +94,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     spiceinit(folder)
-    code, searched = calibrated_code(folder, header, cells)
+    code = calibrated_code(folder, header, cells)
     print(f"code = {code}")
 
     step = [index for index in range(CODES) if gray(index) == code][0]
-    log, seeds = seeded_deck(folder, "lane_step", DECK, header, cells, params={"step": step, "held": 1},
+    log, seeds = seeded_deck(folder, "lane_step", DECK, header, cells, params={"step": step},
                              bench="lane_step")
     checked(log, seeds, STATE, "vb_v", "lane_step", "the transient's first point")
     tail = checked(log, seeds, STATE, "tail_v", "lane_step", "the transient's first point")
@@ -114,7 +114,7 @@ def main():
     time = data["time"]
 
     try:
-        lane = mean_between(time, currents[0], 0, LANE_EVENTS["disable"][0])
+        lane = mean_between(time, currents[0], LANE_EVENTS["disable"][0] - QUIET, LANE_EVENTS["disable"][0])
         print(f"lane_ua = {lane:.4f}")
         results = [others(currents, range(1, OUTPUTS), event, start, end)
                    for event, (start, end) in LANE_EVENTS.items()]
@@ -125,18 +125,19 @@ def main():
         start, end = LANE_EVENTS["enable"]
         print(f"on_us = {entry_time(time, currents[0], start, end, lane, band=ON_BAND) * 1e6:.4f}")
 
+        # every output and the replica once the isolation has settled, against the search's state
+        searched = mean_between(time, currents[1], 0, HOLD)
+        held = mean_between(time, currents[1], LANE_EVENTS["disable"][0] - QUIET, LANE_EVENTS["disable"][0])
+        print(f"hold_step_pct = {(held - searched) / searched * 100:.4f}")
+
         start, end = REPLICA_EVENT
         others(currents, range(OUTPUTS), "replica", start, end)
         pin = data["vmeasrep#branch"] * 1e6
-        replica_on = mean_between(time, pin, start - QUIET, start)
-        print(f"replica_on_ua = {replica_on:.4f}")
+        print(f"replica_on_ua = {mean_between(time, pin, start - QUIET, start):.4f}")
         print(f"replica_off_ua = {abs(mean_between(time, pin, end - QUIET, end)):.6f}")
     except ValueError as error:
         raise SystemExit(f"lane_step: {error}")
 
-    # the replica's current with hold high against its current in the search, with hold low
-    searched_ua = (float(os.environ["SIGNOFF_VREF_REXT"]) - searched) / RESISTOR * 1e6
-    print(f"hold_step_pct = {(replica_on - searched_ua) / searched_ua * 100:.4f}")
     print(f"worst_pct = {max(change for change, _ in results):.4f}")
     print(f"worst_settle_us = {max(settle for _, settle in results):.4f}")
 

@@ -1,10 +1,9 @@
-lane_step: lane 0 switched off and on, its tail pulled to ground and let go, then the replica switched off, with hold high
+lane_step: hold raised, then lane 0 switched off and on, its tail pulled to ground and let go, and the replica switched off
 .include ip/umabias.spice
 .include benches/cml_load.spice
 
-* The bench sets the code as a step of the Gray-ordered sweep that its search runs, and hold,
-* which is low for the search and high for the steps
-.param step=51 held=1
+* The bench sets the code as a step of the Gray-ordered sweep that its search runs
+.param step=51
 vdd vdd 0 {vdd}
 
 xdut vdd 0 out0 out1 out2 out3 out4 out5 out6 out7 rext vref
@@ -44,8 +43,8 @@ bbit5 bit5 0 v = pwl(v(step), 0,0, 1,0, 2,0, 3,0, 4,0, 5,0, 6,0, 7,0, 8,0, 9,0, 
 + 48,1.2, 49,1.2, 50,1.2, 51,1.2, 52,1.2, 53,1.2, 54,1.2, 55,1.2, 56,1.2, 57,1.2, 58,1.2, 59,1.2, 60,1.2, 61,1.2, 62,1.2, 63,1.2)
 xbuf5 trim5 bit5 vdd 0 sg13g2_buf_2
 
-* The control block gives the replica's enable, lane 0's enable and its pair's gates their
-* edges, so the start-up that seeds the deck sees none.
+* The control block gives hold, the replica's enable, lane 0's enable and its pair's gates their
+* edges, so the start-up that seeds the deck and the search see none.
 vrep rep_in 0 pulse(1.2 1.2 0 2n 2n 1 2)
 xbufrep rep_en rep_in vdd 0 sg13g2_buf_2
 ven0 en0_in 0 pulse(1.2 1.2 0 2n 2n 1 2)
@@ -53,7 +52,7 @@ xbufen0 lane0 en0_in vdd 0 sg13g2_buf_2
 xbufen lanes_on vdd vdd 0 sg13g2_buf_2
 
 * comparator idle, powered up
-vhold hold_in 0 {held * vdd}
+vhold hold_in 0 pulse(0 0 0 2n 2n 1 2)
 xbufhold hold hold_in vdd 0 sg13g2_buf_2
 xbufclk cmp_clk 0 vdd 0 sg13g2_buf_2
 xbufpd pd 0 vdd 0 sg13g2_buf_2
@@ -92,18 +91,21 @@ xload6 tail6 lane vgate 0 cml_load
 vmeas7 tail7 out7 0
 xload7 tail7 lane vgate 0 cml_load
 
-* Lane 0 off at 0.5 us and on at 5 us, its tail pulled to ground at 19 us and let go at 25 us,
-* the replica off at 33 us. The bench runs this deck with every node seeded from a start-up
-* transient and checks the transient's first point against it.
+* Hold rises at 0.2 us, as at the end of the search. The operating point with the isolation
+* engaged failed at every gmin step at typical, while the search's own state solves. Lane 0 is
+* off at 8 us and on at 12.5 us, its tail is pulled to ground at 26.5 us and let go at 32.5 us,
+* and the replica is off at 40.5 us. The bench runs this deck with every node seeded from a
+* start-up transient and checks the transient's first point against it.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vmeas0#branch vmeas1#branch vmeas2#branch vmeas3#branch vmeas4#branch vmeas5#branch vmeas6#branch vmeas7#branch vmeasrep#branch out1 xdut.vb xdut.c1
-alter @ven0[pulse] = [ 1.2 0 0.5u 2n 2n 4.5u 1 ]
-alter @vpair[pulse] = [ 1.0 0 19u 2n 2n 6u 1 ]
-alter @vrep[pulse] = [ 1.2 0 33u 2n 2n 1 2 ]
-tran 2n 37u 0 20n
+alter @vhold[pulse] = [ 0 1.2 0.2u 2n 2n 1 2 ]
+alter @ven0[pulse] = [ 1.2 0 8u 2n 2n 4.5u 1 ]
+alter @vpair[pulse] = [ 1.0 0 26.5u 2n 2n 6u 1 ]
+alter @vrep[pulse] = [ 1.2 0 40.5u 2n 2n 1 2 ]
+tran 2n 44.5u 0 20n
 wrdata lane_step.txt vmeas0#branch vmeas1#branch vmeas2#branch vmeas3#branch vmeas4#branch vmeas5#branch vmeas6#branch vmeas7#branch vmeasrep#branch
 let vb_v = v(xdut.vb)[0]
 let c1_v = v(xdut.c1)[0]

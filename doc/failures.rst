@@ -444,4 +444,6 @@ The lane bench's search by operating points
 The ``lane_step`` bench first found its code by six operating points from one start-up, one for
 each trial of the search. Newton failed on the trials far from the seeds (codes 32, 44 and 48 at
 typical) at every gmin step. The bench now sweeps every code in Gray order from a start-up, with
-the ``trim`` bench's restarts, and replays the search on the sweep.
+the ``trim`` bench's restarts, and replays the search on the sweep. At typical its transient's
+operating point at code 42 with hold high failed at every gmin step too, so the transient now
+starts in the search's state and raises hold 0.2 us in, 7.8 us ahead of the first lane event.
