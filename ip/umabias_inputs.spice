@@ -13,8 +13,8 @@ xmlower stack stack vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps
 xmrailcap vss rail vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Power-down grounds the rail and clears every shifter, so each output reads low through the
-* wake until the rail is back. Without the rail clamp the diodes leave the rail near a
-* threshold, the shifters' NMOS half on against the clear.
+* wake until the rail is back. Without the rail clamp the diodes would leave the rail near a
+* threshold, with the shifters' NMOS half on against the clear.
 xmrailoff rail down vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * en0
