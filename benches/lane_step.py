@@ -2,6 +2,7 @@
 """lane_step bench: the other outputs while one lane is switched and pulled, and while the replica switches off."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,8 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure.search import replay_search  # noqa: E402
 from measure.step import entry_time, largest, largest_change, settling_time  # noqa: E402
 from measure.waveform import mean_between, read_wrdata  # noqa: E402
-from seeded import (NO_FALLBACK, SUPPLY, checked, deck_parts, run, seeded_deck, settle, spiceinit,  # noqa: E402
-                    stdcells, with_params)
+from seeded import (GMIN, NO_FALLBACK, SUPPLY, checked, deck_parts, failed, node_values, run, settle,  # noqa: E402
+                    spiceinit, stdcells, with_params)
 from trim import CODES, gray, read_segment, reset_code, restarted  # noqa: E402
 
 DECK = ROOT / "benches" / "lane_step.sp"
@@ -39,21 +40,52 @@ SWEEP = ["v(step)", "v(rext)"]
 
 def sweep_segment(folder, header, cells, first, last):
     """Pin voltage by step over one sweep segment, from a start-up at its first step."""
-    title, circuit, _ = deck_parts(DECK.read_text())
-    circuit = [f".include {ROOT / line.split()[1]}" if line.lower().startswith(".include ") else line
-               for line in circuit]
-    circuit = with_params(circuit, {"step": first})
     base = [f".include {header}", f".include {cells}", f".include {stdcells()}"]
-    ramped = [SUPPLY.sub("vdd vdd 0 pwl(0 0 1u {vdd})", line) for line in circuit]
+    title, ramped, _ = circuit_lines(first, ramp=True)
+    title, circuit, _ = circuit_lines(first)
     seeds = settle(folder, f"search_{first}", base + ramped, None, bench="lane_step")
     name = f"search_{first}_{last}"
     (folder / f"{name}.txt").unlink(missing_ok=True)
+    seeds = [line for line in seeds if not ISOLATED.match(line)]
     body = [title, *base, *circuit, *seeds, ".option itl1=400 itl2=400 gmin=1e-15", ".control", NO_FALLBACK,
             f"dc vstep {first} {last} {1 if last >= first else -1}",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             f"wrdata {name}.txt v(step) v(rext)", ".endc", ".end", ""]
     run(folder, name, "\n".join(body), check=False, bench="lane_step")
     return read_segment(folder / f"{name}.txt", first, last, names=SWEEP, bench="lane_step")
+
+
+# Seeds on the sinks' isolated gate nodes stopped Newton at every gmin step (the output bench's
+# point at code 52 and 0 C solved once they were left out), so those nodes start free.
+ISOLATED = re.compile(r"^\.nodeset v\(xdut\.x(out\d|replica)\.(botgate|casgate|bottomfeed|cascodefeed|mid)\)=")
+
+
+def circuit_lines(step, ramp=False):
+    """The deck's title, circuit at a sweep step (its supply ramped for a start-up) and control."""
+    title, circuit, control = deck_parts(DECK.read_text())
+    circuit = [f".include {ROOT / line.split()[1]}" if line.lower().startswith(".include ") else line
+               for line in circuit]
+    circuit = with_params(circuit, {"step": step})
+    if ramp:
+        circuit = [SUPPLY.sub("vdd vdd 0 pwl(0 0 1u {vdd})", line) for line in circuit]
+    return title, circuit, control
+
+
+def transient(folder, header, cells, step):
+    """The deck's own transient from a start-up at the step, the isolated nodes unseeded."""
+    base = [f".include {header}", f".include {cells}", f".include {stdcells()}"]
+    title, ramped, _ = circuit_lines(step, ramp=True)
+    seeds = settle(folder, "lane_step_start", base + ramped, None, bench="lane_step")
+    title, circuit, control = circuit_lines(step)
+    kept = [line for line in seeds if not ISOLATED.match(line)]
+    control = [control[0], NO_FALLBACK, *control[1:]]
+    for gmin in GMIN:
+        option = [f".option gmin={gmin:g}"] if gmin else []
+        body = "\n".join([title, *base, *circuit, *kept, *option, *control, ".end", ""])
+        log = run(folder, "lane_step", body, check=gmin == GMIN[-1], bench="lane_step")
+        if not failed(log):
+            break
+    return log, node_values(seeds)
 
 
 def calibrated_code(folder, header, cells):
@@ -98,8 +130,7 @@ def main():
     print(f"code = {code}")
 
     step = [index for index in range(CODES) if gray(index) == code][0]
-    log, seeds = seeded_deck(folder, "lane_step", DECK, header, cells, params={"step": step},
-                             bench="lane_step")
+    log, seeds = transient(folder, header, cells, step)
     checked(log, seeds, STATE, "vb_v", "lane_step", "the transient's first point")
     tail = checked(log, seeds, STATE, "tail_v", "lane_step", "the transient's first point")
     print(f"tail_v = {tail:.4f}")
