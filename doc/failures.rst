@@ -447,3 +447,14 @@ typical) at every gmin step. The bench now sweeps every code in Gray order from 
 the ``trim`` bench's restarts, and replays the search on the sweep. At typical its transient's
 operating point at code 42 with hold high failed at every gmin step too, so the transient now
 starts in the search's state and raises hold 0.2 us in, 7.8 us ahead of the first lane event.
+
+Seeded operating points with the isolation engaged
+--------------------------------------------------
+
+With hold high, the ``output`` bench's seeded operating point at code 52 and 0 C (typical) and the
+``noise`` bench's operating point at typical failed at every gmin step. The same ``output`` deck
+solved with hold low, and with hold high once the seeds of the sinks' isolated gate nodes
+(``botgate``, ``casgate``, their feeds and ``mid``) were left out, at 102.296 uA against 102.286
+uA with hold low. The ``noise`` deck without those seeds gave 156.5 nA rms from 10 Hz to 1 GHz at
+typical. ``lane_step`` now leaves those seeds out, but its transient's operating point at the
+crossing corner (code 15) still fails. Not fixed yet.
