@@ -479,3 +479,55 @@ injector puts on ``vb`` before the sense node throttles it, so the injector is n
 place of 1 um. The overshoot is 18% at typical, 14% at slow, 12% at fast and 0.1% at the
 crossing corner, and 55% at ss, wcs, 1.32 V and 0 C, where the review's decks had 186%. The
 core still settles within 2% 0.5 us after the ramp's end at slow.
+
+Gate current through the lanes' isolation
+-----------------------------------------
+
+The first isolation of each leg's bottom gates was a transmission gate of 54 um long devices from
+``nbias``, its NMOS gate at ``vdd``. At the fast corner that NMOS passed about 10 nA of gate
+current into its channel, against about 0.6 nA that the five bottoms' gates draw out of the local
+node, and the difference, through the isolation, held the local gates 4.3 mV above ``nbias``
+once hold opened the bypass. Every output then sat 3% above the current that the search had set
+with the bypass closed. The shift grows as the square of the device's length, so the bottom path
+is now 18 um long (0.7 mV, 0.5% at the fast corner), which leaves the lane's own isolation shorter
+than the disturbance budget wanted.
+
+High-resistance poly as the isolation
+-------------------------------------
+
+A 1 Mohm rhigh resistor in each leg's bottom-gate path has no gate current. On a lane's enable
+it moved the other outputs by 0.74% at the fast corner, where the 18 um transmission gate moved
+them by 0.98%, and the shift at hold was 0.38% down instead of 0.5% up. With it the ``output`` bench's seeded
+operating point at code 52 and 0 C failed at every gmin step, and so did the same deck with rppd
+in its place, while ideal resistors of the same value converged. The resistors were dropped for
+the long transmission gates.
+
+A stiffer bias that spent the supply margin
+-------------------------------------------
+
+Two copies of MP3 into an input leg of two units halved the impedance of ``nbias`` and brought
+the other outputs' step on a lane's enable from 0.74% to 0.41% at the fast corner, but the supply
+current after calibration rose from 85.2 uA to 111.6 uA at typical, more than a fifth of that
+row's margin. The input leg now runs at 1.5 times the current on one and a half units, and the
+``ncas`` leg stays at 5 uA.
+
+The lane bench's search by operating points
+-------------------------------------------
+
+The ``lane_step`` bench first found its code by six operating points from one start-up, one for
+each trial of the search. Newton failed on the trials far from the seeds (codes 32, 44 and 48 at
+typical) at every gmin step. The bench now sweeps every code in Gray order from a start-up, with
+the ``trim`` bench's restarts, and replays the search on the sweep. At typical its transient's
+operating point at code 42 with hold high failed at every gmin step too, so the transient now
+starts in the search's state and raises hold 0.2 us in, 7.8 us ahead of the first lane event.
+
+Seeded operating points with the isolation engaged
+--------------------------------------------------
+
+With hold high, the ``output`` bench's seeded operating point at code 52 and 0 C (typical) and the
+``noise`` bench's operating point at typical failed at every gmin step. The same ``output`` deck
+solved with hold low, and with hold high once the seeds of the sinks' isolated gate nodes
+(``botgate``, ``casgate``, their feeds and ``mid``) were left out, at 102.296 uA against 102.286
+uA with hold low. The ``noise`` deck without those seeds gave 156.5 nA rms from 10 Hz to 1 GHz at
+typical. ``lane_step`` now leaves those seeds out, but its transient's operating point at the
+crossing corner (code 15) still fails. Not fixed yet.
