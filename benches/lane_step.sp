@@ -66,11 +66,12 @@ rrext rext_in pin 5k
 vmeasrep pin rext 0
 crext rext 0 5p
 
-* Every output into a CML pair with its gates at 1.0 V, each through an ammeter. Lane 0's
-* gates come through 1 kohm, and at 0 V the pair is off and the sink pulls its tail to ground.
+* Every output into a CML pair with its gates 50 mV below the rail, each through an ammeter,
+* which puts the tails at 0.55 V (slow) to 0.9 V (fast). Lane 0's gates come through 1 kohm, and
+* at 0 V the pair is off and the sink pulls its tail to ground, from 26.5 us to 32.5 us.
 vlane lane 0 1.2
-vgate vgate 0 1.0
-vpair pair 0 pulse(1.0 1.0 0 2n 2n 1 2)
+vgate vgate 0 {vdd - 0.05}
+vpair pair 0 pwl(0 {vdd - 0.05} 26.5u {vdd - 0.05} 26.502u 0 32.502u 0 32.504u {vdd - 0.05})
 rpair pair gate0 1k
 vmeas0 tail0 out0 0
 xload0 tail0 lane gate0 0 cml_load
@@ -101,7 +102,6 @@ option numdgt=9
 save vmeas0#branch vmeas1#branch vmeas2#branch vmeas3#branch vmeas4#branch vmeas5#branch vmeas6#branch vmeas7#branch vmeasrep#branch out1 xdut.vb xdut.c1
 alter @vhold[pulse] = [ 0 1.2 0.2u 2n 2n 1 2 ]
 alter @ven0[pulse] = [ 1.2 0 8u 2n 2n 4.5u 1 ]
-alter @vpair[pulse] = [ 1.0 0 26.5u 2n 2n 6u 1 ]
 alter @vrep[pulse] = [ 1.2 0 40.5u 2n 2n 1 2 ]
 tran 2n 44.5u 0 20n
 wrdata lane_step.txt vmeas0#branch vmeas1#branch vmeas2#branch vmeas3#branch vmeas4#branch vmeas5#branch vmeas6#branch vmeas7#branch vmeasrep#branch

@@ -130,7 +130,12 @@ def settle(folder, name, netlist, temp, stop="10u", bench="bench"):
     body = [f"{name}: start-up for the seeds", *netlist, ".control", *temperature,
             f"tran 10n {stop} 0 50n", f"wrnodev {name}.ic", ".endc", ".end", ""]
     run(folder, name, "\n".join(body), bench=bench)
-    return nodesets((Path(folder) / f"{name}.ic").read_text())
+    return [line for line in nodesets((Path(folder) / f"{name}.ic").read_text()) if not ISOLATED.search(line)]
+
+
+# Seeds on the sinks' isolated gate nodes stopped Newton at every gmin step once each leg's gates
+# sat behind its isolation, so those nodes start free.
+ISOLATED = re.compile(r"\bx(out\d|replica|sink\d?)\.(botgate|casgate|bottomfeed|cascodefeed|mid)\)=")
 
 
 # Newton from the seeds, then gmin and source stepping, at the default gmin first. Where the

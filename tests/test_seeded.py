@@ -146,3 +146,10 @@ def test_start_up_file_turns_the_fallback_off(monkeypatch, tmp_path):
     lines = (tmp_path / ".spiceinit").read_text().splitlines()
     assert "optran 0 1 1 0 0 0" in lines
     assert any(line.endswith("psp103.osdi") for line in lines)
+
+
+def test_start_up_leaves_the_sinks_isolated_nodes_free():
+    kept = [".nodeset v(xdut.nbias)=0.5", ".nodeset v(xdut.xcore.mid)=0.3"]
+    dropped = [".nodeset v(xdut.xout3.botgate)=0.5", ".nodeset v(xdut.xreplica.cascodefeed)=0.7",
+               ".nodeset v(xsink.mid)=0.3"]
+    assert [line for line in kept + dropped if not seeded.ISOLATED.search(line)] == kept
