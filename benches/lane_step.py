@@ -15,21 +15,22 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure.search import replay_search  # noqa: E402
 from measure.step import entry_time, largest, largest_change, settling_time  # noqa: E402
 from measure.waveform import mean_between, read_wrdata  # noqa: E402
-from seeded import (GMIN, NO_FALLBACK, SUPPLY, checked, deck_parts, failed, node_values, run, settle,  # noqa: E402
-                    spiceinit, stdcells, with_params)
+from seeded import (NO_FALLBACK, SUPPLY, deck_parts, figures, run, settle, spiceinit, stdcells,  # noqa: E402
+                    with_params)
 from trim import CODES, gray, read_segment, reset_code, restarted  # noqa: E402
 
 DECK = ROOT / "benches" / "lane_step.sp"
-STATE = {"vb_v": "xdut.vb", "c1_v": "xdut.c1"}
 OUTPUTS = 8
 
 # Lane 0's events and the replica's switch-off, each with the end of its window (s). The
 # windows follow the control block of the deck.
-HOLD = 0.2e-6
-LANE_EVENTS = {"disable": (8e-6, 12.5e-6), "enable": (12.5e-6, 26.5e-6), "pull": (26.5e-6, 32.5e-6),
-               "release": (32.5e-6, 40.5e-6)}
-REPLICA_EVENT = (40.5e-6, 44.5e-6)
+HOLD = 8e-6
+LANE_EVENTS = {"disable": (16e-6, 20.5e-6), "enable": (20.5e-6, 34.5e-6), "pull": (34.5e-6, 40.5e-6),
+               "release": (40.5e-6, 48.5e-6)}
+REPLICA_EVENT = (48.5e-6, 52.5e-6)
 SETTLE_BAND = 1e-3
+STATE_BAND = 2e-3
+RESISTOR = 5e3
 ON_BAND = 1e-2
 QUIET = 0.5e-6
 
@@ -72,20 +73,11 @@ def circuit_lines(step, ramp=False):
 
 
 def transient(folder, header, cells, step):
-    """The deck's own transient from a start-up at the step, the isolated nodes unseeded."""
+    """The deck's own transient at the step, from a ramp of the supply."""
     base = [f".include {header}", f".include {cells}", f".include {stdcells()}"]
-    title, ramped, _ = circuit_lines(step, ramp=True)
-    seeds = settle(folder, "lane_step_start", base + ramped, None, bench="lane_step")
-    title, circuit, control = circuit_lines(step)
-    kept = [line for line in seeds if not ISOLATED.match(line)]
+    title, ramped, control = circuit_lines(step, ramp=True)
     control = [control[0], NO_FALLBACK, *control[1:]]
-    for gmin in GMIN:
-        option = [f".option gmin={gmin:g}"] if gmin else []
-        body = "\n".join([title, *base, *circuit, *kept, *option, *control, ".end", ""])
-        log = run(folder, "lane_step", body, check=gmin == GMIN[-1], bench="lane_step")
-        if not failed(log):
-            break
-    return log, node_values(seeds)
+    return run(folder, "lane_step", "\n".join([title, *base, *ramped, *control, ".end", ""]), bench="lane_step")
 
 
 def calibrated_code(folder, header, cells):
@@ -96,9 +88,10 @@ def calibrated_code(folder, header, cells):
     for step, (volts,) in rows.items():
         pin[gray(step)] = volts
     code, flagged = replay_search(pin, float(os.environ["SIGNOFF_VREF_CMP"]), 0.0, reset_code())
+    replica = (float(os.environ["SIGNOFF_VREF_REXT"]) - pin[code]) / RESISTOR
     if flagged:
         raise SystemExit(f"lane_step: the search flags at this corner and leaves code {code}")
-    return code
+    return code, replica
 
 
 def others(currents, outputs, event, start, end):
@@ -126,14 +119,15 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     spiceinit(folder)
-    code = calibrated_code(folder, header, cells)
+    code, replica = calibrated_code(folder, header, cells)
     print(f"code = {code}")
 
     step = [index for index in range(CODES) if gray(index) == code][0]
-    log, seeds = transient(folder, header, cells, step)
-    checked(log, seeds, STATE, "vb_v", "lane_step", "the transient's first point")
-    tail = checked(log, seeds, STATE, "tail_v", "lane_step", "the transient's first point")
-    print(f"tail_v = {tail:.4f}")
+    values = dict(figures(transient(folder, header, cells, step)))
+    for name in ("vb_v", "c1_v", "tail_v"):
+        if name not in values:
+            raise SystemExit(f"lane_step: the transient printed no {name}")
+        print(f"{name} = {values[name]:.4f}")
 
     names = [f"vmeas{index}#branch" for index in range(OUTPUTS)] + ["vmeasrep#branch"]
     try:
@@ -143,6 +137,16 @@ def main():
     currents = {index: data[f"vmeas{index}#branch"] * 1e6 for index in range(OUTPUTS)}
     currents["time"] = data["time"]
     time = data["time"]
+
+    # The ramp must reach the sweep's state at the same code, else the transient found another one.
+    try:
+        settled = mean_between(time, data["vmeasrep#branch"], HOLD - QUIET, HOLD)
+    except ValueError as error:
+        raise SystemExit(f"lane_step: {error}")
+    print(f"replica_dc_ua = {replica * 1e6:.4f}")
+    if not abs(settled - replica) <= STATE_BAND * replica:
+        raise SystemExit(f"lane_step: the replica carries {settled * 1e6:.3f} uA before hold, against "
+                         f"{replica * 1e6:.3f} uA in the sweep at code {code}")
 
     try:
         lane = mean_between(time, currents[0], LANE_EVENTS["disable"][0] - QUIET, LANE_EVENTS["disable"][0])

@@ -68,10 +68,10 @@ crext rext 0 5p
 
 * Every output into a CML pair with its gates 50 mV below the rail, each through an ammeter,
 * which puts the tails at 0.55 V (slow) to 0.9 V (fast). Lane 0's gates come through 1 kohm, and
-* at 0 V the pair is off and the sink pulls its tail to ground, from 26.5 us to 32.5 us.
+* at 0 V the pair is off and the sink pulls its tail to ground, from 34.5 us to 40.5 us.
 vlane lane 0 1.2
 vgate vgate 0 {vdd - 0.05}
-vpair pair 0 pwl(0 {vdd - 0.05} 26.5u {vdd - 0.05} 26.502u 0 32.502u 0 32.504u {vdd - 0.05})
+vpair pair 0 pwl(0 {vdd - 0.05} 34.5u {vdd - 0.05} 34.502u 0 40.502u 0 40.504u {vdd - 0.05})
 rpair pair gate0 1k
 vmeas0 tail0 out0 0
 xload0 tail0 lane gate0 0 cml_load
@@ -90,24 +90,24 @@ xload6 tail6 lane vgate 0 cml_load
 vmeas7 tail7 out7 0
 xload7 tail7 lane vgate 0 cml_load
 
-* Hold rises at 0.2 us, as at the end of the search. The operating point with the isolation
-* engaged failed at every gmin step at typical, while the search's own state solves. Lane 0 is
-* off at 8 us and on at 12.5 us, its tail is pulled to ground at 26.5 us and let go at 32.5 us,
-* and the replica is off at 40.5 us. The bench runs this deck with every node seeded from a
-* start-up transient and checks the transient's first point against it.
+* The bench runs this deck from a 1 us supply ramp at the code that its search found, because
+* the operating point at the crossing corner failed even in the search's state. The macro
+* settles with hold low as during the search, and hold rises at 8 us. Lane 0 is off at 16 us and
+* on at 20.5 us, its tail is pulled to ground at 34.5 us and let go at 40.5 us, and the replica
+* is off at 48.5 us.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vmeas0#branch vmeas1#branch vmeas2#branch vmeas3#branch vmeas4#branch vmeas5#branch vmeas6#branch vmeas7#branch vmeasrep#branch out1 xdut.vb xdut.c1
-alter @vhold[pulse] = [ 0 1.2 0.2u 2n 2n 1 2 ]
-alter @ven0[pulse] = [ 1.2 0 8u 2n 2n 4.5u 1 ]
-alter @vrep[pulse] = [ 1.2 0 40.5u 2n 2n 1 2 ]
-tran 2n 44.5u 0 20n
+alter @vhold[pulse] = [ 0 1.2 8u 2n 2n 1 2 ]
+alter @ven0[pulse] = [ 1.2 0 16u 2n 2n 4.5u 1 ]
+alter @vrep[pulse] = [ 1.2 0 48.5u 2n 2n 1 2 ]
+tran 2n 52.5u 0 20n
 wrdata lane_step.txt vmeas0#branch vmeas1#branch vmeas2#branch vmeas3#branch vmeas4#branch vmeas5#branch vmeas6#branch vmeas7#branch vmeasrep#branch
-let vb_v = v(xdut.vb)[0]
-let c1_v = v(xdut.c1)[0]
-let tail_v = v(out1)[0]
+meas tran vb_v find v(xdut.vb) at=7.9u
+meas tran c1_v find v(xdut.c1) at=7.9u
+meas tran tail_v find v(out1) at=7.9u
 echo "vb_v = $&vb_v"
 echo "c1_v = $&c1_v"
 echo "tail_v = $&tail_v"

@@ -59,15 +59,12 @@ xmpullpb pull_n up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 xmpullna pull_n ground pullstack vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmpullnb pullstack up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Isolation from the shared lines, a long transmission gate on each, about 0.6 Mohm at typical.
-* Their gates never switch, so no channel charge lands on the lines. A longer NMOS leaks more gate
-* current into the local node than the bottoms' gates draw out of it, and the excess, through
-* the isolation, lifts the local gates once hold opens the bypass: 0.7 mV (0.5% of the output)
-* at the fast corner at 18 um, and it grows as the square of the length.
-xmisobn bottomfeed vdd nbias vss sg13_lv_nmos w=0.15u l=18u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmisobp bottomfeed vss nbias vdd sg13_lv_pmos w=0.15u l=18u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmisocn cascodefeed vdd ncas vss sg13_lv_nmos w=0.15u l=18u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmisocp cascodefeed vss ncas vdd sg13_lv_pmos w=0.15u l=18u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Isolation from the shared lines, an rhigh strip of about 0.8 Mohm on each. A resistor has no
+* gate to leak into the local node and conducts at any supply, where a long transmission gate
+* lifted the outputs 0.55% at fast through its own gate current and left the local nodes floating
+* during the operating point's source stepping.
+xrisob nbias bottomfeed vss rhigh w=0.5u l=270u b=0
+xrisoc ncas cascodefeed vss rhigh w=0.5u l=270u b=0
 
 * series switches, on the local side of the isolation, so their channel charge stays local
 xmlinkbn botgate link bottomfeed vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
