@@ -161,7 +161,7 @@ def main():
         print(f"on_us = {entry_time(time, currents[0], start, end, lane, band=ON_BAND) * 1e6:.4f}")
 
         # every output and the replica once the isolation has settled, against the search's state
-        searched = mean_between(time, currents[1], 0, HOLD)
+        searched = mean_between(time, currents[1], HOLD - QUIET, HOLD)
         held = mean_between(time, currents[1], LANE_EVENTS["disable"][0] - QUIET, LANE_EVENTS["disable"][0])
         print(f"hold_step_pct = {(held - searched) / searched * 100:.4f}")
 

@@ -529,5 +529,24 @@ With hold high, the ``output`` bench's seeded operating point at code 52 and 0 C
 solved with hold low, and with hold high once the seeds of the sinks' isolated gate nodes
 (``botgate``, ``casgate``, their feeds and ``mid``) were left out, at 102.296 uA against 102.286
 uA with hold low. The ``noise`` deck without those seeds gave 156.5 nA rms from 10 Hz to 1 GHz at
-typical. ``lane_step`` now leaves those seeds out, but its transient's operating point at the
-crossing corner (code 15) still fails. Not fixed yet.
+typical. ``lane_step`` then left those seeds out, but its transient's operating point at the
+crossing corner (code 15) still failed, in the search's state too. The transient now starts from
+a 1 us ramp of the supply at the code that the bench's sweep found, settles with hold low, and
+raises hold at 8 us. The replica's current before hold must match the sweep's at the same code
+within 0.2%, so a second state would stop the bench. At typical the lane figures came out the
+same as from the operating point (0.5145% on the enable).
+
+The isolation back to high-resistance poly
+------------------------------------------
+
+With the power-down cell and the final logic merged, the transmission gates' isolation still
+moved the outputs by +0.55% at fast once hold opened the bypass, through the NMOS's own gate
+current, and their resistance followed the corner through the devices' threshold. Each leg's two
+paths are now rhigh strips of 270 um by 0.5 um (about 0.8 Mohm at typical, 0.52 Mohm at fast and
+1.06 Mohm at slow). On the enable the other outputs now move by 0.51% at typical, 0.39% at slow,
+0.75% at fast and 0.76% at the crossing (``signoff sim signoff/umabias.toml lane_step`` at each
+corner on this commit). The resistors' convergence trouble stayed: the ``output`` bench's
+operating point at code 49, 0 C and typical failed at every gmin step with hold high, seeds on
+the isolated nodes or not, and solved with hold low. The ``output`` bench therefore holds its code
+with the isolation bypassed. At DC the isolation carries only the bottoms' own gate current,
+whose drop ``lane_step`` reports as its hold step.
