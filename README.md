@@ -10,14 +10,16 @@ collectors equal on diode-connected PMOS loads and drives the common bases. Its 
 gate from c2, so it follows the core current without growing when c1 collapses. The pair's well is
 on the supply, so body effect gives the output-side device more voltage at 1.14 V. A PMOS copy of
 the load, cascoded from a gate a fixed VSG below the supply, feeds an NMOS wide-swing cascode
-mirror, and nine identical legs sink five times the core current. Eight legs are the outputs. The ninth is a replica that pulls its current through the
-off-chip resistor from a 1.2 V reference, so its pin sits at 0.7 V when the current is right. At
-power-up a 6-bit successive-approximation search, written in SystemVerilog, trims the emitter
-resistor until a StrongARM comparator finds the pin at the 0.7 V reference. The search starts from
-the reset code 42. The code is then held, the replica is switched off and the comparator clock
-stops. If the search cannot bring the pin to the reference inside the code range (the resistor
-missing, or the pin shorted), the logic puts back the reset code and raises `cal_fail` with
-`done`.
+mirror, and nine identical legs sink five times the core current. Eight legs are the outputs. The
+ninth is a replica that pulls its current through the off-chip resistor from a 1.2 V reference,
+so its pin sits at 0.7 V when the current is right. At power-up a 6-bit successive-approximation
+search, written in SystemVerilog, trims the emitter resistor until a StrongARM comparator finds
+the pin at the 0.7 V reference. The search starts from the reset code 42. A final check then
+reads the code below the one found as too low and the code two above as too high, so that a
+search upset by a supply dip is run again instead of ending on a wrong code. The code is then
+held, `hold` rises, the replica is switched off and the comparator clock stops. If the search
+cannot bring the pin to the reference inside the code range (the resistor missing, or the pin
+shorted), the logic puts back the reset code and raises `cal_fail` with `done`.
 
 The six bypass switches of the emitter resistor are driven inside the macro, by two inverters a
 bit on a rail of their own (`umabias_trimdrive`). A copy of half the core current into two NMOS
@@ -25,25 +27,68 @@ diodes sets that rail near 0.73 V (fast) to 0.93 V (slow), below the lowest supp
 switches' on-resistance does not follow `vdd`. The trim inputs can therefore come from logic on
 any rail, the analog rail included, which is how every bench drives them.
 
+Each leg keeps its gate charge to itself, so one lane can be switched or pulled out of
+compliance while the others carry traffic. Its bottom and cascode gates are local nodes, fed from
+`nbias` and `ncas` through rhigh strips of about 0.8 Mohm, and a bypass joins them straight to the
+lines while the code moves. `hold` opens the bypasses once the final code has settled, so a lane
+that is enabled, disabled, pulled to ground or released takes its charge from its own gates. The
+mirror's input leg runs at 1.5 times the core current for a stiffer `nbias`, and MOS capacitors
+decouple `ncas`. A lane enable (`en0` to `en7`, and `rep_en` for the replica) first opens the
+leg's series path, then grounds its local gates and pulls its mid node up, so a lane off draws
+about a nanoampere from its output and nothing from the shared lines. The enables, `rep_en` and
+`hold` enter through level shifters whose first stages run on a low rail (`umabias_inputs`), so
+tile logic on any rail from 1.14 V to 1.32 V draws no static current from them.
+
+`pd` powers the macro down (`umabias_power`). Its input stage sits on a rail one diode below the
+supply, followed by a level shifter. In power-down `c1` and `c2` are held at the supply, `vb` and
+`ncas` at ground and the start-up's pull-down is cut, which stops the core, the OTA, the trim
+drive, the copies and the start-up. `nbias` is held at ground until a copy of the core current has
+charged a small capacitor after the release, so the outputs do not follow the core's own
+start-up. The logic keeps the code and `cal_fail` through a power-down, holds `done` and `hold`
+low, and raises them again 20 and 21 clock edges after the release. A power-down before `done`
+restarts the search after that wait.
+
 ```
         vdd                                      vdd
-   MP1 (diode)  MP2 (diode)                  MP3 (copy of MP1)
-        |c1          |c2                          | 20 uA
+   MP1 (diode)  MP2 (diode)                  MP3 (1.5 copies of MP1)
+        |c1          |c2                          | 30 uA
     2 x Q1       16 x Q2         vb <-- OTA(+c1, -c2) <-- start-up
    (all bases on vb)                              v
         |            |                    cascode mirror input --> nbias, ncas
        vss        R_E(trim[5:0])                  |
-                     |                  9 x sink, gain 5: out0..out7, and the replica to rext
-                    vss                                            |
-   vref_rext 1.2 V -- 5 kohm (off-chip) -- rext -- comparator (vs vref 0.7 V) -- cmp_out -- SAR logic -- trim[5:0]
+                     |                  9 x leg, gain 5, each with its own isolation (hold) and
+                    vss                 enable: out0..out7 (en0..en7) and the replica (rep_en) to rext
+   pd --> umabias_power: clamps c1, c2, vb, ncas, nbias and the start-up while down        |
+   vref_rext 1.2 V -- 5 kohm (off-chip) -- rext -- comparator (vs vref 0.7 V) -- cmp_out -- SAR logic -- trim[5:0], hold
 ```
+
+## Pins
+
+| Pin of `umabias` | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.2 V analog rail (1.14 V to 1.32 V) and ground |
+| `out0` to `out7` | analog out | 100 uA sinks, for a node from 0.5 V to `vdd` |
+| `rext` | analog | Replica leg, to the pad of the off-chip 5 kohm resistor, whose other end is at 1.2 V |
+| `vref` | analog in | Comparator threshold, 0.7 V |
+| `trim0` to `trim5` | digital in | Trim code, 0 the weakest current and 63 the strongest |
+| `rep_en` | digital in | Replica enable, high during the search |
+| `hold` | digital in | High once the code is final: each leg isolated from the shared bias lines |
+| `pd` | digital in | High: every current of the macro stops |
+| `en0` to `en7` | digital in | Lane enables, high for the lane to sink its current |
+| `cmp_clk` | digital in | Comparator strobe |
+| `cmp_out` | digital out | High while the pin is above the trip point (current still too low) |
+
+The search logic `umabias_sar` takes `clk`, `rst_n`, `pd` and `cmp_out`, and drives `trim[5:0]`,
+`rep_en`, `cmp_clk`, `hold`, `done` and `cal_fail`. The tile drives `pd` to both. Every digital
+input of the macro may come from logic on any rail from 1.14 V to 1.32 V, the analog rail
+included, and every bench drives them from kit buffers on `vdd`.
 
 ## The drawn core
 
 The core (`umabias_core`: the npn pair, the emitter resistor with its six bypass switches, and the
 loads MP1 and MP2) is drawn by `layout/umabias_core.py` and takes 7565.5 um² (about 94 um by
 81 um). The 18 npns sit in a 3 by 6 array with the two Q1 units at its centre, inside a ring of 22
-shorted dummies. The 32 rppd units of the emitter resistor stand in one row in one orientation,
+shorted dummies. The 35 rppd units of the emitter resistor stand in one row in one orientation,
 with a dummy at each end, above the 63 switch devices. The loads are interdigitated (D A B B A A B
 B A D) on their own n-tap. `signoff run signoff/umabias_core.toml` runs the kit's DRC deck, LVS by
 Magic and netgen, and the core's own row on the extracted netlist. Our own `layout/rules.py` also
