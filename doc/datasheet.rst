@@ -171,12 +171,15 @@ Calibration
 -----------
 
 The tile's supply monitor releases ``rst_n`` once ``vdd`` has passed 1.14 V. Two clock cycles
-later the search switches the replica on at the reset code (42) and waits six cycles for the
-core, the loop and the pin to settle. It then tries each bit from the MSB down. A trial code
-settles for three cycles, and the comparator is strobed in the fourth. A bit is kept while the
-comparator says the current is still too low. With the last decision the final code is applied
-and the replica is switched off, and ``done`` rises two cycles later, when the outputs have
-recovered from the replica's switch-off. The comparator's clock then stays low.
+later the search switches the replica on at the reset code (42) and waits three cycles for the
+core, the loop and the pin to settle. It then tries each bit from the MSB down. The four upper
+bits settle for three cycles and the two lower ones, whose steps are small, for two, and the
+comparator is strobed in the cycle after. A bit is kept while the comparator says the current is
+still too low. The found code c is then checked with a guard band of one code: c - 1 must read
+too low and c + 2 too high, each after two cycles of settling. The final code is applied,
+``hold`` rises two cycles later and isolates every leg's gates from the shared bias lines, the
+replica is switched off on the next edge, and ``done`` rises two cycles after that. The
+comparator's clock then stays low.
 
 .. list-table::
    :header-rows: 1
@@ -186,17 +189,27 @@ recovered from the replica's switch-off. The comparator's clock then stays low.
    * - Reset synchroniser
      - 2
    * - Settling at the reset code
-     - 6
-   * - Six bits, three settling cycles and one strobe each
-     - 24
-   * - Last decision, final code applied, replica off
+     - 3
+   * - Six bits, each settling then strobed (4, 4, 4, 4, 3, 3)
+     - 22
+   * - Last decision, then the check of c - 1 and c + 2
+     - 7
+   * - Final code settles, ``hold`` rises
+     - 2
+   * - Replica off
      - 1
-   * - Recovery of the outputs, then ``done``
-     - 3
-   * - Check of code 0, only when the search keeps code 0
-     - 3
+   * - Recovery, then ``done``
+     - 2
    * - Total, with one more for the clock's phase at the release
-     - 36 to 37 (9 us at 4 MHz), or 39 to 40 when code 0 is checked, against 40
+     - 39 to 40 (about 10 us at 4 MHz), against 40
+
+A check that fails starts the search once more from the reset code. That search ends with the
+same check, and a second failure raises ``cal_fail`` (below). A supply dip during the first
+search (1 us at 0.9 V across a strobe) either leaves the code within one step of the undisturbed
+one or is caught by the check and searched again, at the cost of about 28 more cycles. The check
+cannot catch a noiseless error of one code, which is the search's own resolution, and the guard
+band keeps the comparator's noise at the pin (about 0.5 mV rms against 4 mV to 9 mV a code) from
+failing a good die.
 
 The outputs carry current from the end of the supply ramp, but they are within 3% only once
 ``done`` is high. During the search they step with each trial code, between about 0.67 and 1.42
@@ -223,18 +236,15 @@ current is too high. With the pin shorted to its 1.2 V reference, every decision
 too low. Without a check the code would end at 0 or 63, and at typical the outputs would carry
 64.6 uA or 135.1 uA while ``done`` rises as usual.
 
-The logic therefore checks the ends of the range. The search keeps the last code that the
-comparator judged too low, so a kept code of 63 means that code 63 itself was too low. A kept code
-of 0 only says that code 1 was too high. Code 0 is then applied with the replica still on,
-settles for two cycles (one LSB, under 1% of the current) and is strobed once more. When code 63
-is kept, or code 0 is still too high, the logic puts back the reset code (42), switches the
-replica off and raises ``cal_fail`` together with ``done``. The lanes then run on the untrimmed
-current, which is closer to 100 uA than either end of the range. The flag also rises for a pin
-shorted to ground and for a resistor beyond what the range can trim, and it stays high until the
-next reset. The tile should treat it as a board fault.
-
-The check of code 0 adds three cycles, so that search takes 39 to 40 cycles. A good die does not
-take that path, since code 1 carries under 97 uA at every corner and in every mismatch sample.
+The logic therefore checks the ends of the range. A kept code of 63 means that code 63 itself was
+judged too low, and the final check of code 0 judges code 0 itself. When code 63 is kept, or
+code 0 is still too high, the logic puts back the reset code (42), switches the replica off and
+raises ``cal_fail`` together with ``done`` at once, without a second search, because a second
+search would end the same way. A check that fails inside the range searches once more and then
+flags in the same way. The lanes then run on the untrimmed current, which is closer to 100 uA
+than either end of the range. The flag also rises for a pin shorted to ground and for a resistor
+beyond what the range can trim, and it stays high until the next reset. The tile should treat it
+as a board fault. With the pin open the search ends in 39 cycles, within the 40.
 
 Electrical characteristics
 --------------------------
