@@ -36,6 +36,7 @@ LEFT_OUT = {
     "flow": "the logic's OpenROAD flow, timed at the standard cells' own Liberty corners",
     "model": "the model's block runs and its 64-code comparison, run at the four corners in CI",
     "pin_fault": "the logic's answer to an open or shorted pin, which sits near ground or at 1.2 V at every corner",
+    "calibrate_dip": "the logic's answer to a supply dip during the search, three transients whose rows hold at typical",
 }
 
 
