@@ -40,9 +40,11 @@ xmcopy awake c1 vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u
 xmclear awake down vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcawake awake vss cap_cmim w=18u l=18u
 
-* Long first stage, because awake rises slowly through its threshold.
-xmwake1p wake1 awake vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmwake1n wake1 awake vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Minimum first stage. awake crosses its threshold slowly, which costs a short crowbar current
+* once a wake, but with 1 um devices here the tempco operating point at the crossing corner failed
+* at every gmin step.
+xmwake1p wake1 awake vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmwake1n wake1 awake vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmwake2p wake2 wake1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmwake2n wake2 wake1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmwake3p mirror_off wake2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
