@@ -550,3 +550,33 @@ operating point at code 49, 0 C and typical failed at every gmin step with hold 
 the isolated nodes or not, and solved with hold low. The ``output`` bench therefore holds its code
 with the isolation bypassed. At DC the isolation carries only the bottoms' own gate current,
 whose drop ``lane_step`` reports as its hold step.
+
+An off switch that stalled Newton on a bias node
+------------------------------------------------
+
+With the isolated legs in the whole macro, the ``output`` bench's operating points failed at
+three of the four corners even with hold low and with every node seeded, and the ``tempco``
+bench's at two. Taking parts out of a failing deck (code 55, 0 C, slow) one at a time found the
+cause: each leg's two ground switches, minimum NMOS of 0.13 um from the local gates to ground,
+which are off in every one of these states. With them at 0.5 um long the deck solved (99.416 uA,
+against 99.417 uA with the local gates wired straight to the lines), but the ``output`` deck at
+code 63, 0 C and typical still failed. The same pattern stopped the ``tempco`` operating point at
+the crossing corner through the power cell: its wake delay's first inverter, 1 um devices on the
+slowly rising ``awake`` node. A minimum first stage solved it (98.861 uA), and so did a shorter
+copy device, which would have shortened the delay.
+
+The isolated legs were not landed
+---------------------------------
+
+Besides the operating points above, the isolated legs came up too late at the slow corner. The
+four 4.7 pF MOS capacitors on ``ncas`` charge from its 5 uA leg in about 2.7 us after the core
+starts, and until then ``nbias`` overshoots (0.71 V against 0.41 V). The search's first strobe,
+three settling cycles after the shorter wait at the reset code, judged that transient, the final
+check failed, the search ran a second time and ``done`` rose after the end of the ``calibrate``
+run (a whole run of 194a09c). With one day's work left on the sign-off, the legs with their
+isolation, their input stages and the stiffer mirror were taken back out of the top level, and
+the lane rows stand in the pending list. The design is on the branch's history (commits b9b22a7
+to 194a09c): rhigh isolation of about 0.8 Mohm, a bypass while hold is low, and enables that open
+the series path before they ground the local gates. It met every lane row at the four corners
+there (0.39% to 0.76% on the other outputs, a lane off at 0.9 nA). Next it needs a smaller or
+separately charged ``ncas`` decoupling and operating points that solve with it.
