@@ -573,9 +573,9 @@ four 4.7 pF MOS capacitors on ``ncas`` charge from its 5 uA leg in about 2.7 us 
 starts, and until then ``nbias`` overshoots (0.71 V against 0.41 V). The search's first strobe,
 three settling cycles after the shorter wait at the reset code, judged that transient, the final
 check failed, the search ran a second time and ``done`` rose after the end of the ``calibrate``
-run (a whole run of 194a09c). With one day's work left on the sign-off, the legs with their
-isolation, their input stages and the stiffer mirror were taken back out of the top level, and
-the lane rows stand in the pending list. The design is on the branch's history (commits b9b22a7
+run (a whole run of 194a09c). The legs with their isolation, their input stages and the stiffer
+mirror were therefore taken back out of the top level, and the lane rows stand in the pending
+list. The design is on the branch's history (commits b9b22a7
 to 194a09c): rhigh isolation of about 0.8 Mohm, a bypass while hold is low, and enables that open
 the series path before they ground the local gates. It met every lane row at the four corners
 there (0.39% to 0.76% on the other outputs, a lane off at 0.9 nA). Next it needs a smaller or
