@@ -27,17 +27,16 @@ diodes sets that rail near 0.73 V (fast) to 0.93 V (slow), below the lowest supp
 switches' on-resistance does not follow `vdd`. The trim inputs can therefore come from logic on
 any rail, the analog rail included, which is how every bench drives them.
 
-Each leg keeps its gate charge to itself, so one lane can be switched or pulled out of
-compliance while the others carry traffic. Its bottom and cascode gates are local nodes, fed from
-`nbias` and `ncas` through rhigh strips of about 0.8 Mohm, and a bypass joins them straight to the
-lines while the code moves. `hold` opens the bypasses once the final code has settled, so a lane
-that is enabled, disabled, pulled to ground or released takes its charge from its own gates. The
-mirror's input leg runs at 1.5 times the core current for a stiffer `nbias`, and MOS capacitors
-decouple `ncas`. A lane enable (`en0` to `en7`, and `rep_en` for the replica) first opens the
-leg's series path, then grounds its local gates and pulls its mid node up, so a lane off draws
-about a nanoampere from its output and nothing from the shared lines. The enables, `rep_en` and
-`hold` enter through level shifters whose first stages run on a low rail (`umabias_inputs`), so
-tile logic on any rail from 1.14 V to 1.32 V draws no static current from them.
+Each lane has an enable (`en0` to `en7`, and `rep_en` for the replica), which switches its
+cascode gates between `ncas` and ground. The legs still hang their gates straight on the shared
+`nbias` and `ncas` lines, so a lane that is enabled, disabled, pulled to ground or released moves
+the other outputs by up to 12% for about a microsecond, and a lane off still leaks about 0.1 uA.
+The lanes are therefore not yet independent, and the rows that ask for it stand in
+`signoff/pending`. The logic already drives `hold` (high once the code is final), which the
+macro takes as a pin but does not use yet. A design with each leg's gates isolated behind rhigh
+strips and bypassed while `hold` is low met those rows at every corner, but was not landed,
+because its operating points did not solve in the `output` and `tempco` benches and it came up
+too late at the slow corner (`doc/failures.rst`).
 
 `pd` powers the macro down (`umabias_power`). Its input stage sits on a rail one diode below the
 supply, followed by a level shifter. In power-down `c1` and `c2` are held at the supply, `vb` and
@@ -50,14 +49,14 @@ restarts the search after that wait.
 
 ```
         vdd                                      vdd
-   MP1 (diode)  MP2 (diode)                  MP3 (1.5 copies of MP1)
-        |c1          |c2                          | 30 uA
+   MP1 (diode)  MP2 (diode)                  MP3 (copy of MP1)
+        |c1          |c2                          | 20 uA
     2 x Q1       16 x Q2         vb <-- OTA(+c1, -c2) <-- start-up
    (all bases on vb)                              v
         |            |                    cascode mirror input --> nbias, ncas
        vss        R_E(trim[5:0])                  |
-                     |                  9 x leg, gain 5, each with its own isolation (hold) and
-                    vss                 enable: out0..out7 (en0..en7) and the replica (rep_en) to rext
+                     |                  9 x leg, gain 5, each with its enable:
+                    vss                 out0..out7 (en0..en7) and the replica (rep_en) to rext
    pd --> umabias_power: clamps c1, c2, vb, ncas, nbias and the start-up while down        |
    vref_rext 1.2 V -- 5 kohm (off-chip) -- rext -- comparator (vs vref 0.7 V) -- cmp_out -- SAR logic -- trim[5:0], hold
 ```
@@ -72,7 +71,7 @@ restarts the search after that wait.
 | `vref` | analog in | Comparator threshold, 0.7 V |
 | `trim0` to `trim5` | digital in | Trim code, 0 the weakest current and 63 the strongest |
 | `rep_en` | digital in | Replica enable, high during the search |
-| `hold` | digital in | High once the code is final: each leg isolated from the shared bias lines |
+| `hold` | digital in | High once the code is final. Driven by the logic, and not used by the legs yet |
 | `pd` | digital in | High: every current of the macro stops |
 | `en0` to `en7` | digital in | Lane enables, high for the lane to sink its current |
 | `cmp_clk` | digital in | Comparator strobe |
