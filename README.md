@@ -80,7 +80,10 @@ restarts the search after that wait.
 The search logic `umabias_sar` takes `clk`, `rst_n`, `pd` and `cmp_out`, and drives `trim[5:0]`,
 `rep_en`, `cmp_clk`, `hold`, `done` and `cal_fail`. The tile drives `pd` to both. Every digital
 input of the macro may come from logic on any rail from 1.14 V to 1.32 V, the analog rail
-included, and every bench drives them from kit buffers on `vdd`.
+included, and every bench drives them from kit buffers on `vdd`. The trim inputs and `pd` draw
+no static current from a logic high below `vdd`. The enables and `rep_en` still meet an
+inverter on `vdd`, which draws about 94 nA at the fast corner from a 1.14 V high into a 1.32 V
+macro (the quiet input stages came with the isolated legs and were not landed).
 
 ## The drawn core
 
