@@ -300,3 +300,96 @@ case.
      - minor
      - None. The 30-sample run keeps every sample above 100 uA.
      - ``trim`` with 30 samples at the slow corner (``reach_strong``) in the CI run.
+
+Review of the lane tile's needs and of the plan for the modes
+-------------------------------------------------------------
+
+A review of the whole macro with the core extracted, in the tile's conditions, found that the
+lanes are not independent, that the macro has no power-down or lane enables fit for a tile, and
+that a supply dip could end the search silently wrong (R28 to R32). The plan for the modes was then
+reviewed on its own (R33 to R38). R29 and R37 concern the drawn sinks and are carried to them.
+"The CI run" below is the run of ``.ci/run`` on a clean clone of commit 0d9cb65.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R28
+     - One lane moves the others: switching the replica's enable moves out0 by 7.2% at typical,
+       and pulling out5 to ground and letting it go moves it by 11.1%. Both shared gate lines
+       carry the charge.
+     - serious
+     - Open. Each leg's gates behind an rhigh strip of about 0.8 Mohm, bypassed while the code
+       moves, with a stiffer ``nbias`` and a decoupled ``ncas``, met the rows at every corner
+       (0.39% to 0.76%, a whole run of 194a09c), but was taken back out (failure notes, "The
+       isolated legs were not landed").
+     - ``lane_step`` at every corner, rows ``lane_isolation`` and ``replica_switch_off``, in the
+       pending list. With today's sinks at typical the worst is 12.0% and the replica's
+       switch-off 7.2% (``signoff sim signoff/umabias.toml lane_step --corner typical`` on
+       0317e4b).
+   * - R30
+     - A power-down needs more than a gated core, and releasing every clamp at once overshot the
+       outputs by 48%.
+     - serious
+     - ``umabias_power``: ``c1`` and ``c2`` held at the supply, ``vb`` and ``ncas`` at ground,
+       the start-up's pull-down cut, and ``nbias`` released only after a copy of the core current
+       has charged a small capacitor. The start-up's injector became narrower, which also brought
+       the power-up overshoot of R26 down.
+     - ``powerdown`` at every corner in the CI run (rows ``powerdown_supply``,
+       ``powerdown_outputs``, ``wake_time``, ``wake_failures``).
+   * - R31
+     - A supply dip to 0.9 V for 1 us across a strobe keeps that bit, and the search ends on a
+       wrong code with ``cal_fail`` low.
+     - serious
+     - A final check of the found code c: c - 1 must read too low and c + 2 too high, else one
+       more search, then the flag.
+     - ``calibrate_dip`` at typical in the CI run (rows ``dip_first`` and ``dip_middle``), and the
+       logic bench's flipped-decision cases.
+   * - R32
+     - ``lane_step`` ran at the reset code with the stepped output at 0.504 V, the edge of its
+       compliance.
+     - minor
+     - The bench finds the calibrated code by a sweep and the search's replay, drives every pair's
+       gates 50 mV below the rail (tails at 0.52 V to 0.81 V), and steps one lane both ways and the
+       replica.
+     - ``lane_step`` at every corner in the CI run.
+   * - R33
+     - An isolation slow enough for a lane event slows every trial code of the search through the
+       replica.
+     - serious
+     - The logic drives ``hold`` low through the search and the wake and raises it two cycles
+       after the final code, before the replica switches off. The legs do not use it yet (R28).
+     - The logic bench's ``hold`` checks on every search case.
+   * - R34
+     - A lane off with its cascode gate grounded leaks about 0.1 uA at typical.
+     - serious
+     - Open with R28. The isolated legs pulled the mid node up and reached 0.9 nA.
+     - ``lane_step`` at typical, row ``lane_off_current``, in the pending list.
+   * - R35
+     - A strict final check (c and c + 1) costs 42 edges and fails good dies on the pin's noise.
+     - serious
+     - The guard band of one code, with three cycles taken from the settling wait at the reset
+       code and two-cycle settling for the last two bits and the checks: 39 edges, 40 with the
+       clock's phase.
+     - ``calibrate`` at every corner in the CI run (``cal_time``), ``sequence`` and the logic bench.
+   * - R36
+     - ``done`` stays high through a power-down and its wake, and a search restarted by a release
+       strobes a replica that is still rising.
+     - serious
+     - ``pd`` clears the search at once and is released through the reset synchroniser. The code
+       and ``cal_fail`` are kept. ``hold`` and ``done`` rise 20 and 21 edges after the release, and
+       a power-down before ``done`` restarts the search after the same wait.
+     - The logic bench's power-down cases, the Icarus reset test with ``pd`` and ``powerdown``.
+   * - R38
+     - Code 63 at slow gave as little as 100.58 uA on a second draw, because the switch drive's
+       lower rail leaves more switch resistance at the top of the range.
+     - serious
+     - The fixed part's last unit is seven rppd units in parallel instead of four, which lifts code
+       63 by 1.5% at slow and code 0 by 0.7% at fast.
+     - ``trim`` with 30 samples at slow and at fast in the CI run (``reach_strong``,
+       ``reach_weak_fast``).
