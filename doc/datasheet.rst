@@ -73,14 +73,15 @@ The analog macro ``umabias`` (``ip/umabias.spice``):
      - Replica enable, high during calibration
    * - ``hold``
      - digital in
-     - High once the code is final: each leg's gates are isolated from the shared bias lines,
-       so a lane event stays in its own lane. Low while the code moves (the search and a wake)
+     - High once the code is final, low while the code moves (the search and a wake). Driven by
+       the logic and meant for isolating each leg's gates, which this version does not do yet
    * - ``pd``
      - digital in
      - Power-down, high to stop every current of the macro. The code inputs may stay applied
    * - ``en0`` to ``en7``
      - digital in
-     - Lane enables, high for the lane's output to sink its current
+     - Lane enables, high for the lane's output to sink its current. Each switches its leg's
+       cascode gates between ``ncas`` and ground through an inverter on ``vdd``
    * - ``cmp_clk``
      - digital in
      - Comparator strobe, the latch decides while it is high
