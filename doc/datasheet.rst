@@ -124,7 +124,10 @@ The search logic ``umabias_sar`` (``rtl/umabias_sar.sv``):
        code range. The reset code is then held.
 
 Drive the macro's digital inputs from standard cells of sg13g2_stdcell on any rail from 1.14 V
-to 1.32 V, the analog rail included. Every bench drives them from kit buffers on ``vdd``.
+to 1.32 V, the analog rail included. Every bench drives them from kit buffers on ``vdd``. The trim
+inputs and ``pd`` draw no static current from a logic high below ``vdd``. The enables and
+``rep_en`` meet an inverter on ``vdd``, which draws about 94 nA at the fast corner from a 1.14 V
+high into a 1.32 V macro, so drive them from the analog rail where that current matters.
 
 Operating conditions
 --------------------
