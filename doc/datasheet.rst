@@ -482,18 +482,16 @@ Start-up
 
 The core carries no current until the supply reaches about 1.1 V, and then the start-up cell
 pulls the bases up until the core current flows. On a 1 us ramp the core current overshoots
-before the loop takes over, and it settles within 2% within 0.2 us of the supply passing
+before the loop takes over, and it settles within 2% within about 0.5 us of the supply passing
 1.14 V. The overshoot of the core current (``startup.overshoot_pct``, the worse of a 1 us and a
-100 us ramp) is 92% at typical, 139% at slow (128% to 154% over the 30 samples), 32% at fast and
-38% at the crossing in the CI run. The OTA's input pair of 80 um by 2 um loads c1 and c2 with
-about four times the gate of the earlier 40 um by 1 um pair, which slows the collectors as the
-loop takes over, and the overshoot at slow was 80% with the earlier pair. At ss, wcs, 1.32 V and
-0 C the decks of the review of the switch drive gave 186%. The crossings record
-(``doc/crossings.rst``) is from commit 40c0968, before that change. The outputs follow the core
-through the mirror, slowed by the sinks' gate capacitance on ``nbias``. In the calibrate transient
-at typical they rise to 133 uA at most, 0.24 us after the end of the 2 us ramp, and are within 2%
-of their value at the reset code by 2.6 us. The outputs are not valid before ``done``, and a lane
-should not depend on them until then.
+100 us ramp) is @@startup.typical.overshoot_pct@@% at typical, @@startup.slow.overshoot_pct@@% at
+slow, @@startup.fast.overshoot_pct@@% at fast and @@startup.crossing.overshoot_pct@@% at the
+crossing in the CI run. The start-up's injector is 0.3 um wide, which took the overshoot at slow
+from 139% down to about 14%. The core current is read at the earliest end of the logic's settling
+wait, 1.25 us after the supply passes 1.14 V. The outputs follow the core through the mirror, and
+``nbias`` is released only after a copy of the core current has charged a small capacitor in the
+power cell, so the outputs come up a few hundred nanoseconds after the core. The outputs are not
+valid before ``done``, and a lane should not depend on them until then.
 
 .. image:: datasheet_startup.png
 
@@ -559,9 +557,12 @@ Such a capacitor is too large for the macro and belongs to the rail outside it.
 Lane steps
 ----------
 
-All eight sinks share the ``nbias`` and ``ncas`` lines, so a lane that turns its pair off and
-pulls its output to ground disturbs the others. The ``lane_step`` bench pulls out0 from 0.5 V to
-0 V and back after calibration and reads out1 (same run as the ripple figures):
+All nine legs hang their gates on the shared ``nbias`` and ``ncas`` lines, so a lane that
+switches or is pulled out of compliance disturbs the others. The ``lane_step`` bench finds the
+calibrated code of the corner by a sweep of every code and the search's replay, ramps the macro up
+at that code with every pair's gates 50 mV below the rail, raises ``hold``, and then switches lane
+0 off and on, pulls its tail to ground and lets it go, and switches the replica off. It reads
+every other output (the CI run):
 
 .. list-table::
    :header-rows: 1
@@ -571,34 +572,94 @@ pulls its output to ground disturbs the others. The ``lane_step`` bench pulls ou
      - Slow
      - Fast
      - Crossing
-   * - Largest change of out1 (uA)
-     - 9.81
-     - 6.78
-     - 15.42
-     - 9.28
-   * - Largest change of out1 (% of its current)
-     - 9.96
-     - 8.37
-     - 11.64
-     - 7.00
-   * - Settling within 0.1% (us)
-     - 0.92
-     - 0.69
-     - 0.92
-     - 0.88
-   * - Swing of ``ncas`` (mV)
-     - 137
-     - 143
-     - 159
-     - 98
+   * - Code
+     - @@lane_step.typical.code@@
+     - @@lane_step.slow.code@@
+     - @@lane_step.fast.code@@
+     - @@lane_step.crossing.code@@
+   * - Worst other output, any lane event (%)
+     - @@lane_step.typical.worst_pct@@
+     - @@lane_step.slow.worst_pct@@
+     - @@lane_step.fast.worst_pct@@
+     - @@lane_step.crossing.worst_pct@@
+   * - Settling to 0.1% (us)
+     - @@lane_step.typical.worst_settle_us@@
+     - @@lane_step.slow.worst_settle_us@@
+     - @@lane_step.fast.worst_settle_us@@
+     - @@lane_step.crossing.worst_settle_us@@
+   * - Every output at the replica's switch-off (%)
+     - @@lane_step.typical.replica_pct@@
+     - @@lane_step.slow.replica_pct@@
+     - @@lane_step.fast.replica_pct@@
+     - @@lane_step.crossing.replica_pct@@
+   * - Lane off, current from its output (nA)
+     - @@lane_step.typical.off_na@@
+     - @@lane_step.slow.off_na@@
+     - @@lane_step.fast.off_na@@
+     - @@lane_step.crossing.off_na@@
+   * - Lane on, within 1% of its current (us)
+     - @@lane_step.typical.on_us@@
+     - @@lane_step.slow.on_us@@
+     - @@lane_step.fast.on_us@@
+     - @@lane_step.crossing.on_us@@
 
-The largest change comes as out0 is released back to 0.5 V and its cascode pulls charge from
-``ncas``, and the other outputs then settle back. A lane
-should not switch its pair off and on within about 1 us of another lane's measurement that
-needs the 0.1%. A 1.9 pF MIM capacitor on ``ncas`` was tried on the core of the earlier
-``lane_step`` runs, before the switch drive and the longer OTA pair: it shortened the settling at
-typical and fast and lengthened it at slow, where the tail is ``ncas`` recharging through its
-5 uA diode leg, so it was not kept (the design failure notes, "A decoupling capacitor on ncas"). It was not tried on the present core.
+These figures miss the lane rows (1%, and a lane off under 0.1 uA at typical), which stand in the
+pending list. A tile should switch or yank a lane only while no other lane needs its exact
+current, and wait the settling time above. Each leg's gates isolated behind about 0.8 Mohm of
+rhigh, with a bypass while ``hold`` is low, moved the other outputs by 0.39% to 0.76% across the
+corners in a whole run of commit 194a09c, but were not landed (design failure notes).
+
+Power-down
+----------
+
+``pd`` high stops every current of the macro: ``c1`` and ``c2`` are held at the supply, ``vb`` and
+``ncas`` at ground, the start-up's pull-down is cut and ``nbias`` is held at ground. The trim
+inputs may stay applied. The logic holds ``done``, ``hold``, ``rep_en`` and the comparator's
+clock low while ``pd`` is high and keeps the code and ``cal_fail``, so the tile may stop ``clk``.
+On release the core restarts through its start-up, and ``nbias`` follows once a copy of the core
+current has charged a small capacitor, so the outputs do not follow the core's own overshoot.
+``hold`` and ``done`` rise 20 and 21 clock edges after the release (at least 5 us at 4 MHz), and
+a power-down before ``done`` restarts the search after the same wait. The ``powerdown`` bench
+holds the reset code, drives ``pd`` from logic at 1.14 V, powers the macro down for 3 us and then
+for 1 us, and reads (the CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Typical
+     - Slow
+     - Fast
+     - Crossing
+   * - Supply current in power-down (nA)
+     - @@powerdown.typical.idd_pd_na@@
+     - @@powerdown.slow.idd_pd_na@@
+     - @@powerdown.fast.idd_pd_na@@
+     - @@powerdown.crossing.idd_pd_na@@
+   * - Largest output in power-down (nA)
+     - @@powerdown.typical.out_pd_na@@
+     - @@powerdown.slow.out_pd_na@@
+     - @@powerdown.fast.out_pd_na@@
+     - @@powerdown.crossing.out_pd_na@@
+   * - Release to every output within 1% (us)
+     - @@powerdown.typical.wake_us@@
+     - @@powerdown.slow.wake_us@@
+     - @@powerdown.fast.wake_us@@
+     - @@powerdown.crossing.wake_us@@
+   * - Largest overshoot of an output (%)
+     - @@powerdown.typical.overshoot_pct@@
+     - @@powerdown.slow.overshoot_pct@@
+     - @@powerdown.fast.overshoot_pct@@
+     - @@powerdown.crossing.overshoot_pct@@
+   * - Releases after which an output stays off by 1%
+     - @@powerdown.typical.wake_failures@@
+     - @@powerdown.slow.wake_failures@@
+     - @@powerdown.fast.wake_failures@@
+     - @@powerdown.crossing.wake_failures@@
+
+At the fast corner the outputs in power-down leak more than at typical, because each leg's
+bottom units keep their gates only at ``nbias`` ground and the cascodes' gates at ground, with
+no pull-up of the mid node. The limit of 0.1 uA is set at typical.
 
 Noise
 -----
