@@ -501,9 +501,9 @@ Supply ripple
 Ripple on ``vdd`` reaches every output through the core, whose loop rejects it well below its
 unity-gain frequency and not near it. The ``psrr`` bench gives the change of out0, held at 0.8 V,
 per volt of ``vdd`` from an AC analysis at the reset code (42) about an operating point seeded as
-the other DC benches are. The figures come from ``signoff sim signoff/umabias.toml psrr lane_step
---corner typical,slow,fast,crossing`` at commit 6d557c2, since no row reads them and the CI run
-leaves both benches out.
+the other DC benches are. The figures come from ``signoff sim signoff/umabias.toml psrr noise
+--corner typical,slow,fast,crossing --samples 0 --out build/signoff/doc_ripple`` at commit 0d9cb65,
+since no row reads them and the CI run leaves both benches out.
 
 .. list-table::
    :header-rows: 1
@@ -514,35 +514,35 @@ leaves both benches out.
      - Fast
      - Crossing
    * - Output current (uA)
-     - 98.5
-     - 81.0
-     - 132.5
-     - 132.5
+     - @@psrr.typical.output_ua@@
+     - @@psrr.slow.output_ua@@
+     - @@psrr.fast.output_ua@@
+     - @@psrr.crossing.output_ua@@
    * - At 1 kHz (uA/V)
-     - 3.15
-     - 4.29
-     - 2.11
-     - 5.95
+     - @@psrr.typical.low_ua_per_v@@
+     - @@psrr.slow.low_ua_per_v@@
+     - @@psrr.fast.low_ua_per_v@@
+     - @@psrr.crossing.low_ua_per_v@@
    * - Peak (uA/V)
-     - 16.9
-     - 15.7
-     - 16.7
-     - 16.9
+     - @@psrr.typical.peak_ua_per_v@@
+     - @@psrr.slow.peak_ua_per_v@@
+     - @@psrr.fast.peak_ua_per_v@@
+     - @@psrr.crossing.peak_ua_per_v@@
    * - Frequency of the peak (MHz)
-     - 3.35
-     - 2.82
-     - 3.98
-     - 4.73
+     - @@psrr.typical.peak_mhz@@
+     - @@psrr.slow.peak_mhz@@
+     - @@psrr.fast.peak_mhz@@
+     - @@psrr.crossing.peak_mhz@@
    * - Peak (% of the output per V)
-     - 17.2
-     - 19.4
-     - 12.6
-     - 12.8
+     - @@psrr.typical.peak_pct_per_v@@
+     - @@psrr.slow.peak_pct_per_v@@
+     - @@psrr.fast.peak_pct_per_v@@
+     - @@psrr.crossing.peak_pct_per_v@@
    * - At 100 MHz (uA/V)
-     - 1.31
-     - 1.24
-     - 1.27
-     - 1.82
+     - @@psrr.typical.high_ua_per_v@@
+     - @@psrr.slow.high_ua_per_v@@
+     - @@psrr.fast.high_ua_per_v@@
+     - @@psrr.crossing.high_ua_per_v@@
 
 50 mV of ripple at the peak moves every output by up to about 0.85 uA, 0.97% of the output at
 slow. The outputs move together, so the lanes see it as a common swing of their tail currents.
@@ -667,9 +667,8 @@ Noise
 The output noise is an estimate from ngspice's ``.noise``, because ngspice has no periodic
 noise analysis and its devices are silent in transient. It is the short-circuit noise current of
 out0 held at 0.8 V, with the comparator idle and the replica off, at the reset code (42), where
-the outputs carry 81 uA (slow) to 133 uA (fast). The figures come from ``signoff sim
-signoff/umabias.toml noise --corner typical,slow,fast,crossing --samples 0`` at commit 6d557c2,
-since no row reads them and the CI run leaves the bench out.
+the outputs carry 81 uA (slow) to 133 uA (fast). The figures come from the same run
+of ``psrr`` and ``noise`` at commit 0d9cb65 as the ripple figures above.
 
 .. list-table::
    :header-rows: 1
@@ -680,25 +679,25 @@ since no row reads them and the CI run leaves the bench out.
      - Fast
      - Crossing
    * - Density at 1 kHz (pA per root Hz)
-     - 280
-     - 254
-     - 330
-     - 340
+     - @@noise.typical.density_1khz_pa@@
+     - @@noise.slow.density_1khz_pa@@
+     - @@noise.fast.density_1khz_pa@@
+     - @@noise.crossing.density_1khz_pa@@
    * - Density at 1 MHz (pA per root Hz)
-     - 39.7
-     - 35.7
-     - 44.7
-     - 43.9
+     - @@noise.typical.density_1mhz_pa@@
+     - @@noise.slow.density_1mhz_pa@@
+     - @@noise.fast.density_1mhz_pa@@
+     - @@noise.crossing.density_1mhz_pa@@
    * - Total from 10 Hz to 1 GHz (nA rms)
-     - 169
-     - 153
-     - 193
-     - 191
+     - @@noise.typical.total_na@@
+     - @@noise.slow.total_na@@
+     - @@noise.fast.total_na@@
+     - @@noise.crossing.total_na@@
    * - Total from 10 kHz to 1 GHz (nA rms)
-     - 167
-     - 152
-     - 191
-     - 189
+     - @@noise.typical.band_na@@
+     - @@noise.slow.band_na@@
+     - @@noise.fast.band_na@@
+     - @@noise.crossing.band_na@@
 
 That is about 0.17% rms of the output current. The same bench checks that the kit's rppd
 resistors make noise. One core unit gives 1.0006 to 1.0010 times the noise power of a plain
