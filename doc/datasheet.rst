@@ -484,8 +484,8 @@ The core carries no current until the supply reaches about 1.1 V, and then the s
 pulls the bases up until the core current flows. On a 1 us ramp the core current overshoots
 before the loop takes over, and it settles within 2% within about 0.5 us of the supply passing
 1.14 V. The overshoot of the core current (``startup.overshoot_pct``, the worse of a 1 us and a
-100 us ramp) is @@startup.typical.overshoot_pct@@% at typical, @@startup.slow.overshoot_pct@@% at
-slow, @@startup.fast.overshoot_pct@@% at fast and @@startup.crossing.overshoot_pct@@% at the
+100 us ramp) is 17.2% at typical, 13.0% at
+slow, 11.2% at fast and 0.114% at the
 crossing in the CI run. The start-up's injector is 0.3 um wide, which took the overshoot at slow
 from 139% down to about 14%. The core current is read at the earliest end of the logic's settling
 wait, 1.25 us after the supply passes 1.14 V. The outputs follow the core through the mirror, and
@@ -573,38 +573,39 @@ every other output (the CI run):
      - Fast
      - Crossing
    * - Code
-     - @@lane_step.typical.code@@
-     - @@lane_step.slow.code@@
-     - @@lane_step.fast.code@@
-     - @@lane_step.crossing.code@@
+     - 42
+     - 56
+     - 14
+     - no figure
    * - Worst other output, any lane event (%)
-     - @@lane_step.typical.worst_pct@@
-     - @@lane_step.slow.worst_pct@@
-     - @@lane_step.fast.worst_pct@@
-     - @@lane_step.crossing.worst_pct@@
+     - 12.0
+     - 9.09
+     - 17.5
+     - no figure
    * - Settling to 0.1% (us)
-     - @@lane_step.typical.worst_settle_us@@
-     - @@lane_step.slow.worst_settle_us@@
-     - @@lane_step.fast.worst_settle_us@@
-     - @@lane_step.crossing.worst_settle_us@@
+     - 0.954
+     - 0.493
+     - 1.13
+     - no figure
    * - Every output at the replica's switch-off (%)
-     - @@lane_step.typical.replica_pct@@
-     - @@lane_step.slow.replica_pct@@
-     - @@lane_step.fast.replica_pct@@
-     - @@lane_step.crossing.replica_pct@@
+     - 7.23
+     - 7.31
+     - 6.57
+     - no figure
    * - Lane off, current from its output (nA)
-     - @@lane_step.typical.off_na@@
-     - @@lane_step.slow.off_na@@
-     - @@lane_step.fast.off_na@@
-     - @@lane_step.crossing.off_na@@
+     - 111.0
+     - 7.28
+     - 2583
+     - no figure
    * - Lane on, within 1% of its current (us)
-     - @@lane_step.typical.on_us@@
-     - @@lane_step.slow.on_us@@
-     - @@lane_step.fast.on_us@@
-     - @@lane_step.crossing.on_us@@
+     - 0.256
+     - 0.173
+     - 0.278
+     - no figure
 
-These figures miss the lane rows (1%, and a lane off under 0.1 uA at typical), which stand in the
-pending list. A tile should switch or yank a lane only while no other lane needs its exact
+At the crossing corner the bench's sweep of the codes does not converge, so it gives no figure
+there. These figures miss the lane rows (1%, and a lane off under 0.1 uA at typical), which stand
+in the pending list. A tile should switch or yank a lane only while no other lane needs its exact
 current, and wait the settling time above. Each leg's gates isolated behind about 0.8 Mohm of
 rhigh, with a bypass while ``hold`` is low, moved the other outputs by 0.39% to 0.76% across the
 corners in a whole run of commit 194a09c, but were not landed (design failure notes).
@@ -632,34 +633,33 @@ for 1 us, and reads (the CI run):
      - Fast
      - Crossing
    * - Supply current in power-down (nA)
-     - @@powerdown.typical.idd_pd_na@@
-     - @@powerdown.slow.idd_pd_na@@
-     - @@powerdown.fast.idd_pd_na@@
-     - @@powerdown.crossing.idd_pd_na@@
+     - 11.8
+     - 7.58
+     - 140.7
+     - 21.2
    * - Largest output in power-down (nA)
-     - @@powerdown.typical.out_pd_na@@
-     - @@powerdown.slow.out_pd_na@@
-     - @@powerdown.fast.out_pd_na@@
-     - @@powerdown.crossing.out_pd_na@@
+     - 10.9
+     - 3.17
+     - 245
+     - 36.8
    * - Release to every output within 1% (us)
-     - @@powerdown.typical.wake_us@@
-     - @@powerdown.slow.wake_us@@
-     - @@powerdown.fast.wake_us@@
-     - @@powerdown.crossing.wake_us@@
+     - 1.76
+     - 2.12
+     - 1.47
+     - 1.74
    * - Largest overshoot of an output (%)
-     - @@powerdown.typical.overshoot_pct@@
-     - @@powerdown.slow.overshoot_pct@@
-     - @@powerdown.fast.overshoot_pct@@
-     - @@powerdown.crossing.overshoot_pct@@
+     - 1.67
+     - 1.10
+     - 2.41
+     - 2.75
    * - Releases after which an output stays off by 1%
-     - @@powerdown.typical.wake_failures@@
-     - @@powerdown.slow.wake_failures@@
-     - @@powerdown.fast.wake_failures@@
-     - @@powerdown.crossing.wake_failures@@
+     - 0
+     - 0
+     - 0
+     - 0
 
-At the fast corner the outputs in power-down leak more than at typical, because each leg's
-bottom units keep their gates only at ``nbias`` ground and the cascodes' gates at ground, with
-no pull-up of the mid node. The limit of 0.1 uA is set at typical.
+At the fast corner an output in power-down leaks about 0.25 uA, through its cascodes and bottom
+units with every gate at ground, against 11 nA at typical, where the limit of 0.1 uA is set.
 
 Noise
 -----

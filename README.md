@@ -104,87 +104,99 @@ rules (smallest space beside a wide line: 0.25 um on Metal2, against 0.24 um) on
 The datasheet for a lane-tile integrator is `doc/datasheet.rst`.
 
 Every figure below comes from one whole `signoff run signoff/umabias.toml` from a clean clone of
-commit 3f45bcf on 2026-12-25, the run that `.ci/run` makes with an empty HOME (37 min 3 s on 8
-cores for the whole CI, with both configurations ending in SIGNOFF PASS and the three planted
-faults of umabias.toml caught). The core is simulated from its extracted layout (capacitance
-only) and the other blocks from their schematics. Mismatch rows use 30 fixed-seed samples. The
-corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs passives and HBTs, 1.14 V, 0 C), fast (ff,
-bcs passives and HBTs, 1.32 V, 85 C), and our own crossing (ss, bcs passives and HBTs, 1.14 V,
-85 C), where every row without a corner list runs. The trim inputs come from kit buffers on
-`vdd` in every bench, as from logic on the analog rail.
+commit 0d9cb65 on 2026-12-25, the run that `.ci/run` makes with an empty HOME (27 min 52 s on 8
+cores for the whole CI, with umabias.toml ending in SIGNOFF OPEN on the three lane rows of
+`signoff/pending`, umabias_core.toml in SIGNOFF PASS, and the three planted faults of
+umabias.toml caught). The core is simulated from its extracted layout (capacitance only) and the
+other blocks from their schematics. Mismatch rows use 30 fixed-seed samples. The corners are
+typical (tt, 1.2 V, 27 C), slow (ss, wcs passives and HBTs, 1.14 V, 0 C), fast (ff, bcs passives
+and HBTs, 1.32 V, 85 C), and our own crossing (ss, bcs passives and HBTs, 1.14 V, 85 C), where
+every row without a corner list runs. The trim inputs, `pd`, `hold` and the enables come from
+kit buffers on `vdd` in every bench, as from logic on the analog rail.
 
 | Row | Limit | Typical | Slow | Fast | Crossing | Status |
 |---|---|---|---|---|---|---|
-| Worst output error after calibration (`calibrate.err_pct`) | at most 3% | 0.25% | 0.12% | 0.42% | 0.36% | met |
-| Calibration time (`calibrate.cal_cycles`) | at most 40 cycles | 36 | 36 | 36 | 36 | met |
-| Calibrated code (`calibrate.code`) | | 43 | 57 | 16 | 16 | |
+| Worst output error after calibration (`calibrate.err_pct`) | at most 3% | 0.41% | 0.32% | 0.14% | 0.26% | met |
+| Calibration time (`calibrate.cal_cycles`) | at most 40 cycles | 39 | 39 | 39 | 39 | met |
+| Calibrated code (`calibrate.code`) | | 42 | 56 | 15 | 15 | |
 | `cal_fail` after a good calibration (`calibrate.cal_fail`) | 0 | 0 | 0 | 0 | 0 | met |
-| Supply current after calibration (`calibrate.idd_ua`) | at most 150 uA at typical | 85.2 uA | 85.2 uA | 85.3 uA | 84.6 uA | met |
-| Worst output error, mismatch run (`trim.err_pct`) | at most 3% | | 0.32% to 2.07% | 0.32% to 1.46% | | met |
+| Supply current after calibration (`calibrate.idd_ua`) | at most 150 uA at typical | 85.0 uA | 85.0 uA | 85.1 uA | 84.5 uA | met |
+| Worst output error, mismatch run (`trim.err_pct`) | at most 3% | | 0.54% to 1.84% | 0.26% to 1.75% | | met |
 | `cal_fail` of the replayed search, mismatch run (`trim.cal_fail`) | 0 | | 0 in 30 samples | 0 in 30 samples | | met |
-| Error before trim, mismatch run (`trim.untrimmed_pct`) | reported only | | 11.3% to 25.5% | 24.1% to 45.5% | | |
-| Output at code 0, mismatch run (`trim.weakest_ua`) | at most 100 uA | | 49.0 to 58.5 uA | 81.7 to 96.1 uA | | met |
-| Output at code 63, mismatch run (`trim.strongest_ua`) | at least 100 uA | | 101.8 to 120.5 uA | 167.2 to 195.9 uA | | met |
-| Spread of the eight outputs, mismatch run (`trim.spread_pct`) | at most 1.5% (stretch 0.8%) | | 0.16% to 0.89% | 0.12% to 0.70% | | met, stretch missed in 1 sample |
+| Error before trim, mismatch run (`trim.untrimmed_pct`) | reported only | | 13.9% to 25.2% | 23.6% to 40.2% | | |
+| Output at code 0, mismatch run (`trim.weakest_ua`) | at most 100 uA | | 48.8 to 57.1 uA | 80.9 to 92.5 uA | | met |
+| Output at code 63, mismatch run (`trim.strongest_ua`) | at least 100 uA | | 102.2 to 117.3 uA | 167.0 to 189.1 uA | | met |
+| Spread of the eight outputs, mismatch run (`trim.spread_pct`) | at most 1.5% (stretch 0.8%) | | 0.23% to 0.91% | 0.16% to 0.72% | | met, stretch missed in 1 sample |
 | Comparator offset sigma, mismatch run (`comparator.offset_mv`) | at most 2 mV | | 1.11 mV | | | met |
-| Branch current at the end of the settling wait (`startup.core_ua`) | at least 10 uA | 20.0 uA | 16.6 uA (15.5 uA worst sample) | 26.5 uA | 26.7 uA | met |
-| Start-up overshoot of the core current (`startup.overshoot_pct`) | reported only | 92% | 139% | 32% | 38% | |
+| Branch current at the end of the settling wait (`startup.core_ua`) | at least 10 uA | 20.2 uA | 16.8 uA (15.0 uA worst sample) | 26.7 uA | 26.9 uA | met |
+| Start-up overshoot of the core current (`startup.overshoot_pct`) | reported only | 17% | 13% | 11% | 0.1% | |
 | Error after release from the collapsed and the zero state (`recovery.error_pct`) | at most 1% | below 1e-6 % | below 1e-6 % | below 1e-6 % | below 1e-6 % | met |
-| I(85 C) / I(0 C) at the reset code (`tempco.ratio`) | 1.20 to 1.42 | 1.353 | 1.343 | 1.360 | 1.355 | met |
+| I(85 C) / I(0 C) at the reset code (`tempco.ratio`) | 1.20 to 1.42 | 1.352 | 1.343 | 1.358 | 1.354 | met |
 | Output change from 0.5 V to the supply (`output.load_pct`) | at most 1% | 0.53% | 0.50% | 0.59% | 0.50% | met |
 | The same at 85 C after a 0 C calibration (`output.load_hot_pct`) | at most 1% | | 0.47% | | | met |
-| Output change from 1.14 V to 1.32 V, worst of code 0, the code found at 0 C and code 63 (`output.line_pct`) | at most 1% | 0.64% | 0.66% | 0.64% | 0.71% | met |
-| Loop phase margin (`loop.pm_deg`) | at least 55 degrees | 69.4 | 73.0 | 64.6 | 64.1 | met |
-| Loop unity-gain frequency (`loop.ugf_hz`) | | 2.98 MHz | 2.43 MHz | 3.70 MHz | 3.73 MHz | |
-| Verilog-A model against the transistors, all 64 codes and every output (`model.err_pct`) | at most 1% | 0.25% | 0.26% | 0.31% | 0.25% | met |
+| Output change from 1.14 V to 1.32 V, worst of code 0, the code found at 0 C and code 63 (`output.line_pct`) | at most 1% | 0.65% | 0.67% | 0.65% | 0.73% | met |
+| Loop phase margin (`loop.pm_deg`) | at least 55 degrees | 69.0 | 72.7 | 64.2 | 63.6 | met |
+| Loop unity-gain frequency (`loop.ugf_hz`) | | 3.02 MHz | 2.46 MHz | 3.74 MHz | 3.77 MHz | |
+| Verilog-A model against the transistors, all 64 codes and every output (`model.err_pct`) | at most 1% | 0.25% | 0.27% | 0.31% | 0.24% | met |
+| Supply current in power-down, `pd` from logic at 1.14 V (`powerdown.idd_pd_ua`) | at most 1 uA at typical | 11.8 nA | 7.6 nA | 141 nA | 21.2 nA | met |
+| Largest output in power-down (`powerdown.out_pd_ua`) | at most 0.1 uA at typical | 10.9 nA | 3.2 nA | 245 nA | 36.8 nA | met |
+| Release of `pd` to every output within 1% (`powerdown.wake_us`) | at most 5 us | 1.76 us | 2.12 us | 1.47 us | 1.74 us | met |
+| Largest output overshoot on the wake (`powerdown.overshoot_pct`) | reported, aim 10% | 1.7% | 1.1% | 2.4% | 2.8% | |
+| Releases after which an output stays off by 1% (`powerdown.wake_failures`) | 0 | 0 | 0 | 0 | 0 | met |
+| Other outputs during a lane's disable, enable, pull to ground and release (`lane_step.worst_pct`) | at most 1% | 12.0% | 9.1% | 17.5% | no figure | pending |
+| Every output at the replica's switch-off (`lane_step.replica_pct`) | at most 1% | 7.2% | 7.3% | 6.6% | no figure | pending |
+| Current from a disabled lane's output (`lane_step.off_ua`) | at most 0.1 uA at typical | 0.111 uA | 0.007 uA | 2.58 uA | no figure | pending |
+| Supply dip across the first and across bit 2's strobe (`calibrate_dip`) | code within one step, or `cal_fail` | 42 and 42 (the second found by a new search) | | | | met |
 | `cal_fail` with the pin open, and with it shorted to its 1.2 V reference (`pin_fault`) | 1 | 1 and 1 | | | | met |
 | Code held after `done` with the pin open or shorted (`pin_fault`) | the reset code, 42 | 42 and 42 | | | | met |
 | Clock cycles to `done` with the pin open, the longest search (`pin_fault`) | at most 40 | 39 | | | | met |
-| Code and cycles of the search against patterned decisions (`sequence`) | code 45, at most 37 edges | 45, 36 | | | | met |
-| Failed cases of the logic bench around the model (`logic.failures`) | none | 0 of 98 cases and the Icarus checks | | | | met |
-| Unknown outputs after reset in Icarus (`logic.unknown_outputs`) | none | 0 | | | | met |
+| Code and cycles of the search against patterned decisions (`sequence`) | code 45, at most 40 edges | 45, 39 | | | | met |
+| Failed cases of the logic bench around the model (`logic.failures`) | none | 0 of 126 cases and the Icarus checks | | | | met |
+| Unknown outputs after reset and power-down in Icarus (`logic.unknown_outputs`) | none | 0 | | | | met |
 | Routing and DRC violations after the OpenROAD flow (`flow.violations`) | none | 0 | | | | met |
-| Worst setup slack, slow and fast Liberty corners, 5% derate (`flow.setup_slack_ns`) | at least 0 ns | 123.2 ns | | | | met |
-| Worst hold slack, slow and fast Liberty corners, 5% derate (`flow.hold_slack_ns`) | at least 0 ns | 0.205 ns | | | | met |
+| Worst setup slack, slow and fast Liberty corners, 5% derate (`flow.setup_slack_ns`) | at least 0 ns | 123.0 ns | | | | met |
+| Worst hold slack, slow and fast Liberty corners, 5% derate (`flow.hold_slack_ns`) | at least 0 ns | 0.199 ns | | | | met |
 
 The fast-corner mismatch columns are the project row `reach_weak_fast` and the other figures of
-the same 30-sample `trim` run. The worst margins of the trim span are 3.9% at code 0 (fast) and
-1.8% at code 63 (slow). Code 63 gives the worst line change at every corner; at code 0 it is
-0.45% to 0.46%. With the pin open or shorted the outputs carry 98.5 uA, the reset code's current
-at typical. The logic and flow figures come from the model and the RTL, which no analog corner
-bears on, so they stand under typical. The flow's KLayout run also reports 15 chip-level density
-errors (global density and the 800 um window coverage), which a 130 um block cannot meet before
-the chip's own fill. The flow bench prints their count and leaves them out of `violations`, and
-counts every other rule. The flow's `make lvs` fails as installed and is not run.
+the same 30-sample `trim` run. The worst margins of the trim span are 7.5% at code 0 (fast) and
+2.2% at code 63 (slow). The fixed part of the emitter resistor was moved for code 63 (design
+review R38), which gave 3.1% on the draw of a whole run of 194a09c, but each netlist change gives
+the samples a new draw, and this one keeps 2.2%. Code 63 gives the worst line change at every
+corner; at code 0 it is 0.45% to 0.46%. With the pin open or shorted the outputs carry 99.6 uA,
+the reset code's current at typical. The logic and flow figures come from the model and the RTL,
+which no analog corner bears on, so they stand under typical. The flow's KLayout run also reports
+15 chip-level density errors (global density and the 800 um window coverage), which a 160 um
+block cannot meet before the chip's own fill. The flow bench prints their count and leaves them
+out of `violations`, and counts every other rule. The flow's `make lvs` fails as installed and is
+not run.
 
-The supply-ripple, lane-step and noise benches have no row, so the whole run leaves them out;
-the datasheet gives their figures from runs of those benches alone at commit 6d557c2, which has
-the same circuits: up to 16.9 uA/V of ripple sensitivity near 3 MHz, up to 11.6% on the other
-outputs for 0.92 us when one lane is pulled to ground, and about 0.17% rms of noise.
+The supply-ripple and noise benches have no row, so the whole run leaves them out. The datasheet
+gives their figures from a run of those two benches alone at commit 0d9cb65.
 
 The drawn core's own configuration gives, on its extracted netlist, `core.ratio` (I(85 C) /
-I(0 C) of a core branch at the reset code, limit 1.20 to 1.42) of 1.3341 at typical, 1.3264 at
-slow and 1.3396 at fast, in the same CI run. Magic extracts 617 fF of wiring capacitance.
+I(0 C) of a core branch at the reset code, limit 1.20 to 1.42) of 1.3341 at typical, 1.3263 at
+slow and 1.3395 at fast, in the same CI run.
 
 The operating point at the reset code (42), 20 us after a 100 us supply ramp, from the same run of
 the `startup` bench (extracted core):
 
 | Node | Typical | Slow | Fast | Crossing |
 |---|---|---|---|---|
-| `vb` | 0.727 V | 0.761 V | 0.657 V | 0.658 V |
-| `c1` | 0.614 V | 0.525 V | 0.757 V | 0.471 V |
-| `c2` | 0.614 V | 0.524 V | 0.758 V | 0.473 V |
-| Branch current | 19.98 uA | 16.62 uA | 26.45 uA | 26.65 uA |
+| `vb` | 0.727 V | 0.761 V | 0.658 V | 0.658 V |
+| `c1` | 0.613 V | 0.524 V | 0.755 V | 0.469 V |
+| `c2` | 0.613 V | 0.523 V | 0.756 V | 0.471 V |
+| Branch current | 20.20 uA | 16.80 uA | 26.72 uA | 26.94 uA |
 
 Every bench was also run once at nine crossings of the ranges (slow and cold at 1.32 V, fast at
 1.14 V cold and hot, and passives and HBTs against the transistors both ways, cold and hot).
 `doc/crossings.rst` records every figure, the command that made it and every failure, from
 commit 40c0968: every row met there, the worst line change was 0.74% (ff, wcs, 1.32 V, 0 C) and
 the largest start-up overshoot of the core 106% (ss, wcs, 1.32 V, 0 C). That record is older than
-the switch drive, the longer OTA pair and the line change at every code, and has not been run
-again since.
+the switch drive, the longer OTA pair, the line change at every code, the power-down and the
+final check of the search, and `make crossings` was not run again for this version.
 
-The calibration transient at the typical corner, from the same run (extracted core), is below.
+The calibration transient at the typical corner below is from the CI run of 3f45bcf, before the
+final check and the power cell, and was not redrawn for this version.
 The core starts as the 2 us supply ramp ends and the outputs overshoot to 133 uA 0.24 us later
 (the spike within the first 0.1 ns is the bench's start with every node at zero under `uic`). The replica turns on after the reset synchroniser, and each trial
 code settles before its strobe. The replica turns off with the final code, the outputs recover
