@@ -254,7 +254,7 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, every figure comes from the whole ``signoff run
-signoff/umabias.toml`` that ``.ci/run`` made on a clean clone of commit 3f45bcf on 2026-12-25
+signoff/umabias.toml`` that ``.ci/run`` made on a clean clone of commit 0d9cb65 on 2026-12-25
 (called the CI run below). Minimum and maximum are taken over the typical, slow, fast and
 crossing corners, and over the 30 mismatch samples where a row has them. The corners are typical
 (tt, 1.2 V, 27 C), slow (ss, wcs rppd, MIM and HBT, 1.14 V, 0 C), fast (ff, bcs, 1.32 V, 85 C)
@@ -278,85 +278,85 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
      - View
    * - Output current after calibration
      - every output, each corner without mismatch
-     - 99.75
-     - 99.75
-     - 100.4
+     - 99.59
+     - 99.59
+     - 100.3
      - uA
      - extracted layout
    * - Output error after calibration
      - worst output, 30 mismatch samples at slow and 30 at fast, comparator offset of the same
        sample
-     -
-     -
-     - 2.07
+     - 
+     - 
+     - 1.84
      - %
      - extracted layout
    * - Calibration time
      - clock cycles from ``vdd`` passing 1.14 V to ``done``, 4 MHz
-     - 36
-     - 36
-     - 36
+     - 39
+     - 39
+     - 39
      - cycles
      - extracted layout
    * - Calibration time, pin open
-     - code 0 checked once more, typical
-     -
+     - code 0 checked by the final check, typical
+     - 
      - 39
-     -
+     - 
      - cycles
      - extracted layout
    * - ``cal_fail`` after ``done``
      - pin open or shorted to 1.2 V, typical, code then held at 42
-     -
+     - 
      - 1
-     -
-     -
+     - 
+     - 
      - extracted layout
    * - Output at code 0
      - 30 samples at slow and fast
-     - 49.0
-     -
-     - 96.1
+     - 48.8
+     - 
+     - 92.5
      - uA
      - extracted layout
    * - Output at code 63
      - 30 samples at slow and fast
-     - 101.8
-     -
-     - 195.9
+     - 102.2
+     - 
+     - 189.1
      - uA
      - extracted layout
    * - Step of one code
      - 30 samples at slow and fast
-     - 0.39
-     -
-     - 1.83
+     - 0.61
+     - 
+     - 1.82
      - %
      - extracted layout
    * - Error before trim, at the reset code
      - 30 samples at slow and fast
-     - 11.3
-     -
-     - 45.5
+     - 13.9
+     - 
+     - 40.2
      - %
      - extracted layout
    * - Spread of the eight outputs about their mean
      - 30 samples at slow and fast
-     - 0.12
-     -
-     - 0.89
+     - 0.16
+     - 
+     - 0.91
      - %
      - extracted layout
    * - I(85 C) / I(0 C)
      - reset code, each corner
      - 1.343
-     - 1.353
-     - 1.360
-     -
+     - 1.352
+     - 1.358
+     - 
      - extracted layout
    * - Output change, node from 0.5 V to ``vdd``
      - code found at 0 C, each corner at 0 C and 85 C
-     -
+     - 
      - 0.53
      - 0.59
      - %
@@ -364,49 +364,70 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
    * - Output change, ``vdd`` from 1.14 V to 1.32 V
      - code 0, the code found at 0 C and code 63, each corner at 0 C and 85 C, trim inputs from
        kit buffers on ``vdd``
-     -
-     - 0.64
-     - 0.71
+     - 
+     - 0.65
+     - 0.73
      - %
      - extracted layout
    * - Supply current after calibration
-     - delivered outputs excluded, replica off
-     - 84.6
-     - 85.2
-     - 85.3
+     - outputs excluded, each corner
+     - 84.5
+     - 85.0
+     - 85.1
      - uA
+     - extracted layout
+   * - Supply current in power-down
+     - ``pd`` from logic at 1.14 V, each corner
+     - 0.008
+     - 0.012
+     - 0.141
+     - uA
+     - extracted layout
+   * - Wake from power-down
+     - release to every output within 1%, each corner
+     - 1.47
+     - 1.76
+     - 2.12
+     - us
+     - extracted layout
+   * - Other outputs during a lane event
+     - enable, disable, pull to ground and release of lane 0, typical, slow, fast
+     - 
+     - 12.0
+     - 17.5
+     - %
      - extracted layout
    * - Loop phase margin
      - reset code, each corner
-     - 64.1
-     - 69.4
-     - 73.0
+     - 63.6
+     - 69.0
+     - 72.7
      - degrees
      - extracted layout
    * - Loop unity-gain frequency
      - reset code, each corner
-     - 2.43
-     - 2.98
-     - 3.73
+     - 2.46
+     - 3.02
+     - 3.77
      - MHz
      - extracted layout
    * - Comparator offset
      - sigma of 30 samples at slow
-     -
+     - 
      - 1.11
-     -
+     - 
      - mV
      - schematic
    * - Core branch current at the end of the settling wait
      - 1 us and 100 us supply ramps, each corner, and 30 samples at slow
-     - 15.5
-     - 20.0
-     - 26.7
+     - 15.0
+     - 20.2
+     - 26.9
      - uA
      - extracted layout
    * - Model against transistors
      - worst of 64 codes and every output, each corner
-     -
+     - 
      - 0.25
      - 0.31
      - %
@@ -427,7 +448,7 @@ at 85 C, so a tile that calibrates cold and warms up is covered.
 
 The line change is read at code 0, at the code found at 0 C and at code 63, because a die can
 calibrate anywhere in the range. It is largest at code 63, where the core runs at 1.4 times its
-nominal current: 0.64% at typical, 0.66% at slow, 0.64% at fast and 0.71% at the crossing. At
+nominal current: 0.65% at typical, 0.67% at slow, 0.65% at fast and 0.73% at the crossing. At
 code 0 it is 0.45% to 0.46%. The trim inputs come from kit buffers on ``vdd`` in every bench.
 
 Calibration error budget
@@ -449,16 +470,16 @@ of error in the 0.5 V between the two references.
      - Figure
      - Source
    * - Worst output after calibration, mismatch, offset and quantization together
-     - 2.07%
+     - 1.84%
      - ``trim``, 60 samples at slow and fast, CI run
    * - Of which, comparator offset
      - 1.11 mV sigma, 0.22% sigma of the current
      - ``comparator``, 30 samples at slow, CI run
    * - Of which, half a code step
-     - 0.19% to 0.92%
+     - 0.31% to 0.91%
      - ``trim``, largest and smallest step over 60 samples, CI run
    * - Of which, spread of the eight outputs about their mean
-     - up to 0.89%
+     - up to 0.91%
      - ``trim``, 60 samples, CI run
    * - Resistor tolerance
      - 1% of output per 1%
@@ -514,37 +535,37 @@ since no row reads them and the CI run leaves both benches out.
      - Fast
      - Crossing
    * - Output current (uA)
-     - @@psrr.typical.output_ua@@
-     - @@psrr.slow.output_ua@@
-     - @@psrr.fast.output_ua@@
-     - @@psrr.crossing.output_ua@@
+     - 99.6
+     - 81.9
+     - 133.8
+     - 133.9
    * - At 1 kHz (uA/V)
-     - @@psrr.typical.low_ua_per_v@@
-     - @@psrr.slow.low_ua_per_v@@
-     - @@psrr.fast.low_ua_per_v@@
-     - @@psrr.crossing.low_ua_per_v@@
+     - 3.20
+     - 4.38
+     - 2.15
+     - 6.13
    * - Peak (uA/V)
-     - @@psrr.typical.peak_ua_per_v@@
-     - @@psrr.slow.peak_ua_per_v@@
-     - @@psrr.fast.peak_ua_per_v@@
-     - @@psrr.crossing.peak_ua_per_v@@
+     - 16.6
+     - 15.5
+     - 16.4
+     - 16.8
    * - Frequency of the peak (MHz)
-     - @@psrr.typical.peak_mhz@@
-     - @@psrr.slow.peak_mhz@@
-     - @@psrr.fast.peak_mhz@@
-     - @@psrr.crossing.peak_mhz@@
+     - 3.55
+     - 2.99
+     - 4.22
+     - 5.01
    * - Peak (% of the output per V)
-     - @@psrr.typical.peak_pct_per_v@@
-     - @@psrr.slow.peak_pct_per_v@@
-     - @@psrr.fast.peak_pct_per_v@@
-     - @@psrr.crossing.peak_pct_per_v@@
+     - 16.7
+     - 18.9
+     - 12.3
+     - 12.5
    * - At 100 MHz (uA/V)
-     - @@psrr.typical.high_ua_per_v@@
-     - @@psrr.slow.high_ua_per_v@@
-     - @@psrr.fast.high_ua_per_v@@
-     - @@psrr.crossing.high_ua_per_v@@
+     - 1.40
+     - 1.32
+     - 1.36
+     - 1.96
 
-50 mV of ripple at the peak moves every output by up to about 0.85 uA, 0.97% of the output at
+50 mV of ripple at the peak moves every output by up to about 0.84 uA, 0.94% of the output at
 slow. The outputs move together, so the lanes see it as a common swing of their tail currents.
 The macro's ``vdd`` should be a quiet rail of its own, not the lanes' supply, with ripple
 between 1 MHz and 10 MHz held below about 10 mV (0.2% of the output at most). An RC filter
@@ -679,25 +700,25 @@ of ``psrr`` and ``noise`` at commit 0d9cb65 as the ripple figures above.
      - Fast
      - Crossing
    * - Density at 1 kHz (pA per root Hz)
-     - @@noise.typical.density_1khz_pa@@
-     - @@noise.slow.density_1khz_pa@@
-     - @@noise.fast.density_1khz_pa@@
-     - @@noise.crossing.density_1khz_pa@@
+     - 281.5
+     - 255.4
+     - 332.4
+     - 342.5
    * - Density at 1 MHz (pA per root Hz)
-     - @@noise.typical.density_1mhz_pa@@
-     - @@noise.slow.density_1mhz_pa@@
-     - @@noise.fast.density_1mhz_pa@@
-     - @@noise.crossing.density_1mhz_pa@@
+     - 39.8
+     - 35.8
+     - 44.9
+     - 44.0
    * - Total from 10 Hz to 1 GHz (nA rms)
-     - @@noise.typical.total_na@@
-     - @@noise.slow.total_na@@
-     - @@noise.fast.total_na@@
-     - @@noise.crossing.total_na@@
+     - 169.4
+     - 153.9
+     - 193.7
+     - 191.6
    * - Total from 10 kHz to 1 GHz (nA rms)
-     - @@noise.typical.band_na@@
-     - @@noise.slow.band_na@@
-     - @@noise.fast.band_na@@
-     - @@noise.crossing.band_na@@
+     - 167.7
+     - 152.4
+     - 191.7
+     - 189.5
 
 That is about 0.17% rms of the output current. The same bench checks that the kit's rppd
 resistors make noise. One core unit gives 1.0006 to 1.0010 times the noise power of a plain
@@ -784,10 +805,10 @@ C and four supplies at the three locked corners, in ``doc/sweeps/sweeps.rst``.
 
 .. image:: sweeps/sweeps_temperature.png
 
-The search logic passes its bench around the model (98 cases and the Icarus checks, no failure)
+The search logic passes its bench around the model (126 cases and the Icarus checks, no failure)
 and its reset test in Icarus (no output unknown after reset), and the stock OpenROAD flow places
-and routes it on sg13g2_stdcell with no violation. Its worst setup slack is 123.2 ns and its
-worst hold slack 0.205 ns at the slow and fast Liberty corners with a 5% derate, at 4 MHz, in the
+and routes it on sg13g2_stdcell with no violation. Its worst setup slack is 123.0 ns and its
+worst hold slack 0.199 ns at the slow and fast Liberty corners with a 5% derate, at 4 MHz, in the
 CI run.
 
 The drawn core:
