@@ -491,10 +491,11 @@ of error in the 0.5 V between the two references.
      - 1% of output per 5 mV
      - board
 
-The worst sample leaves 0.93% of the 3% to the board. A 1% resistor takes all of that and more,
-so with a 1% part the 3% holds only away from the worst of the mismatch run, and only with exact
-references. A 0.1% resistor of 25 ppm/K drifts 0.15% between 25 C and 85 C, which leaves 0.68%
-for the references: their difference may be off by up to 3.4 mV (0.68% of 0.5 V). We recommend a
+The worst sample leaves 1.16% of the 3% to the board. A 1% resistor takes most of that, so with
+a 1% part the 3% holds only with references held within about 0.8 mV. A 0.1% resistor of
+25 ppm/K drifts 0.15% between 25 C and 85 C, which leaves 0.91% for the references: their
+difference may be off by up to 4.5 mV (0.91% of 0.5 V). Other draws of the mismatch run have
+given worst samples up to 2.07%, which leaves 0.68% (3.4 mV). We recommend a
 0.1% resistor of 25 ppm/K or better, and references whose difference the board holds within
 3 mV. The sum is a worst case, since the worst sample and the board's worst part rarely meet.
 
