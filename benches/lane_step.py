@@ -2,7 +2,6 @@
 """lane_step bench: the other outputs while one lane is switched and pulled, and while the replica switches off."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -47,18 +46,12 @@ def sweep_segment(folder, header, cells, first, last):
     seeds = settle(folder, f"search_{first}", base + ramped, None, bench="lane_step")
     name = f"search_{first}_{last}"
     (folder / f"{name}.txt").unlink(missing_ok=True)
-    seeds = [line for line in seeds if not ISOLATED.match(line)]
     body = [title, *base, *circuit, *seeds, ".option itl1=400 itl2=400 gmin=1e-15", ".control", NO_FALLBACK,
             f"dc vstep {first} {last} {1 if last >= first else -1}",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             f"wrdata {name}.txt v(step) v(rext)", ".endc", ".end", ""]
     run(folder, name, "\n".join(body), check=False, bench="lane_step")
     return read_segment(folder / f"{name}.txt", first, last, names=SWEEP, bench="lane_step")
-
-
-# Seeds on the sinks' isolated gate nodes stopped Newton at every gmin step (the output bench's
-# point at code 52 and 0 C solved once they were left out), so those nodes start free.
-ISOLATED = re.compile(r"^\.nodeset v\(xdut\.x(out\d|replica)\.(botgate|casgate|bottomfeed|cascodefeed|mid)\)=")
 
 
 def circuit_lines(step, ramp=False):

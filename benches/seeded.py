@@ -133,8 +133,9 @@ def settle(folder, name, netlist, temp, stop="10u", bench="bench"):
     return [line for line in nodesets((Path(folder) / f"{name}.ic").read_text()) if not ISOLATED.search(line)]
 
 
-# Seeds on the sinks' isolated gate nodes stopped Newton at every gmin step once each leg's gates
-# sat behind its isolation, so those nodes start free.
+# Seeds on a leg's own nodes start free. With the isolated legs (not landed, see the failure
+# notes) seeds on their local gate nodes stopped Newton at every gmin step. Of today's sink the
+# pattern only frees the mid node of each leg, which the CI run of 0d9cb65 solved with.
 ISOLATED = re.compile(r"\bx(out\d|replica|sink\d?)\.(botgate|casgate|bottomfeed|cascodefeed|mid)\)=")
 
 
