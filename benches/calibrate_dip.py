@@ -11,9 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from calibrate_post import figures  # noqa: E402
+from calibrate_variant import case, replace_once, variant  # noqa: E402
 from measure.logic_checks import sample_edges  # noqa: E402
-from seeded import run, spiceinit, stdcells  # noqa: E402
 
 LIBRARY = ROOT / "build" / "umabias_sar_cosim.so"
 CALIBRATE = ROOT / "benches" / "calibrate.sp"
@@ -40,12 +39,6 @@ DIP_EDGE = 20e-9
 
 # strobes counted from 0: the MSB, and bit 2 in the middle of the search
 DIPS = {"first": 0, "middle": 3}
-
-
-def replace_once(text, old, new):
-    if text.count(old) != 1:
-        raise SystemExit(f"calibrate_dip: {CALIBRATE.name} no longer holds one {old.splitlines()[0]!r}")
-    return text.replace(old, new)
 
 
 def first_edge(t0, delay=CLOCK_DELAY, period=PERIOD):
@@ -78,27 +71,10 @@ def within_step(code, flag, undisturbed):
 def deck(header, cells, name, window):
     """The calibrate deck with its rails dipped over window (None: undisturbed), whole and with
     absolute paths."""
-    title, body = CALIBRATE.read_text().split("\n", 1)
+    replacements = [(CLOCK, CLOCK), (RUN, LONGER_RUN)]
     if window is not None:
-        body = replace_once(body, "\n".join(GOOD_SUPPLY), "\n".join(supply_lines(window)))
-    replace_once(body, CLOCK, CLOCK)
-    body = replace_once(body, RUN, LONGER_RUN)
-    for include in ("ip/umabias.spice", "benches/cml_load.spice"):
-        body = replace_once(body, f".include {include}\n", f".include {ROOT / include}\n")
-    body = replace_once(body, "$ROOT/", f"{ROOT}/")
-    body = replace_once(body, "wrdata calibrate.txt", f"wrdata {name}.txt")
-    includes = [f".include {header}", f".include {cells}", f".include {stdcells()}"]
-    return "\n".join([f"calibrate_dip, {name}: {title}", *includes, body])
-
-
-def case(folder, header, cells, name, window, t0):
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    run(folder, name, deck(header, cells, name, window), bench="calibrate_dip")
-    try:
-        return figures(folder / f"{name}.txt", t0, 0.6)
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"calibrate_dip: {name}: {error}") from None
+        replacements.insert(0, ("\n".join(GOOD_SUPPLY), "\n".join(supply_lines(window))))
+    return variant(header, cells, "calibrate_dip", name, name, replacements, CALIBRATE)
 
 
 def main():
@@ -113,7 +89,7 @@ def main():
     workers = int(os.environ.get("CALIBRATE_DIP_WORKERS", len(windows)))
     with ThreadPoolExecutor(workers) as pool:
         results = dict(zip(windows, pool.map(
-            lambda name: case(folder / name, header, cells, name, windows[name], t0), windows)))
+            lambda name: case(folder / name, "calibrate_dip", name, deck(header, cells, name, windows[name]), t0), windows)))
 
     reference = results["undisturbed"]
     print(f"code = {reference['code']}")

@@ -10,16 +10,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from calibrate_post import figures  # noqa: E402
+from calibrate_variant import CALIBRATE, case, variant  # noqa: E402
 from measure.figures import worst_current  # noqa: E402
-from seeded import run, spiceinit, stdcells  # noqa: E402
 
 LIBRARY = ROOT / "build" / "umabias_sar_cosim.so"
 TARGET = 100e-6
 
 # The calibrate bench's own deck, with its pin replaced. An open pin keeps only its 5 pF pad; a
 # shorted one sits on its 1.2 V reference through 1 ohm.
-CALIBRATE = ROOT / "benches" / "calibrate.sp"
 GOOD_PIN = [
     "* pin through 5 kohm onto 5 pF, reference through 50 ohm onto a 5 pF pad",
     "vrextref rextref 0 {vref_rext}",
@@ -34,32 +32,10 @@ PINS = {
 }
 
 
-def replace_once(text, old, new):
-    if text.count(old) != 1:
-        raise SystemExit(f"pin_fault: {CALIBRATE.name} no longer holds one {old.splitlines()[0]!r}")
-    return text.replace(old, new)
-
-
 def deck(header, cells, pin):
     """The calibrate deck with the pin open or shorted, whole and with absolute paths."""
-    title, body = CALIBRATE.read_text().split("\n", 1)
-    body = replace_once(body, "\n".join(GOOD_PIN), "\n".join(PINS[pin]))
-    for name in ("ip/umabias.spice", "benches/cml_load.spice"):
-        body = replace_once(body, f".include {name}\n", f".include {ROOT / name}\n")
-    body = replace_once(body, "$ROOT/", f"{ROOT}/")
-    body = replace_once(body, "wrdata calibrate.txt", f"wrdata {pin}.txt")
-    includes = [f".include {header}", f".include {cells}", f".include {stdcells()}"]
-    return "\n".join([f"pin_fault, rext {pin}: {title}", *includes, body])
-
-
-def case(folder, header, cells, pin, t0):
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    run(folder, pin, deck(header, cells, pin), bench="pin_fault")
-    try:
-        return figures(folder / f"{pin}.txt", t0, 0.6)
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"pin_fault: {pin}: {error}") from None
+    replacements = [("\n".join(GOOD_PIN), "\n".join(PINS[pin]))]
+    return variant(header, cells, "pin_fault", pin, f"rext {pin}", replacements, CALIBRATE)
 
 
 def main():
@@ -70,7 +46,7 @@ def main():
     t0 = 2e-6 * 1.14 / float(os.environ["SIGNOFF_VDD"])
 
     with ThreadPoolExecutor(len(PINS)) as pool:
-        results = dict(zip(PINS, pool.map(lambda pin: case(folder / pin, header, cells, pin, t0), PINS)))
+        results = dict(zip(PINS, pool.map(lambda pin: case(folder / pin, "pin_fault", pin, deck(header, cells, pin), t0), PINS)))
 
     for pin, result in results.items():
         worst = worst_current([result["out_min_ua"], result["out_max_ua"]], TARGET * 1e6)
