@@ -324,10 +324,13 @@ reviewed on its own (R33 to R38). R29 and R37 concern the drawn sinks and are ca
        and pulling out5 to ground and letting it go moves it by 11.1%. Both shared gate lines
        carry the charge.
      - serious
-     - Open. Each leg's gates behind an rhigh strip of about 0.8 Mohm, bypassed while the code
-       moves, with a stiffer ``nbias`` and a decoupled ``ncas``, met the rows at every corner
-       (0.39% to 0.76%, a whole run of 194a09c), but was taken back out (failure notes, "The
-       isolated legs were not landed").
+     - Open after three recorded attempts. Each leg's gates behind an rhigh strip of about
+       0.8 Mohm, bypassed while the code moves, with a stiffer ``nbias`` and a decoupled ``ncas``,
+       met the rows at every corner (0.39% to 0.76%, a whole run of 194a09c), but was taken back
+       out (failure notes, "The isolated legs were not landed"). The third design, with no
+       ``ncas`` capacitors and a keeper on each ground path, met them again (0.41% to 0.89%, a
+       whole run of 0a79893), but its ``output`` bench did not finish at the crossing (failure
+       notes, "The third isolated design was not landed either").
      - ``lane_step`` at every corner, rows ``lane_isolation`` and ``replica_switch_off``, in the
        pending list. With today's sinks at typical the worst is 12.0% and the replica's
        switch-off 7.2% (``signoff sim signoff/umabias.toml lane_step --corner typical`` on
@@ -368,7 +371,8 @@ reviewed on its own (R33 to R38). R29 and R37 concern the drawn sinks and are ca
    * - R34
      - A lane off with its cascode gate grounded leaks about 0.1 uA at typical.
      - serious
-     - Open with R28. The isolated legs pulled the mid node up and reached 0.9 nA.
+     - Open with R28. The isolated legs pulled the mid node up and reached 0.9 nA, in both
+       designs.
      - ``lane_step`` at typical, row ``lane_off_current``, in the pending list.
    * - R35
      - A strict final check (c and c + 1) costs 42 edges and fails good dies on the pin's noise.

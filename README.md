@@ -33,10 +33,10 @@ cascode gates between `ncas` and ground. The legs still hang their gates straigh
 the other outputs by up to 12% for about a microsecond, and a lane off still leaks about 0.1 uA.
 The lanes are therefore not yet independent, and the rows that ask for it stand in
 `signoff/pending`. The logic already drives `hold` (high once the code is final), which the
-macro takes as a pin but does not use yet. A design with each leg's gates isolated behind rhigh
-strips and bypassed while `hold` is low met those rows at every corner, but was not landed,
-because its operating points did not solve in the `output` and `tempco` benches and it came up
-too late at the slow corner (`doc/failures.rst`).
+macro takes as a pin but does not use yet. Designs with each leg's gates isolated behind rhigh
+strips and bypassed while `hold` is low met those rows at every corner, but neither was landed:
+the first came up too late at the slow corner, and with the second the `output` bench did not
+finish at the crossing and the whole run outgrew the time that CI has (`doc/failures.rst`).
 
 `pd` powers the macro down (`umabias_power`). Its input stage sits on a rail one diode below the
 supply, followed by a level shifter. In power-down `c1` and `c2` are held at the supply, `vb` and
