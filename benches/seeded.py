@@ -120,22 +120,25 @@ def node_values(lines):
     return values
 
 
-def settle(folder, name, netlist, temp, stop="10u", bench="bench"):
+def settle(folder, name, netlist, temp, stop="10u", bench="bench", free=True):
     """Start-up transient of a netlist whose supply ramps from zero, as .nodeset lines of its end.
 
     Seeds for a few loop nodes are not enough with the HBTs' self-heating on: Newton from
-    them stalls on a thermal node or lands in another state, so every node is seeded.
+    them stalls on a thermal node or lands in another state, so every node is seeded, except
+    the legs' own nodes while free is set (see ISOLATED).
     """
     temperature = [] if temp is None else [f"option temp={temp}"]
     body = [f"{name}: start-up for the seeds", *netlist, ".control", *temperature,
             f"tran 10n {stop} 0 50n", f"wrnodev {name}.ic", ".endc", ".end", ""]
     run(folder, name, "\n".join(body), bench=bench)
-    return [line for line in nodesets((Path(folder) / f"{name}.ic").read_text()) if not ISOLATED.search(line)]
+    lines = nodesets((Path(folder) / f"{name}.ic").read_text())
+    return [line for line in lines if not (free and ISOLATED.search(line))]
 
 
-# Seeds on a leg's own nodes start free. With the isolated legs (not landed, see the failure
-# notes) seeds on their local gate nodes stopped Newton at every gmin step. Of today's sink the
-# pattern only frees the mid node of each leg, which the CI run of 0d9cb65 solved with.
+# A leg's own nodes, which the sweeps and transients of trim, model and lane_step leave free:
+# there, seeds on the isolated gate nodes stopped Newton at every gmin step. The seeded
+# operating points of output, psrr, core and tempco seed them too, with hold low or high:
+# without them those points failed at three and two corners (failure notes).
 ISOLATED = re.compile(r"\bx(out\d|replica|sink\d?)\.(botgate|casgate|bottomfeed|cascodefeed|mid)\)=")
 
 
@@ -205,7 +208,7 @@ def seeded_deck(folder, name, deck, header, cells, temp=None, params=None, contr
     circuit = with_params(circuit, params or {})
     base = [f".include {at_temperature(folder, header, temp)}", f".include {cells}", f".include {stdcells()}"]
     ramped = [SUPPLY.sub("vdd vdd 0 pwl(0 0 1u {vdd})", line) for line in circuit]
-    seeds = settle(folder, f"{name}_start", base + ramped, None, bench=bench)
+    seeds = settle(folder, f"{name}_start", base + ramped, None, bench=bench, free=False)
     control = [control[0], NO_FALLBACK, *control[1:]]
     for gmin in GMIN:
         option = [f".option gmin={gmin:g}"] if gmin else []
