@@ -78,9 +78,10 @@ xmbypbp botgate bypass_n nbias vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad
 xmbypcn casgate bypass ncas vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmbypcp casgate bypass_n ncas vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* local gates to ground
-xmgndb botgate ground vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmgndc casgate ground vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Local gates to ground. 0.5 um long: minimum 0.13 um devices, off in every operating point,
+* stalled Newton on the local gates (the output deck at code 55, 0 C, slow).
+xmgndb botgate ground vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmgndc casgate ground vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Mid pull-up of a lane that is off. The cascodes then sit at negative VGS, and the supply, not
 * the output, feeds the bottoms' leakage.
