@@ -146,8 +146,12 @@ ISOLATED = re.compile(r"\bx(out\d|replica|sink\d?)\.(botgate|casgate|bottomfeed|
 # drawn core's idle dummy npns stop all three, a lower gmin solves the same state. The tempco
 # operating point at slow and 0 C needed a higher one, which moves the currents of the typical
 # corner's tempco points by under 0.01% against the default. The benches check the state they
-# read against the start-up.
+# read against the start-up. Each gmin and source step may take 400 Newton iterations, as in the
+# trim bench: with ngspice's 50, the isolated legs' operating points stopped at every step (the
+# output deck at code 63, 0 C and slow, which solves with 200).
 GMIN = (None, 1e-15, 1e-14, 1e-11)
+ITERATIONS = "itl1=400 itl2=400"
+
 
 SUPPLY = re.compile(r"^vdd vdd 0 \{vdd\}\s*$", re.MULTILINE)
 FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.IGNORECASE)
@@ -211,7 +215,7 @@ def seeded_deck(folder, name, deck, header, cells, temp=None, params=None, contr
     seeds = settle(folder, f"{name}_start", base + ramped, None, bench=bench, free=False)
     control = [control[0], NO_FALLBACK, *control[1:]]
     for gmin in GMIN:
-        option = [f".option gmin={gmin:g}"] if gmin else []
+        option = [f".option {ITERATIONS}" + (f" gmin={gmin:g}" if gmin else "")]
         body = "\n".join([title, *base, *circuit, *seeds, *option, *control, ".end", ""])
         log = run(folder, name, body, check=gmin == GMIN[-1], bench=bench)
         if not failed(log):

@@ -78,8 +78,8 @@ xmbypbp botgate bypass_n nbias vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad
 xmbypcn casgate bypass ncas vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmbypcp casgate bypass_n ncas vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Local gates to ground. 0.5 um long: minimum 0.13 um devices, off in every operating point,
-* stalled Newton on the local gates (the output deck at code 55, 0 C, slow).
+* Local gates to ground, 0.5 um long: off while the lane is on, they leak into a gate that sits
+* behind 0.8 Mohm, and a longer channel leaks less.
 xmgndb botgate ground vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmgndc casgate ground vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
