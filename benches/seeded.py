@@ -142,15 +142,20 @@ def settle(folder, name, netlist, temp, stop="10u", bench="bench", free=True):
 ISOLATED = re.compile(r"\bx(out\d|replica|sink\d?)\.(botgate|casgate|bottomfeed|cascodefeed|mid)\)=")
 
 
-# Newton from the seeds, then gmin and source stepping, at the default gmin first. Where the
-# drawn core's idle dummy npns stop all three, a lower gmin solves the same state. The tempco
+# The default gmin first. Where the drawn core's idle dummy npns stop the solution, a lower gmin
+# solves the same state. The tempco
 # operating point at slow and 0 C needed a higher one, which moves the currents of the typical
 # corner's tempco points by under 0.01% against the default. The benches check the state they
-# read against the start-up. Each gmin and source step may take 400 Newton iterations, as in the
-# trim bench: with ngspice's 50, the isolated legs' operating points stopped at every step (the
-# output deck at code 63, 0 C and slow, which solves with 200).
+# read against the start-up.
 GMIN = (None, 1e-15, 1e-14, 1e-11)
-ITERATIONS = "itl1=400 itl2=400"
+
+# The seeded operating points skip ngspice's first Newton iteration and start with gmin stepping,
+# then source stepping, still with no transient fallback. In one run of output and tempco at the
+# four corners that first iteration failed at all 40 points, each after its 100 iterations (about
+# 20 s), and gmin stepping, which starts again from zero, found every state that was found. On
+# four decks of the isolated legs where gmin stepping had then failed too, skipping the first
+# iteration solved three at the default gmin and the fourth at 1e-11 (failure notes).
+GMIN_FIRST = "optran 1 1 1 0 0 0"
 
 
 SUPPLY = re.compile(r"^vdd vdd 0 \{vdd\}\s*$", re.MULTILINE)
@@ -213,9 +218,9 @@ def seeded_deck(folder, name, deck, header, cells, temp=None, params=None, contr
     base = [f".include {at_temperature(folder, header, temp)}", f".include {cells}", f".include {stdcells()}"]
     ramped = [SUPPLY.sub("vdd vdd 0 pwl(0 0 1u {vdd})", line) for line in circuit]
     seeds = settle(folder, f"{name}_start", base + ramped, None, bench=bench, free=False)
-    control = [control[0], NO_FALLBACK, *control[1:]]
+    control = [control[0], GMIN_FIRST, *control[1:]]
     for gmin in GMIN:
-        option = [f".option {ITERATIONS}" + (f" gmin={gmin:g}" if gmin else "")]
+        option = [f".option gmin={gmin:g}"] if gmin else []
         body = "\n".join([title, *base, *circuit, *seeds, *option, *control, ".end", ""])
         log = run(folder, name, body, check=gmin == GMIN[-1], bench=bench)
         if not failed(log):
