@@ -155,7 +155,11 @@ GMIN = (None, 1e-15, 1e-14, 1e-11)
 # 20 s), and gmin stepping, which starts again from zero, found every state that was found. On
 # four decks of the isolated legs where gmin stepping had then failed too, skipping the first
 # iteration solved three at the default gmin and the fourth at 1e-11 (failure notes).
+# Where gmin stepping still fails at every gmin, the same ladder runs again with the first
+# Newton iteration, whose failed attempt leaves gmin stepping on another path: the tempco point
+# at 85 C and slow solved that way and not straight from gmin stepping.
 GMIN_FIRST = "optran 1 1 1 0 0 0"
+STARTS = (GMIN_FIRST, NO_FALLBACK)
 
 
 SUPPLY = re.compile(r"^vdd vdd 0 \{vdd\}\s*$", re.MULTILINE)
@@ -218,11 +222,12 @@ def seeded_deck(folder, name, deck, header, cells, temp=None, params=None, contr
     base = [f".include {at_temperature(folder, header, temp)}", f".include {cells}", f".include {stdcells()}"]
     ramped = [SUPPLY.sub("vdd vdd 0 pwl(0 0 1u {vdd})", line) for line in circuit]
     seeds = settle(folder, f"{name}_start", base + ramped, None, bench=bench, free=False)
-    control = [control[0], GMIN_FIRST, *control[1:]]
-    for gmin in GMIN:
+    attempts = [(start, gmin) for start in STARTS for gmin in GMIN]
+    for start, gmin in attempts:
+        steps = [start if line.startswith("optran ") else line for line in control]
         option = [f".option gmin={gmin:g}"] if gmin else []
-        body = "\n".join([title, *base, *circuit, *seeds, *option, *control, ".end", ""])
-        log = run(folder, name, body, check=gmin == GMIN[-1], bench=bench)
+        body = "\n".join([title, *base, *circuit, *seeds, *option, steps[0], start, *steps[1:], ".end", ""])
+        log = run(folder, name, body, check=(start, gmin) == attempts[-1], bench=bench)
         if not failed(log):
             break
     return log, node_values(seeds)
