@@ -551,32 +551,40 @@ the isolated nodes or not, and solved with hold low. The ``output`` bench theref
 with the isolation bypassed. At DC the isolation carries only the bottoms' own gate current,
 whose drop ``lane_step`` reports as its hold step.
 
-An off switch that stalled Newton on a bias node
-------------------------------------------------
+Operating points that moved with every small change of the legs
+-----------------------------------------------------------------
 
 With the isolated legs in the whole macro, the ``output`` bench's operating points failed at
 three of the four corners even with hold low and with every node seeded, and the ``tempco``
-bench's at two. Taking parts out of a failing deck (code 55, 0 C, slow) one at a time found the
-cause: each leg's two ground switches, minimum NMOS of 0.13 um from the local gates to ground,
-which are off in every one of these states. With them at 0.5 um long the deck solved (99.416 uA,
-against 99.417 uA with the local gates wired straight to the lines), but the ``output`` deck at
-code 63, 0 C and typical still failed. The same pattern stopped the ``tempco`` operating point at
-the crossing corner through the power cell: its wake delay's first inverter, 1 um devices on the
-slowly rising ``awake`` node. A minimum first stage solved it (98.861 uA), and so did a shorter
-copy device, which would have shortened the delay.
+bench's at two. Taking parts out of a failing deck (code 55, 0 C, slow) one at a time pointed at
+each leg's two ground switches, minimum NMOS of 0.13 um from the local gates to ground: at 0.5 um
+that deck solved (99.416 uA, against 99.417 uA with the local gates wired straight to the lines),
+but the deck at code 63, 0 C, slow then failed. A wider mid pull-up solved that one, and the
+``tempco`` point at 85 C and typical then failed instead; 400 Newton iterations a step solved some
+decks, failed others and ran ``output`` past its time-out. A change of any small device moved the
+failure to another deck, so none of them was the cause.
 
-The isolated legs were not landed
----------------------------------
+The logs gave it: ngspice's first Newton iteration from the seeds failed at every one of the 40
+operating points of ``output`` and ``tempco`` at the four corners, and even from the exact
+solution of the same deck, on the design before the isolated legs too. Gmin stepping, which
+starts again from zero, found every state that was found, and where the first iteration's
+failure had left it on a bad path it failed at every gmin. The seeded operating points now skip
+that first iteration (``optran 1 1 1 0 0 0``, still with no transient fallback): of four decks
+that had failed, three solved at the default gmin and one at 1e-11 (2 s to 42 s each, where the
+first iteration alone had taken about 20 s of every point). Where that still fails at every gmin, the ladder runs again with the
+first iteration (the ``tempco`` point at 85 C and slow, solved at a gmin of 1e-15). The benches
+still check every state they read against the start-up. The ground switches stay at 0.5 um, for
+their lower leakage onto a gate behind 0.8 Mohm.
 
-Besides the operating points above, the isolated legs came up too late at the slow corner. The
-four 4.7 pF MOS capacitors on ``ncas`` charge from its 5 uA leg in about 2.7 us after the core
-starts, and until then ``nbias`` overshoots (0.71 V against 0.41 V). The search's first strobe,
-three settling cycles after the shorter wait at the reset code, judged that transient, the final
-check failed, the search ran a second time and ``done`` rose after the end of the ``calibrate``
-run (a whole run of 194a09c). The legs with their isolation, their input stages and the stiffer
-mirror were therefore taken back out of the top level, and the lane rows stand in the pending
-list. The design is on the branch's history (commits b9b22a7
-to 194a09c): rhigh isolation of about 0.8 Mohm, a bypass while hold is low, and enables that open
-the series path before they ground the local gates. It met every lane row at the four corners
-there (0.39% to 0.76% on the other outputs, a lane off at 0.9 nA). Next it needs a smaller or
-separately charged ``ncas`` decoupling and operating points that solve with it.
+The isolated legs came up too late at the slow corner
+-----------------------------------------------------
+
+The first isolated legs came up too late at the slow corner. The four 4.7 pF MOS capacitors on
+``ncas`` charged from its 5 uA leg in about 2.7 us after the core started, and until then
+``nbias`` overshot (0.71 V against 0.41 V). The search's first strobe, three settling cycles after
+the shorter wait at the reset code, judged that transient, the final check failed, the search ran
+a second time and ``done`` rose after the end of the ``calibrate`` run (a whole run of 194a09c).
+The legs were taken back out of the top level for a while, and the lane rows stood in the
+pending list. The capacitors are now gone: the isolation itself keeps each leg's charge local,
+and at the slow corner the search ends in 39 cycles with ``done`` at 11.55 us
+(``signoff sim signoff/umabias.toml calibrate --corner slow`` on the branch's commit 0a8ced7).
