@@ -78,9 +78,16 @@ xmbypbp botgate bypass_n nbias vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad
 xmbypcn casgate bypass ncas vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmbypcp casgate bypass_n ncas vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Local gates to ground, 0.5 um long: off while the lane is on, they leak into a gate that sits
-* behind 0.8 Mohm, and a longer channel leaks less.
-xmgndb botgate ground vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Local gates to ground. The bottom gate's path is two devices in series, and while the lane is
+* on the keeper holds their middle node on nbias, so the upper one has no drain voltage: an off
+* NMOS at ff and 85 C passes about 4 nA at 0.4 V whatever its length (0.15 um wide, 0.5 um and
+* 2 um alike), which through the isolation lowered the local gate by 2.85 mV and moved the output
+* by 1.9% when hold rose. With the keeper the step is 0.31%, from the bottoms' own gate current.
+* The keeper is minimum size: its channel charge on nbias is about 0.2 fC.
+xmgndb botgate ground gndmid vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmgndb2 gndmid ground vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmgndbk gndmid link nbias vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The cascode gate's drop through its own ground switch moves the output by under 0.01%.
 xmgndc casgate ground vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Mid pull-up of a lane that is off. The cascodes then sit at negative VGS, and the supply, not
