@@ -128,9 +128,12 @@ def settle(folder, name, netlist, temp, stop="10u", bench="bench", free=True):
     the legs' own nodes while free is set (see ISOLATED).
     """
     temperature = [] if temp is None else [f"option temp={temp}"]
-    body = [f"{name}: start-up for the seeds", *netlist, ".control", *temperature,
-            f"tran 10n {stop} 0 50n", f"wrnodev {name}.ic", ".endc", ".end", ""]
-    run(folder, name, "\n".join(body), bench=bench)
+    for step in START_STEPS:
+        body = [f"{name}: start-up for the seeds", *netlist, ".control", *temperature,
+                f"tran 10n {stop} 0 {step}", f"wrnodev {name}.ic", ".endc", ".end", ""]
+        log = run(folder, name, "\n".join(body), check=step == START_STEPS[-1], bench=bench)
+        if not failed(log):
+            break
     lines = nodesets((Path(folder) / f"{name}.ic").read_text())
     return [line for line in lines if not (free and ISOLATED.search(line))]
 
@@ -150,16 +153,24 @@ ISOLATED = re.compile(r"\bx(out\d|replica|sink\d?)\.(botgate|casgate|bottomfeed|
 GMIN = (None, 1e-15, 1e-14, 1e-11)
 
 # The seeded operating points skip ngspice's first Newton iteration and start with gmin stepping,
-# then source stepping, still with no transient fallback. In one run of output and tempco at the
+# still with no transient fallback. In one run of output and tempco at the
 # four corners that first iteration failed at all 40 points, each after its 100 iterations (about
 # 20 s), and gmin stepping, which starts again from zero, found every state that was found. On
 # four decks of the isolated legs where gmin stepping had then failed too, skipping the first
 # iteration solved three at the default gmin and the fourth at 1e-11 (failure notes).
-# Where gmin stepping still fails at every gmin, the same ladder runs again with the first
-# Newton iteration, whose failed attempt leaves gmin stepping on another path: the tempco point
-# at 85 C and slow solved that way and not straight from gmin stepping.
-GMIN_FIRST = "optran 1 1 1 0 0 0"
-STARTS = (GMIN_FIRST, NO_FALLBACK)
+# A method that fails leaves the next one of the same run on a bad path: the output point at
+# code 42, 85 C and the crossing failed every rung of ngspice's own sequence and solved by
+# source stepping alone in a fresh run. So each rung is a run of its own: gmin stepping alone,
+# then source stepping alone, each over the gmin ladder, then ngspice's whole sequence from the
+# first Newton iteration (the tempco point at 85 C and slow solved that way, at 1e-15).
+GMIN_FIRST = "optran 1 1 0 0 0 0"
+SOURCE_FIRST = "optran 1 0 1 0 0 0"
+STARTS = (GMIN_FIRST, SOURCE_FIRST, NO_FALLBACK)
+
+# The start-up transient's largest step. The tempco start-up at 85 C and slow stopped at 50 ns
+# ("timestep too small" on Q1 during the ramp) and ran at 20 ns, so a failed start-up is run
+# again with smaller steps.
+START_STEPS = ("50n", "20n", "10n")
 
 
 SUPPLY = re.compile(r"^vdd vdd 0 \{vdd\}\s*$", re.MULTILINE)

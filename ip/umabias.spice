@@ -16,7 +16,7 @@ xpower vdd vss pd down up c1 c2 vb nbias ncas umabias_power
 xmirror vdd vss c1 nbias ncas umabias_mirror
 
 * enables and hold onto vdd, cleared in power-down
-xinputs vdd vss c1 down en0 en1 en2 en3 en4 en5 en6 en7 rep_en hold
+xinputs vdd vss down en0 en1 en2 en3 en4 en5 en6 en7 rep_en hold
 + lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7 replica held umabias_inputs
 
 * outputs

@@ -86,7 +86,7 @@ input of the macro may come from logic on any rail from 1.14 V to 1.32 V, the an
 included, and every bench drives them from kit buffers on `vdd`, except `powerdown`, which
 drives `pd`, `hold` and the enables from logic at 1.14 V. The trim inputs and `pd` have input
 stages below the lowest logic high, and the enables, `rep_en` and `hold` first stages on a rail
-near 0.75 V to 0.95 V (`umabias_inputs`), so no input draws static current from a logic high
+near 0.82 V to 0.86 V fed from `vdd` (`umabias_inputs`), so no input draws static current from a logic high
 below `vdd`.
 
 ## The drawn core
