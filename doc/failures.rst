@@ -564,17 +564,40 @@ but the deck at code 63, 0 C, slow then failed. A wider mid pull-up solved that 
 decks, failed others and ran ``output`` past its time-out. A change of any small device moved the
 failure to another deck, so none of them was the cause.
 
-The logs gave it: ngspice's first Newton iteration from the seeds failed at every one of the 40
-operating points of ``output`` and ``tempco`` at the four corners, and even from the exact
-solution of the same deck, on the design before the isolated legs too. Gmin stepping, which
-starts again from zero, found every state that was found, and where the first iteration's
-failure had left it on a bad path it failed at every gmin. The seeded operating points now skip
-that first iteration (``optran 1 1 1 0 0 0``, still with no transient fallback): of four decks
-that had failed, three solved at the default gmin and one at 1e-11 (2 s to 42 s each, where the
-first iteration alone had taken about 20 s of every point). Where that still fails at every gmin, the ladder runs again with the
-first iteration (the ``tempco`` point at 85 C and slow, solved at a gmin of 1e-15). The benches
-still check every state they read against the start-up. The ground switches stay at 0.5 um, for
-their lower leakage onto a gate behind 0.8 Mohm.
+The logs gave it: ngspice's first Newton iteration failed at every one of the 40 operating
+points of ``output`` and ``tempco`` at the four corners, on the design before the isolated legs
+too, and it fails even on one PMOS diode fed from a resistor. Every operating point of the
+project therefore comes from gmin stepping or source stepping, which start again from zero, and a
+method that failed left the next one of the same run on a bad path: the ``output`` point at code
+42, 85 C and the crossing failed every rung of ngspice's own sequence at four gmins, and solved by
+source stepping alone in a fresh run. The seeded operating points now run gmin stepping alone,
+then source stepping alone, each over the gmin ladder, then ngspice's whole sequence, each as a
+run of its own and never with the transient fallback. The benches still check every state they
+read against the start-up.
+
+Stepping up from zero also met the input stages' level shifters while their rail waited for the
+core: it was a copy of the core current into two diodes. An ``output`` deck at code 55, 85 C and
+slow failed at every rung; with that rail fed from ``vdd`` through a resistor, the same deck solved.
+The rail is now fed that way, through a switch that power-down opens.
+
+The start-up transients that seed these points stopped twice at the slow corner ("timestep too
+small" on Q1 during the supply ramp, in ``tempco`` at 85 C and in one ``trim`` sample) after the
+sinks changed; the same start-up ran with a largest step of 20 ns instead of 50 ns, so a start-up
+that stops is run again with smaller steps.
+
+The outputs stepped when hold rose
+----------------------------------
+
+With the isolated legs, the ``powerdown`` bench at the fast corner woke in 5.34 us against the
+5 us row: the outputs came back 1.75% high while hold was low and fell to their value only when
+hold rose 5 us after the release. An off NMOS at ff and 85 C passes about 4 nA at 0.4 V whatever
+its length (0.15 um wide, 0.5 um and 2 um long alike), and each leg's switch from its local bottom
+gate to ground drew that current through the 0.57 Mohm isolation, 2.85 mV below ``nbias``, so every
+output fell 1.9% when the isolation engaged, after a search that had trimmed with it bypassed.
+The ground path is now two devices in series whose middle node a keeper holds on ``nbias`` while
+the lane is on, so the upper device has no drain voltage and its leakage comes from the line, not
+through the isolation. One leg alone at fast then steps by 0.31%, from the bottoms' own gate
+current. The cascode gate's drop through its own ground switch moves the output by under 0.01%.
 
 The isolated legs came up too late at the slow corner
 -----------------------------------------------------
