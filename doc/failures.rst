@@ -577,8 +577,8 @@ read against the start-up.
 
 Stepping up from zero also met the input stages' level shifters while their rail waited for the
 core: it was a copy of the core current into two diodes. An ``output`` deck at code 55, 85 C and
-slow failed at every rung; with that rail fed from ``vdd`` through a resistor, the same deck solved.
-The rail is now fed that way, through a switch that power-down opens.
+slow failed at every rung; with that rail fed from ``vdd`` through a resistor, the same deck
+solved. The rail is now fed that way, through a switch that power-down opens.
 
 The start-up transients that seed these points stopped twice at the slow corner ("timestep too
 small" on Q1 during the supply ramp, in ``tempco`` at 85 C and in one ``trim`` sample) after the

@@ -2,10 +2,10 @@
 .subckt umabias_inputs vdd vss down en0 en1 en2 en3 en4 en5 en6 en7 rep_en hold
 + lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7 replica held
 
-* Rail for the first stages, fed from vdd through an rhigh strip of about 0.3 Mohm (about 1 uA)
-* and a switch that power-down opens. Two NMOS diodes put it near 0.82 V to 0.86 V (0.65 uA
-* to 2.4 uA, slow and fast), below the lowest logic high of 1.14 V, so an input high leaves the first stage's PMOS with VSG below zero
-* and no current flows. Fed from a copy of the core current, the rail and every shifter waited
+* Rail for the first stages, fed from vdd through an rhigh strip of about 0.3 Mohm and a switch
+* that power-down opens. Two NMOS diodes put it near 0.82 V to 0.86 V (0.65 uA to 2.4 uA, slow
+* and fast), below the lowest logic high of 1.14 V, so an input high leaves the first stage's
+* PMOS with VSG below zero and no current flows. Fed from a copy of the core current, the rail and every shifter waited
 * for the core: an output deck at code 55, 85 C and slow failed at every rung of the operating
 * point's ladder, and solved with the rail fed from vdd (failure notes).
 xmsource railfeed down vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
