@@ -611,3 +611,16 @@ The legs were taken back out of the top level for a while, and the lane rows sto
 pending list. The capacitors are now gone: the isolation itself keeps each leg's charge local,
 and at the slow corner the search ends in 39 cycles with ``done`` at 11.55 us
 (``signoff sim signoff/umabias.toml calibrate --corner slow`` on the branch's commit 0a8ced7).
+
+The output bench at 85 C outran its time
+----------------------------------------
+
+A whole ``signoff run signoff/umabias.toml`` of commit 0a79893 met 41 of its 43 spec items: the
+lane rows at typical, slow and fast (the other outputs within 0.57%, 0.41% and 0.89%, the
+replica's switch-off within 0.08%, a lane off at 0.9 nA at typical), the calibration within
+0.11% to 0.92% at the four corners, and the wake within 1.45 us to 2.39 us. The ``output`` bench
+at the crossing did not finish inside its 30 minutes, and the spec items took 2450 s, past the
+time that CI has for the whole run. At 0 C each of its operating points solved in 1 s to 2 s at
+the first rung; at 85 C each rung takes 20 s to 3 min, several rungs failed before one solved,
+and each sweep deck solves its point again after every ``reset``. Until those points solve at
+the first rung, or the sweeps share one solved point, the isolated legs stay on this branch.
