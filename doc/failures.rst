@@ -604,5 +604,14 @@ fail before one solves. Its failure notes hold what was found on the way:
   0.57 Mohm isolation stepped every output by 1.9% when hold rose; the keeper brings it to 0.31%;
 - level shifters whose rail waits for the core stopped operating points that step up from zero.
 
+The slow points at 85 C come from the drawn core's 22 shorted dummy npns, whose self-heating
+runs on zero power. On that design's ``output`` operating point at code 42, 85 C and the
+crossing, which failed by gmin stepping (78 s) and by source stepping (57 s), the same deck
+without the dummies solved in 7 s and 4 s to the same 133.635 uA, and with self-heating off on the
+dummies alone in 74 s and 50 s. Collectors on ``vdd`` instead of ground solved it by source
+stepping only. The dummies are drawn devices that the extraction reports, so the cure lies in
+the layout: dummies that match the array's surroundings without being extracted as npns, or
+that carry a bias.
+
 This is the third recorded attempt at the rows ``lane_isolation``, ``replica_switch_off`` and
 ``lane_off_current``, which stay in the pending list until the whole specification is built.
