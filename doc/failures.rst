@@ -610,8 +610,8 @@ crossing, which failed by gmin stepping (78 s) and by source stepping (57 s), th
 without the dummies solved in 7 s and 4 s to the same 133.635 uA, and with self-heating off on the
 dummies alone in 74 s and 50 s. Collectors on ``vdd`` instead of ground solved it by source
 stepping only. The dummies are drawn devices that the extraction reports, so the cure lies in
-the layout: dummies that match the array's surroundings without being extracted as npns, or
-that carry a bias.
+the layout, for example dummies that match the array's surroundings without being extracted as
+npns.
 
 This is the third recorded attempt at the rows ``lane_isolation``, ``replica_switch_off`` and
 ``lane_off_current``, which stay in the pending list until the whole specification is built.
