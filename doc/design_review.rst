@@ -328,9 +328,9 @@ reviewed on its own (R33 to R38). R29 and R37 concern the drawn sinks and are ca
        0.8 Mohm, bypassed while the code moves, with a stiffer ``nbias`` and a decoupled ``ncas``,
        met the rows at every corner (0.39% to 0.76%, a whole run of 194a09c), but was taken back
        out (failure notes, "The isolated legs were not landed"). The third design, with no
-       ``ncas`` capacitors and a keeper on each ground path, met them again (0.41% to 0.89%, a
-       whole run of 0a79893), but its ``output`` bench did not finish at the crossing (failure
-       notes, "The third isolated design was not landed either").
+       ``ncas`` capacitors and a keeper on each bottom-gate ground path, met them again (0.41%
+       to 0.89%, a whole run of 0a79893), but its ``output`` bench did not finish at the
+       crossing (failure notes, "The third isolated design was not landed either").
      - ``lane_step`` at every corner, rows ``lane_isolation`` and ``replica_switch_off``, in the
        pending list. With today's sinks at typical the worst is 12.0% and the replica's
        switch-off 7.2% (``signoff sim signoff/umabias.toml lane_step --corner typical`` on

@@ -585,33 +585,33 @@ The third isolated design was not landed either
 -----------------------------------------------
 
 The third attempt at independent lanes is in the history, merged without its changes (commits
-bf1d73e to 9db8875):
-the same rhigh isolation with no ``ncas`` capacitors, each leg's bottom-gate ground path as two
-devices whose middle node a keeper holds on ``nbias`` while the lane is on, the input stages'
-rail fed from ``vdd`` through rhigh, and operating points found by independent runs of gmin
-stepping and source stepping. A whole ``signoff run signoff/umabias.toml`` of its commit 0a79893
-met 41 of 43 spec items, the lane rows at the four corners among them (the other outputs within
-0.57%, 0.41%, 0.89% and 0.88% at typical, slow, fast and the crossing, the replica's switch-off
-within 0.08%, a lane off at 0.9 nA at typical). The ``output`` bench at the crossing did not
-finish inside its 30 minutes, and the spec items took 2450 s, past the time that CI has for the
-whole run: at 85 C each of its operating points takes 20 s to 3 min a rung, and several rungs
-fail before one solves. Its failure notes hold what was found on the way:
+bf1d73e to 9db8875): the same rhigh isolation with no ``ncas`` capacitors, each leg's bottom-gate
+ground path as two devices whose middle node a keeper holds on ``nbias`` while the lane is on, the
+input stages' rail fed from ``vdd`` through rhigh, and operating points found by independent runs of
+gmin stepping and source stepping. A whole ``signoff run signoff/umabias.toml`` of its commit
+0a79893 met 41 of 43 spec items, the lane rows at the four corners among them (the other outputs
+within 0.57%, 0.41%, 0.89% and 0.88% at typical, slow, fast and the crossing, the replica's
+switch-off within 0.08%, a lane off at 0.9 nA at typical). The ``output`` bench at the crossing did
+not finish inside its 30 minutes, and the spec items took 2450 s, past the time that CI has for the
+whole run: at 85 C each of its operating points takes 20 s to 3 min a rung, and several rungs fail
+before one solves. Its failure notes hold what was found on the way:
 
-- ngspice's first Newton iteration fails on every operating point of the project, even on one
-  PMOS diode fed from a resistor, so every point comes from gmin or source stepping, and a method
-  that failed leaves the next one of the same run on a bad path;
+- ngspice's first Newton iteration failed on all 40 operating points of ``output`` and ``tempco`` in
+  one run at the four corners, and even on one PMOS diode fed from a resistor, so those points came
+  from gmin or source stepping, and a method that failed leaves the next one of the same run on a
+  bad path;
 - an off NMOS at ff and 85 C passes about 4 nA at 0.4 V whatever its length, which through the
   0.57 Mohm isolation stepped every output by 1.9% when hold rose; the keeper brings it to 0.31%;
 - level shifters whose rail waits for the core stopped operating points that step up from zero.
 
-The slow points at 85 C come from the drawn core's 22 shorted dummy npns, whose self-heating
-runs on zero power. On that design's ``output`` operating point at code 42, 85 C and the
-crossing, which failed by gmin stepping (78 s) and by source stepping (57 s), the same deck
+One deck points at the drawn core's 22 shorted dummy npns, whose self-heating runs on zero power, as
+the cause of the slow points at 85 C. On that design's ``output`` operating point at code 42, 85 C
+and the crossing, which failed by gmin stepping (78 s) and by source stepping (57 s), the same deck
 without the dummies solved in 7 s and 4 s to the same 133.635 uA, and with self-heating off on the
-dummies alone in 74 s and 50 s. Collectors on ``vdd`` instead of ground solved it by source
-stepping only. The dummies are drawn devices that the extraction reports, so the cure lies in
-the layout, for example dummies that match the array's surroundings without being extracted as
-npns.
+dummies alone in 74 s and 50 s. Collectors on ``vdd`` instead of ground solved it by source stepping
+only. Other decks were not tried. The dummies are drawn devices that the extraction reports, so a
+cure would lie in the layout, for example dummies that match the array's surroundings without being
+extracted as npns.
 
 This is the third recorded attempt at the rows ``lane_isolation``, ``replica_switch_off`` and
 ``lane_off_current``, which stay in the pending list until the whole specification is built.
