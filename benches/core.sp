@@ -23,16 +23,19 @@ xota vdd 0 c1 c2 vb umabias_ota
 xstart vdd 0 vb c1 vdd umabias_startup
 xmirror vdd 0 c1 nbias ncas umabias_mirror
 
-* nine sinks on the bias lines, outputs held at the supply
-xsink0 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink1 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink2 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink3 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink4 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink5 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink6 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink7 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink8 vdd 0 vdd nbias ncas vdd umabias_sink
+* powered up
+xbup up vdd vdd 0 sg13g2_buf_2
+
+* nine sinks on the bias lines, outputs held at the supply, isolation bypassed
+xsink0 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink1 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink2 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink3 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink4 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink5 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink6 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink7 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink8 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
 
 * The bench runs this deck at 0 C and at 85 C, each time with every node seeded from a
 * start-up transient at that temperature, and takes the ratio.

@@ -63,7 +63,7 @@ LOOP_CELLS = [
 
 MIRROR_CELLS = [
     "xmirror vdd 0 pgate nbias ncas umabias_mirror",
-    "xsink vdd 0 out nbias ncas vdd umabias_sink",
+    "xsink vdd 0 out nbias ncas vdd 0 vdd umabias_sink",
 ]
 
 

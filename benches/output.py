@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from seeded import checked, read_columns, seeded_deck, spiceinit  # noqa: E402
+from seeded import GMIN_FIRST, checked, read_columns, seeded_deck, spiceinit  # noqa: E402
 
 DECK = ROOT / "benches" / "output.sp"
 TARGET = 100e-6
@@ -44,14 +44,14 @@ OPERATING_POINT = [
 LOAD = [
     "* out0 down to 0.5 V, 2 mV past the end",
     "reset",
-    "optran 0 1 1 0 0 0",
+    GMIN_FIRST,
     "let step = -0.202 / 20",
     "let stop = drive - 0.202 + step / 2",
     "dc vforce $&drive $&stop $&step",
     "wrdata load_down.txt i(vforce)",
     "* out0 up to the supply",
     "reset",
-    "optran 0 1 1 0 0 0",
+    GMIN_FIRST,
     "let steps = ceil((supply + 0.002 - 0.7) / 0.01)",
     "let step = (supply + 0.002 - 0.7) / steps",
     "let stop = drive + step * (steps + 0.5)",
@@ -61,11 +61,11 @@ LOAD = [
 LINE = [
     "* supply down to 1.14 V and up to 1.32 V, one point where the corner is at that end",
     "reset",
-    "optran 0 1 1 0 0 0",
+    GMIN_FIRST,
     "dc vdd $&supply 1.139999 -0.01",
     "wrdata line_down.txt i(vforce)",
     "reset",
-    "optran 0 1 1 0 0 0",
+    GMIN_FIRST,
     "dc vdd $&supply 1.320001 0.01",
     "wrdata line_up.txt i(vforce)",
 ]

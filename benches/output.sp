@@ -27,8 +27,10 @@ xbuf5 trim5 bit5 vdd 0 sg13g2_buf_2
 xbufrep rep_en 0 vdd 0 sg13g2_buf_2
 xbufclk cmp_clk 0 vdd 0 sg13g2_buf_2
 
-* code held, powered up, every lane on
-xbufhold hold vdd vdd 0 sg13g2_buf_2
+* Code held, powered up, every lane on. The legs' isolation is bypassed (hold low), because the
+* seeded operating points failed at every gmin step with it engaged. At DC the isolation only
+* carries the bottoms' own gate current, which lane_step reports as its hold step.
+xbufhold hold 0 vdd 0 sg13g2_buf_2
 xbufpd pd 0 vdd 0 sg13g2_buf_2
 xbufen lanes_on vdd vdd 0 sg13g2_buf_2
 

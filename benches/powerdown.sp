@@ -10,8 +10,8 @@ powerdown: the whole macro at the reset code, powered down twice and woken with 
 .param hold_on = 5u wake = 5u
 
 * The analog rail ramps in 1 us, with the bench logic on a source of its own so that i(vdd) is
-* the macro's alone. pd comes from logic on the lowest rail, which shows the input's leak when
-* vdd is higher.
+* the macro's alone. pd, hold and the lane enables come from logic on the lowest rail, which
+* shows their input stages' leak when vdd is higher.
 vdd vdd 0 pwl(0 0 1u {vdd})
 vdig vdig 0 pwl(0 0 1u {vdd})
 vpdrail pdrail 0 1.14
@@ -35,7 +35,7 @@ xb4 trim4 0 vdig 0 sg13g2_buf_2
 xb5 trim5 vdig vdig 0 sg13g2_buf_2
 xbrep rep_en 0 vdig 0 sg13g2_buf_2
 xbclk cmp_clk 0 vdig 0 sg13g2_buf_2
-xben lanes_on vdig vdig 0 sg13g2_buf_2
+xben lanes_on pdrail pdrail 0 sg13g2_buf_2
 
 * pd and hold through 50 ohm with 2 ns edges
 vpd pd_src 0 pwl(0 0 {down1} 0 {down1 + 2n} 1.14 {up1} 1.14 {up1 + 2n} 0
@@ -45,7 +45,7 @@ xbpd pd pd_pad pdrail 0 sg13g2_buf_2
 vhold hold_src 0 pwl(0 0 {hold_on} 0 {hold_on + 2n} 1.2 {down1} 1.2 {down1 + 2n} 0
 + {up1 + wake} 0 {up1 + wake + 2n} 1.2 {down2} 1.2 {down2 + 2n} 0 {up2 + wake} 0 {up2 + wake + 2n} 1.2)
 rhold hold_src hold_pad 50
-xbhold hold hold_pad vdig 0 sg13g2_buf_2
+xbhold hold hold_pad pdrail 0 sg13g2_buf_2
 
 * outputs into CML pair stand-ins
 vmeas0 tail0 out0 0

@@ -24,16 +24,16 @@ xmirror vdd 0 c1 nbias ncas umabias_mirror
 xpower vdd 0 pd down up c1 c2 vb nbias ncas umabias_power
 xbpd pd 0 vdd 0 sg13g2_buf_2
 
-* nine sinks on the bias lines, outputs held at the supply
-xsink0 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink1 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink2 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink3 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink4 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink5 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink6 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink7 vdd 0 vdd nbias ncas vdd umabias_sink
-xsink8 vdd 0 vdd nbias ncas vdd umabias_sink
+* nine sinks on the bias lines, outputs held at the supply, isolation bypassed
+xsink0 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink1 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink2 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink3 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink4 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink5 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink6 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink7 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
+xsink8 vdd 0 vdd nbias ncas vdd 0 up umabias_sink
 
 * The transient's operating point holds these nodes, and the transient releases them at once.
 * Collapsed: Q1 saturated with c1 near ground and vb high, the state that once held at ss with

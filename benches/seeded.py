@@ -120,31 +120,58 @@ def node_values(lines):
     return values
 
 
-def settle(folder, name, netlist, temp, stop="10u", bench="bench"):
+def settle(folder, name, netlist, temp, stop="10u", bench="bench", free=True):
     """Start-up transient of a netlist whose supply ramps from zero, as .nodeset lines of its end.
 
     Seeds for a few loop nodes are not enough with the HBTs' self-heating on: Newton from
-    them stalls on a thermal node or lands in another state, so every node is seeded.
+    them stalls on a thermal node or lands in another state, so every node is seeded, except
+    the legs' own nodes while free is set (see ISOLATED).
     """
     temperature = [] if temp is None else [f"option temp={temp}"]
-    body = [f"{name}: start-up for the seeds", *netlist, ".control", *temperature,
-            f"tran 10n {stop} 0 50n", f"wrnodev {name}.ic", ".endc", ".end", ""]
-    run(folder, name, "\n".join(body), bench=bench)
-    return [line for line in nodesets((Path(folder) / f"{name}.ic").read_text()) if not ISOLATED.search(line)]
+    for step in START_STEPS:
+        body = [f"{name}: start-up for the seeds", *netlist, ".control", *temperature,
+                f"tran 10n {stop} 0 {step}", f"wrnodev {name}.ic", ".endc", ".end", ""]
+        log = run(folder, name, "\n".join(body), check=step == START_STEPS[-1], bench=bench)
+        if not failed(log):
+            break
+    lines = nodesets((Path(folder) / f"{name}.ic").read_text())
+    return [line for line in lines if not (free and ISOLATED.search(line))]
 
 
-# Seeds on a leg's own nodes start free. With the isolated legs (not landed, see the failure
-# notes) seeds on their local gate nodes stopped Newton at every gmin step. Of today's sink the
-# pattern only frees the mid node of each leg, which the CI run of 0d9cb65 solved with.
+# A leg's own nodes, which the sweeps and transients of trim, model and lane_step leave free:
+# there, seeds on the isolated gate nodes stopped Newton at every gmin step. The seeded
+# operating points of output, psrr, core and tempco seed them too, with hold low or high:
+# without them those points failed at three and two corners (failure notes).
 ISOLATED = re.compile(r"\bx(out\d|replica|sink\d?)\.(botgate|casgate|bottomfeed|cascodefeed|mid)\)=")
 
 
-# Newton from the seeds, then gmin and source stepping, at the default gmin first. Where the
-# drawn core's idle dummy npns stop all three, a lower gmin solves the same state. The tempco
+# The default gmin first. Where the drawn core's idle dummy npns stop the solution, a lower gmin
+# solves the same state. The tempco
 # operating point at slow and 0 C needed a higher one, which moves the currents of the typical
 # corner's tempco points by under 0.01% against the default. The benches check the state they
 # read against the start-up.
 GMIN = (None, 1e-15, 1e-14, 1e-11)
+
+# The seeded operating points skip ngspice's first Newton iteration and start with gmin stepping,
+# still with no transient fallback. In one run of output and tempco at the
+# four corners that first iteration failed at all 40 points, each after its 100 iterations (about
+# 20 s), and gmin stepping, which starts again from zero, found every state that was found. On
+# four decks of the isolated legs where gmin stepping had then failed too, skipping the first
+# iteration solved three at the default gmin and the fourth at 1e-11 (failure notes).
+# A method that fails leaves the next one of the same run on a bad path: the output point at
+# code 42, 85 C and the crossing failed every rung of ngspice's own sequence and solved by
+# source stepping alone in a fresh run. So each rung is a run of its own: gmin stepping alone,
+# then source stepping alone, each over the gmin ladder, then ngspice's whole sequence from the
+# first Newton iteration (the tempco point at 85 C and slow solved that way, at 1e-15).
+GMIN_FIRST = "optran 1 1 0 0 0 0"
+SOURCE_FIRST = "optran 1 0 1 0 0 0"
+STARTS = (GMIN_FIRST, SOURCE_FIRST, NO_FALLBACK)
+
+# The start-up transient's largest step. The tempco start-up at 85 C and slow stopped at 50 ns
+# ("timestep too small" on Q1 during the ramp) and ran at 20 ns, so a failed start-up is run
+# again with smaller steps.
+START_STEPS = ("50n", "20n", "10n")
+
 
 SUPPLY = re.compile(r"^vdd vdd 0 \{vdd\}\s*$", re.MULTILINE)
 FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.IGNORECASE)
@@ -205,12 +232,13 @@ def seeded_deck(folder, name, deck, header, cells, temp=None, params=None, contr
     circuit = with_params(circuit, params or {})
     base = [f".include {at_temperature(folder, header, temp)}", f".include {cells}", f".include {stdcells()}"]
     ramped = [SUPPLY.sub("vdd vdd 0 pwl(0 0 1u {vdd})", line) for line in circuit]
-    seeds = settle(folder, f"{name}_start", base + ramped, None, bench=bench)
-    control = [control[0], NO_FALLBACK, *control[1:]]
-    for gmin in GMIN:
+    seeds = settle(folder, f"{name}_start", base + ramped, None, bench=bench, free=False)
+    attempts = [(start, gmin) for start in STARTS for gmin in GMIN]
+    for start, gmin in attempts:
+        steps = [start if line.startswith("optran ") else line for line in control]
         option = [f".option gmin={gmin:g}"] if gmin else []
-        body = "\n".join([title, *base, *circuit, *seeds, *option, *control, ".end", ""])
-        log = run(folder, name, body, check=gmin == GMIN[-1], bench=bench)
+        body = "\n".join([title, *base, *circuit, *seeds, *option, steps[0], start, *steps[1:], ".end", ""])
+        log = run(folder, name, body, check=(start, gmin) == attempts[-1], bench=bench)
         if not failed(log):
             break
     return log, node_values(seeds)

@@ -15,17 +15,21 @@ xpower vdd vss pd down up c1 c2 vb nbias ncas umabias_power
 * bias distribution
 xmirror vdd vss c1 nbias ncas umabias_mirror
 
+* enables and hold onto vdd, cleared in power-down
+xinputs vdd vss down en0 en1 en2 en3 en4 en5 en6 en7 rep_en hold
++ lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7 replica held umabias_inputs
+
 * outputs
-xout0 vdd vss out0 nbias ncas en0 umabias_sink
-xout1 vdd vss out1 nbias ncas en1 umabias_sink
-xout2 vdd vss out2 nbias ncas en2 umabias_sink
-xout3 vdd vss out3 nbias ncas en3 umabias_sink
-xout4 vdd vss out4 nbias ncas en4 umabias_sink
-xout5 vdd vss out5 nbias ncas en5 umabias_sink
-xout6 vdd vss out6 nbias ncas en6 umabias_sink
-xout7 vdd vss out7 nbias ncas en7 umabias_sink
+xout0 vdd vss out0 nbias ncas lane0 held up umabias_sink
+xout1 vdd vss out1 nbias ncas lane1 held up umabias_sink
+xout2 vdd vss out2 nbias ncas lane2 held up umabias_sink
+xout3 vdd vss out3 nbias ncas lane3 held up umabias_sink
+xout4 vdd vss out4 nbias ncas lane4 held up umabias_sink
+xout5 vdd vss out5 nbias ncas lane5 held up umabias_sink
+xout6 vdd vss out6 nbias ncas lane6 held up umabias_sink
+xout7 vdd vss out7 nbias ncas lane7 held up umabias_sink
 
 * replica and comparator
-xreplica vdd vss rext nbias ncas rep_en umabias_sink
+xreplica vdd vss rext nbias ncas replica held up umabias_sink
 xcmp vdd vss rext vref cmp_clk cmp_out umabias_comparator
 .ends umabias

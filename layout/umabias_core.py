@@ -23,6 +23,23 @@ for cell in [c for c in layout.top_cells() if c.name != "npn13G2"]:
     cell.prune_cell()
 top = layout.create_cell("umabias_core")
 
+# The array's dummies are the kit cell without its emitter window (EmWind 33/0) and its device
+# label, so that the active units see the same base, collector and isolation around them but no
+# transistor is extracted: 22 shorted npns with the kit's self-heating made every operating point
+# at 85 C slow and fragile in ngspice. Without the window the deck checks the cell's contacts as
+# ordinary ones, so the base bar (inside nSD:block, nSDB.e) is left out and Metal1 is widened to
+# enclose the collector bar by 0.05 um (CntB.h1).
+dummy = layout.create_cell("npn13G2_dummy")
+dummy.copy_tree(npn)
+dummy.flatten(True)
+dummy.shapes(layout.layer(33, 0)).clear()
+dummy.shapes(layout.layer(63, 0)).clear()
+cont = dummy.shapes(layout.layer(6, 0))
+for shape in [shape for shape in cont.each() if shape.dbox.top < 0]:
+    cont.erase(shape)
+for x1, y1, x2, y2 in ((-0.975, -1.27, 0.975, -1.01), (-0.925, 1.0, 0.925, 1.26)):
+    dummy.shapes(layout.layer(8, 0)).insert(db.DBox(x1, y1, x2, y2))
+
 
 def box(layer, x1, y1, x2, y2):
     top.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -200,13 +217,14 @@ def base_stub(x, y):
 for row in range(5):
     for column in range(8):
         x, y = 3.15 + column * NPN_X, array_y + row * NPN_Y
-        place(npn, x, y)
+        place(npn if (row, column) in ACTIVE else dummy, x, y)
         if (row, column) in ACTIVE:
             collector_stub(x, y)
             base_stub(x, y)
             via(2, x, y)
         else:
-            # dummy: collector, base and emitter strapped to the substrate ring
+            # dummy: its collector bar and its metal in the base and emitter places strapped to
+            # the substrate ring
             box(METAL[1], x - 0.3, y + 1.01, x + 0.3, y + 3.7)
             box(METAL[1], x - 0.3, y - 3.25, x + 0.3, y - 1.02)
             box(METAL[1], x + 0.3, y - 0.2, x + 3.25, y + 0.2)
