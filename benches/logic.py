@@ -31,7 +31,8 @@ VDD = 1.2
 VREF_REXT = 1.2
 VREF = 0.7
 RESISTOR = 5e3
-WORKERS = 2
+# four ngspice runs of one thread each; the case list is the longest single job of a fault run
+WORKERS = 4
 
 # trip points closer than this to a code's pin voltage leave the case undecided
 MARGIN = 0.5e-3

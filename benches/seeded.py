@@ -40,6 +40,13 @@ def stdcells():
     return kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
+# ngspice lowers trtol from its default of 7 to 1 for the whole circuit whenever an XSPICE device
+# is in it (the search logic's d_cosim is one), which took the analog steps seven times tighter.
+# xtrtol keeps ngspice's default: on the calibrate deck at typical every figure agreed to four
+# digits and the transient took 45% less time. Decks with no XSPICE device are not touched.
+XTRTOL = "set xtrtol=7"
+
+
 def spiceinit(folder, osdi=()):
     """ngspice's start-up file: one thread, the kit's OSDI models and our own, no fallback."""
     models = kit() / "libs.tech" / "ngspice" / "osdi"
@@ -47,6 +54,7 @@ def spiceinit(folder, osdi=()):
     lines += [f"osdi {models / name}" for name in OSDI]
     lines += [f"osdi {path}" for path in osdi]
     lines.append(NO_FALLBACK)
+    lines.append(XTRTOL)
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

@@ -615,3 +615,23 @@ extracted as npns.
 
 This is the third recorded attempt at the rows ``lane_isolation``, ``replica_switch_off`` and
 ``lane_off_current``, which stay in the pending list until the whole specification is built.
+
+Dummies without an emitter window
+---------------------------------
+
+The drawn core's 22 dummy npns were the kit's own cell with every terminal strapped to the
+substrate ring. Magic extracted each one as an npn13G2 with the kit's self-heating on, and every
+operating point at 85 C paid for them (the notes "Shorted dummy npns with self-heating", "Code
+sweep stopping at its first point at the crossing corner" and "The third isolated design was not
+landed either"). The dummies are now the kit's cell without its emitter window and device label,
+so no transistor is extracted, while the active units keep the same base, collector and isolation
+around them. Without the window the kit's DRC deck no longer treats the cell as an npn13G2: its
+base contact bar sits inside nSD:block (nSDB.e) and its Metal1 encloses the collector bar by
+0.04 um (CntB.h1), so the dummy leaves out the base bar and widens the Metal1 over the collector
+bar. The planted LVS fault that put dummy bases on ``vb`` made no device any more and was replaced
+by one that draws a column of Q2 from the dummy cell, which LVS reports as 13 emitters against 16.
+
+With the third isolated design on top (commit e9fe093), the ``output`` bench at the crossing ran
+in 3 min 39 s by itself (``signoff sim signoff/umabias.toml output --corner crossing``), where it
+had not finished in 30 minutes with the old dummies, and ``tempco``, ``model`` and ``lane_step``
+at the crossing took 31 s, 72 s and 62 s. WHOLE_RUN_SENTENCE

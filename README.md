@@ -27,16 +27,19 @@ diodes sets that rail near 0.73 V (fast) to 0.93 V (slow), below the lowest supp
 switches' on-resistance does not follow `vdd`. The trim inputs can therefore come from logic on
 any rail, the analog rail included, which is how every bench drives them.
 
-Each lane has an enable (`en0` to `en7`, and `rep_en` for the replica), which switches its
-cascode gates between `ncas` and ground. The legs still hang their gates straight on the shared
-`nbias` and `ncas` lines, so a lane that is enabled, disabled, pulled to ground or released moves
-the other outputs by up to 12% for about a microsecond, and a lane off still leaks about 0.1 uA.
-The lanes are therefore not yet independent, and the rows that ask for it stand in
-`signoff/pending`. The logic already drives `hold` (high once the code is final), which the
-macro takes as a pin but does not use yet. Designs with each leg's gates isolated behind rhigh
-strips and bypassed while `hold` is low met those rows at every corner, but neither was landed:
-the first came up too late at the slow corner, and with the second the `output` bench did not
-finish at the crossing and the whole run outgrew the time that CI has (`doc/failures.rst`).
+Each leg keeps its gate charge to itself, so one lane can be switched or pulled out of
+compliance while the others carry traffic. Its bottom and cascode gates are local nodes, fed from
+`nbias` and `ncas` through rhigh strips of about 0.8 Mohm, and a bypass joins them straight to the
+lines while the code moves. `hold` opens the bypasses once the final code has settled, so a lane
+that is enabled, disabled, pulled to ground or released takes its charge from its own gates. The
+mirror's input leg runs at 1.5 times the core current for a stiffer `nbias`. A lane enable (`en0`
+to `en7`, and `rep_en` for the replica) first opens the leg's series path, then grounds its local
+gates and pulls its mid node up, so a lane off draws almost nothing from its output and nothing
+from the shared lines. While the lane is on, a keeper holds the middle of the bottom gate's
+two-device ground path on `nbias`, so that switch's leakage does not drop across the isolation.
+The enables, `rep_en` and `hold` enter through level shifters whose first stages run on a low
+rail (`umabias_inputs`), so tile logic on any rail from 1.14 V to 1.32 V draws no static current
+from them.
 
 `pd` powers the macro down (`umabias_power`). Its input stage sits on a rail one diode below the
 supply, followed by a level shifter. In power-down `c1` and `c2` are held at the supply, `vb` and
@@ -71,7 +74,7 @@ restarts the search after that wait.
 | `vref` | analog in | Comparator threshold, 0.7 V |
 | `trim0` to `trim5` | digital in | Trim code, 0 the weakest current and 63 the strongest |
 | `rep_en` | digital in | Replica enable, high during the search |
-| `hold` | digital in | High once the code is final. Driven by the logic, and not used by the legs yet |
+| `hold` | digital in | High once the code is final: opens the legs' bypasses, so each lane keeps its gate charge |
 | `pd` | digital in | High: every current of the macro stops |
 | `en0` to `en7` | digital in | Lane enables, high for the lane to sink its current |
 | `cmp_clk` | digital in | Comparator strobe |
@@ -80,10 +83,11 @@ restarts the search after that wait.
 The search logic `umabias_sar` takes `clk`, `rst_n`, `pd` and `cmp_out`, and drives `trim[5:0]`,
 `rep_en`, `cmp_clk`, `hold`, `done` and `cal_fail`. The tile drives `pd` to both. Every digital
 input of the macro may come from logic on any rail from 1.14 V to 1.32 V, the analog rail
-included, and every bench drives them from kit buffers on `vdd`. The trim inputs and `pd` draw
-no static current from a logic high below `vdd`. The enables and `rep_en` still meet an
-inverter on `vdd`, which draws about 94 nA at the fast corner from a 1.14 V high into a 1.32 V
-macro (the quiet input stages came with the isolated legs and were not landed).
+included, and every bench drives them from kit buffers on `vdd`, except `powerdown`, which
+drives `pd`, `hold` and the enables from logic at 1.14 V. The trim inputs and `pd` have input
+stages below the lowest logic high, and the enables, `rep_en` and `hold` first stages on a rail
+near 0.82 V to 0.86 V fed from `vdd` (`umabias_inputs`), so no input draws static current from a logic high
+below `vdd`.
 
 ## The drawn core
 
