@@ -74,14 +74,16 @@ The analog macro ``umabias`` (``ip/umabias.spice``):
    * - ``hold``
      - digital in
      - High once the code is final, low while the code moves (the search and a wake). Driven by
-       the logic and meant for isolating each leg's gates, which this version does not do yet
+       the logic. High, it opens each leg's bypass, so every leg holds its gate charge behind its
+       own isolation
    * - ``pd``
      - digital in
      - Power-down, high to stop every current of the macro. The code inputs may stay applied
    * - ``en0`` to ``en7``
      - digital in
-     - Lane enables, high for the lane's output to sink its current. Each switches its leg's
-       cascode gates between ``ncas`` and ground through an inverter on ``vdd``
+     - Lane enables, high for the lane's output to sink its current. Off, a lane first opens its
+       leg's series path to ``nbias`` and ``ncas``, then grounds the leg's local gates and pulls
+       its middle node up; on, the same in the other order
    * - ``cmp_clk``
      - digital in
      - Comparator strobe, the latch decides while it is high
@@ -125,9 +127,10 @@ The search logic ``umabias_sar`` (``rtl/umabias_sar.sv``):
 
 Drive the macro's digital inputs from standard cells of sg13g2_stdcell on any rail from 1.14 V
 to 1.32 V, the analog rail included. Every bench drives them from kit buffers on ``vdd``. The trim
-inputs and ``pd`` draw no static current from a logic high below ``vdd``. The enables and
-``rep_en`` meet an inverter on ``vdd``, which draws about 94 nA at the fast corner from a 1.14 V
-high into a 1.32 V macro, so drive them from the analog rail where that current matters.
+inputs and ``pd`` draw no static current from a logic high below ``vdd``. The enables, ``rep_en``
+and ``hold`` meet first stages on a rail of their own (``umabias_inputs``), two NMOS diodes fed
+from ``vdd`` through rhigh, which sits below the lowest logic high of 1.14 V, so they draw none
+either. The rail's own current is part of the supply current below.
 
 Operating conditions
 --------------------

@@ -86,15 +86,17 @@ input of the macro may come from logic on any rail from 1.14 V to 1.32 V, the an
 included, and every bench drives them from kit buffers on `vdd`, except `powerdown`, which
 drives `pd`, `hold` and the enables from logic at 1.14 V. The trim inputs and `pd` have input
 stages below the lowest logic high, and the enables, `rep_en` and `hold` first stages on a rail
-near 0.82 V to 0.86 V fed from `vdd` (`umabias_inputs`), so no input draws static current from a logic high
-below `vdd`.
+of two NMOS diodes fed from `vdd` through rhigh (`umabias_inputs`), below the lowest logic high, so
+no input draws static current from a logic high below `vdd`.
 
 ## The drawn core
 
 The core (`umabias_core`: the npn pair, the emitter resistor with its six bypass switches, and the
 loads MP1 and MP2) is drawn by `layout/umabias_core.py` and takes 7565.5 um² (about 94 um by
 81 um). The 18 npns sit in a 3 by 6 array with the two Q1 units at its centre, inside a ring of 22
-shorted dummies. The 35 rppd units of the emitter resistor stand in one row in one orientation,
+dummies. Each dummy is the kit's npn cell without its emitter window, so the active units see the
+same base, collector and isolation around them, and the extraction holds no idle npns, whose
+self-heating made every operating point at 85 C slow and fragile. The 35 rppd units of the emitter resistor stand in one row in one orientation,
 with a dummy at each end, above the 63 switch devices. The loads are interdigitated (D A B B A A B
 B A D) on their own n-tap. `signoff run signoff/umabias_core.toml` runs the kit's DRC deck, LVS by
 Magic and netgen, and the core's own row on the extracted netlist. Our own `layout/rules.py` also
