@@ -17,7 +17,10 @@ stands across the emitter resistor R_E of Q2, an rppd string of about 2.7 kohm, 
 1.42 times its nominal value. A five-transistor OTA holds the two collectors equal on
 diode-connected PMOS loads and drives the common bases. A start-up cell pulls the bases up until
 the core carries current. A PMOS copy of the load feeds an NMOS wide-swing cascode mirror, and
-nine identical legs sink five times the core current. The bypass switches are driven inside the
+nine identical legs sink five times the core current. Each leg takes its gates from the mirror's
+lines through rhigh strips that a bypass shorts while the code moves, so once the code is held a
+lane that switches or is pulled out of compliance leaves the others alone (Lane steps, below).
+The bypass switches are driven inside the
 macro by two inverters a bit on a rail of their own (``umabias_trimdrive``), set by a copy of half
 the core current into two NMOS diodes at 0.73 V (fast) to 0.93 V (slow). That rail sits below the
 lowest supply, so the switches' on-resistance does not follow ``vdd``, and the trim inputs can come
@@ -169,9 +172,9 @@ Operating conditions
 
 The reference of the off-chip resistor and ``vref`` must stay fixed while the supply moves. The
 calibration is as good as the resistor and these two references. The 1.2 V reference carries the
-replica's 100 uA during the search. After ``done`` the replica is off and leaks 0.13 uA at
-typical, 0.01 uA at slow, 0.40 uA at the crossing and 2.8 uA at fast (85 C), read from the pin's
-voltage at the end of the calibrate transients of the CI run. The logic bench runs the search
+replica's 100 uA during the search. After ``done`` the replica is off like a lane that is off,
+and draws 0.2 nA at typical, 0.02 nA at slow, 1.4 nA at fast (85 C) and 0.1 nA at the crossing
+from the pin (``lane_step.replica_off_ua`` in the whole run). The logic bench runs the search
 at 1 MHz and at 4 MHz, and the analog benches at 4 MHz only.
 
 Calibration
@@ -257,8 +260,8 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, every figure comes from the whole ``signoff run
-signoff/umabias.toml`` that ``.ci/run`` made on a clean clone of commit 0d9cb65 on 2026-12-25
-(called the CI run below). Minimum and maximum are taken over the typical, slow, fast and
+signoff/umabias.toml`` of commit 781ede3 on 2026-12-25, which ended in ``SIGNOFF PASS`` (called
+the whole run below). Minimum and maximum are taken over the typical, slow, fast and
 crossing corners, and over the 30 mismatch samples where a row has them. The corners are typical
 (tt, 1.2 V, 27 C), slow (ss, wcs rppd, MIM and HBT, 1.14 V, 0 C), fast (ff, bcs, 1.32 V, 85 C)
 and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
@@ -281,9 +284,9 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
      - View
    * - Output current after calibration
      - every output, each corner without mismatch
-     - 99.59
-     - 99.59
-     - 100.3
+     - 99.08
+     - 99.89
+     - 100.2
      - uA
      - extracted layout
    * - Output error after calibration
@@ -291,7 +294,7 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
        sample
      - 
      - 
-     - 1.84
+     - 2.71
      - %
      - extracted layout
    * - Calibration time
@@ -317,44 +320,44 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
      - extracted layout
    * - Output at code 0
      - 30 samples at slow and fast
-     - 48.8
+     - 48.9
      - 
-     - 92.5
+     - 93.0
      - uA
      - extracted layout
    * - Output at code 63
      - 30 samples at slow and fast
-     - 102.2
+     - 101.6
      - 
-     - 189.1
+     - 190.2
      - uA
      - extracted layout
    * - Step of one code
      - 30 samples at slow and fast
-     - 0.61
+     - 0.60
      - 
-     - 1.82
+     - 1.80
      - %
      - extracted layout
    * - Error before trim, at the reset code
      - 30 samples at slow and fast
-     - 13.9
+     - 12.6
      - 
-     - 40.2
+     - 41.5
      - %
      - extracted layout
    * - Spread of the eight outputs about their mean
      - 30 samples at slow and fast
-     - 0.16
+     - 0.24
      - 
-     - 0.91
+     - 0.82
      - %
      - extracted layout
    * - I(85 C) / I(0 C)
      - reset code, each corner
-     - 1.343
-     - 1.352
-     - 1.358
+     - 1.323
+     - 1.333
+     - 1.338
      - 
      - extracted layout
    * - Output change, node from 0.5 V to ``vdd``
@@ -368,50 +371,50 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
      - code 0, the code found at 0 C and code 63, each corner at 0 C and 85 C, trim inputs from
        kit buffers on ``vdd``
      - 
-     - 0.65
-     - 0.73
+     - 0.67
+     - 0.75
      - %
      - extracted layout
    * - Supply current after calibration
      - outputs excluded, each corner
-     - 84.5
-     - 85.0
-     - 85.1
+     - 94.1
+     - 96.1
+     - 98.9
      - uA
      - extracted layout
    * - Supply current in power-down
      - ``pd`` from logic at 1.14 V, each corner
-     - 0.008
-     - 0.012
-     - 0.141
+     - 0.009
+     - 0.017
+     - 0.318
      - uA
      - extracted layout
    * - Wake from power-down
      - release to every output within 1%, each corner
-     - 1.47
-     - 1.76
-     - 2.12
+     - 1.45
+     - 1.85
+     - 2.39
      - us
      - extracted layout
    * - Other outputs during a lane event
-     - enable, disable, pull to ground and release of lane 0, typical, slow, fast
+     - enable, disable, pull to ground and release of lane 0, each corner
      - 
-     - 12.0
-     - 17.5
+     - 0.57
+     - 0.89
      - %
      - extracted layout
    * - Loop phase margin
      - reset code, each corner
-     - 63.6
-     - 69.0
-     - 72.7
+     - 62.0
+     - 67.6
+     - 71.5
      - degrees
      - extracted layout
    * - Loop unity-gain frequency
      - reset code, each corner
      - 2.46
-     - 3.02
-     - 3.77
+     - 3.01
+     - 3.76
      - MHz
      - extracted layout
    * - Comparator offset
@@ -423,7 +426,7 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
      - schematic
    * - Core branch current at the end of the settling wait
      - 1 us and 100 us supply ramps, each corner, and 30 samples at slow
-     - 15.0
+     - 15.1
      - 20.2
      - 26.9
      - uA
@@ -432,7 +435,7 @@ and crossing (ss, bcs, 1.14 V, 85 C). The last column says what was simulated:
      - worst of 64 codes and every output, each corner
      - 
      - 0.25
-     - 0.31
+     - 0.43
      - %
      - model
    * - Core area
@@ -451,8 +454,8 @@ at 85 C, so a tile that calibrates cold and warms up is covered.
 
 The line change is read at code 0, at the code found at 0 C and at code 63, because a die can
 calibrate anywhere in the range. It is largest at code 63, where the core runs at 1.4 times its
-nominal current: 0.65% at typical, 0.67% at slow, 0.65% at fast and 0.73% at the crossing. At
-code 0 it is 0.45% to 0.46%. The trim inputs come from kit buffers on ``vdd`` in every bench.
+nominal current: 0.67% at typical, 0.70% at slow, 0.67% at fast and 0.75% at the crossing. At
+code 0 it is 0.47% to 0.49%. The trim inputs come from kit buffers on ``vdd`` in every bench.
 
 Calibration error budget
 ------------------------
@@ -473,17 +476,17 @@ of error in the 0.5 V between the two references.
      - Figure
      - Source
    * - Worst output after calibration, mismatch, offset and quantization together
-     - 1.84%
-     - ``trim``, 60 samples at slow and fast, CI run
+     - 2.71%
+     - ``trim``, 60 samples at slow and fast, whole run
    * - Of which, comparator offset
      - 1.11 mV sigma, 0.22% sigma of the current
-     - ``comparator``, 30 samples at slow, CI run
+     - ``comparator``, 30 samples at slow, whole run
    * - Of which, half a code step
-     - 0.31% to 0.91%
-     - ``trim``, largest and smallest step over 60 samples, CI run
+     - 0.30% to 0.90%
+     - ``trim``, largest and smallest step over 60 samples, whole run
    * - Of which, spread of the eight outputs about their mean
-     - up to 0.91%
-     - ``trim``, 60 samples, CI run
+     - up to 0.82%
+     - ``trim``, 60 samples, whole run
    * - Resistor tolerance
      - 1% of output per 1%
      - board
@@ -494,13 +497,17 @@ of error in the 0.5 V between the two references.
      - 1% of output per 5 mV
      - board
 
-The worst sample leaves 1.16% of the 3% to the board. A 1% resistor takes most of that, so with
-a 1% part the 3% holds only with references held within about 0.8 mV. A 0.1% resistor of
-25 ppm/K drifts 0.15% between 25 C and 85 C, which leaves 0.91% for the references: their
-difference may be off by up to 4.5 mV (0.91% of 0.5 V). Other draws of the mismatch run have
-given worst samples up to 2.07%, which leaves 0.68% (3.4 mV). We recommend a
-0.1% resistor of 25 ppm/K or better, and references whose difference the board holds within
-3 mV. The sum is a worst case, since the worst sample and the board's worst part rarely meet.
+The worst sample of this draw (slow, sample 6: its replica ended 1.1% low on the code below the
+trip point, and its outputs a further 1.6% below its replica) leaves 0.29% of the 3% to the
+board. Earlier draws of the mismatch run gave worst samples of 1.84% (CI run of 24905fb) and
+2.07%, and the offset of the outputs from the replica has the same spread on this draw (mean
+-0.42%, sigma 0.45% at code 56 and slow, against -0.36% and 0.41% in the CI run of 24905fb), so
+the tail depends on the draw. A 1% resistor does not fit into what this draw leaves. A 0.1%
+resistor of 25 ppm/K drifts 0.15% between 25 C and 85 C, which leaves 0.14% of this draw's margin
+for the references (0.7 mV of their difference), and 1.01% (5 mV) on the CI run of 24905fb. We
+recommend a 0.1% resistor of 25 ppm/K or better, and references whose difference the board holds
+within 1 mV. The sum is a worst case, since the worst sample and the board's worst part rarely
+meet. The worst sample's growth stays open in the pending list.
 
 Start-up
 --------
@@ -509,10 +516,10 @@ The core carries no current until the supply reaches about 1.1 V, and then the s
 pulls the bases up until the core current flows. On a 1 us ramp the core current overshoots
 before the loop takes over, and it settles within 2% within about 0.5 us of the supply passing
 1.14 V. The overshoot of the core current (``startup.overshoot_pct``, the worse of a 1 us and a
-100 us ramp) is 17.2% at typical, 13.0% at
-slow, 11.2% at fast and 0.114% at the
-crossing in the CI run. The start-up's injector is 0.3 um wide, which took the overshoot at slow
-from 139% down to about 14%. The core current is read at the earliest end of the logic's settling
+100 us ramp) is 24.7% at typical, 19.8% at slow, 17.7% at fast and 3.19% at the crossing in the
+whole run. The start-up's injector is 0.3 um wide, which took the overshoot at slow from 139% down
+to about 14%. With the isolated legs it is 19.8% there (13.0% in the CI run of 24905fb, with the
+legs on the shared lines); what added the difference was not looked into. The core current is read at the earliest end of the logic's settling
 wait, 1.25 us after the supply passes 1.14 V. The outputs follow the core through the mirror, and
 ``nbias`` is released only after a copy of the core current has charged a small capacitor in the
 power cell, so the outputs come up a few hundred nanoseconds after the core. The outputs are not
@@ -523,12 +530,14 @@ valid before ``done``, and a lane should not depend on them until then.
 Supply ripple
 -------------
 
-Ripple on ``vdd`` reaches every output through the core, whose loop rejects it well below its
-unity-gain frequency and not near it. The ``psrr`` bench gives the change of out0, held at 0.8 V,
-per volt of ``vdd`` from an AC analysis at the reset code (42) about an operating point seeded as
-the other DC benches are. The figures come from ``signoff sim signoff/umabias.toml psrr noise
---corner typical,slow,fast,crossing --samples 0 --out build/signoff/doc_ripple`` at commit 0d9cb65,
-since no row reads them and the CI run leaves both benches out.
+Ripple on ``vdd`` reaches every output through the core and its mirror. Each leg's gates sit
+behind about 0.8 Mohm of rhigh once ``hold`` is high, which with the gate capacitance filters what
+the shared lines carry above about 200 kHz, so the core loop's peak near its unity-gain frequency
+no longer reaches the outputs. The ``psrr`` bench gives the change of out0, held at 0.8 V, per
+volt of ``vdd`` from an AC analysis at the reset code (42) with ``hold`` high, about an operating
+point seeded as the other DC benches are. The figures come from ``signoff sim
+signoff/umabias.toml psrr noise --corner typical,slow,fast,crossing --out build/signoff/doc_ripple``
+at commit 099a27a, since no row reads them and the whole run leaves both benches out.
 
 .. list-table::
    :header-rows: 1
@@ -539,55 +548,58 @@ since no row reads them and the CI run leaves both benches out.
      - Fast
      - Crossing
    * - Output current (uA)
-     - 99.6
-     - 81.9
-     - 133.8
-     - 133.9
+     - 99.9
+     - 82.9
+     - 132.2
+     - 133.3
    * - At 1 kHz (uA/V)
-     - 3.20
-     - 4.38
-     - 2.15
-     - 6.13
-   * - Peak (uA/V)
-     - 16.6
-     - 15.5
-     - 16.4
-     - 16.8
-   * - Frequency of the peak (MHz)
-     - 3.55
-     - 2.99
-     - 4.22
-     - 5.01
-   * - Peak (% of the output per V)
-     - 16.7
-     - 18.9
-     - 12.3
-     - 12.5
+     - 3.33
+     - 4.55
+     - 2.24
+     - 6.30
+   * - Largest from 100 Hz to 1 GHz (uA/V)
+     - 3.33
+     - 4.55
+     - 2.42
+     - 6.30
+   * - Frequency of the largest (Hz)
+     - 100
+     - 100
+     - 251k
+     - 100
+   * - Largest (% of the output per V)
+     - 3.34
+     - 5.49
+     - 1.83
+     - 4.73
    * - At 100 MHz (uA/V)
-     - 1.40
-     - 1.32
-     - 1.36
-     - 1.96
+     - 0.55
+     - 0.52
+     - 0.52
+     - 0.57
 
-50 mV of ripple at the peak moves every output by up to about 0.84 uA, 0.94% of the output at
-slow. The outputs move together, so the lanes see it as a common swing of their tail currents.
-The macro's ``vdd`` should be a quiet rail of its own, not the lanes' supply, with ripple
-between 1 MHz and 10 MHz held below about 10 mV (0.2% of the output at most). An RC filter
-of 100 ohm and 4.7 nF in the rail (a corner at 340 kHz) cuts 3 MHz about nine times; the macro's
-85 uA drops 8.5 mV across the 100 ohm, which the 1.14 V minimum at the macro's pin must include.
-Such a capacitor is too large for the macro and belongs to the rail outside it.
+50 mV of ripple at any frequency moves every output by at most 0.32 uA (the crossing), 0.27% of
+the output at slow. The outputs move together, so the lanes see it as a common swing of their
+tail currents. The macro's ``vdd`` should still be a quiet rail of its own, not the lanes'
+supply. Before the legs were isolated (commit 0d9cb65) the response peaked at 15.5 to 16.8 uA/V
+between 3 MHz and 5 MHz, up to 18.9% of the output per volt.
 
 .. image:: datasheet_psrr.png
 
 Lane steps
 ----------
 
-All nine legs hang their gates on the shared ``nbias`` and ``ncas`` lines, so a lane that
-switches or is pulled out of compliance disturbs the others. The ``lane_step`` bench finds the
-calibrated code of the corner by a sweep of every code and the search's replay, ramps the macro up
-at that code with every pair's gates 50 mV below the rail, raises ``hold``, and then switches lane
-0 off and on, pulls its tail to ground and lets it go, and switches the replica off. It reads
-every other output (the CI run):
+Each leg's bottom and cascode gates are local nodes, fed from ``nbias`` and ``ncas`` through rhigh
+strips of 270 um by 0.5 um (about 0.8 Mohm at typical), and a bypass joins them straight to the lines while ``hold`` is low, so the search's trial codes
+reach every leg at once. With ``hold`` high, a lane that switches or is pulled out of compliance
+takes its gate charge from its own nodes, and the shared lines hardly move. A lane that is
+switched off first opens its series path, then grounds its local gates and pulls its middle node
+up, so it draws almost nothing from its output and nothing from the shared lines; switched on, it
+does the same in the other order. The ``lane_step`` bench finds the calibrated code of the corner
+by a sweep of every code and the search's replay, ramps the macro up at that code with every
+pair's gates 50 mV below the rail, raises ``hold``, and then switches lane 0 off and on, pulls its
+tail to ground and lets it go, and switches the replica off. It reads every other output (the
+whole run):
 
 .. list-table::
    :header-rows: 1
@@ -598,42 +610,56 @@ every other output (the CI run):
      - Fast
      - Crossing
    * - Code
-     - 42
-     - 56
+     - 41
+     - 55
+     - 15
      - 14
-     - no figure
    * - Worst other output, any lane event (%)
-     - 12.0
-     - 9.09
-     - 17.5
-     - no figure
-   * - Settling to 0.1% (us)
-     - 0.954
-     - 0.493
-     - 1.13
-     - no figure
+     - 0.57
+     - 0.41
+     - 0.89
+     - 0.88
+   * - Of which, lane 0 switched on (%)
+     - 0.57
+     - 0.41
+     - 0.89
+     - 0.88
+   * - Of which, lane 0 released from ground (%)
+     - 0.39
+     - 0.23
+     - 0.82
+     - 0.52
+   * - Settling of the other outputs to 0.1% (us)
+     - 2.69
+     - 3.34
+     - 3.21
+     - 3.57
    * - Every output at the replica's switch-off (%)
-     - 7.23
-     - 7.31
-     - 6.57
-     - no figure
+     - 0.007
+     - 0.077
+     - 0.013
+     - 0.002
+   * - Every output when ``hold`` rises (%)
+     - -0.09
+     - -0.04
+     - -0.27
+     - -0.02
    * - Lane off, current from its output (nA)
-     - 111.0
-     - 7.28
-     - 2583
-     - no figure
+     - 0.89
+     - 0.76
+     - 1.38
+     - 0.95
    * - Lane on, within 1% of its current (us)
-     - 0.256
-     - 0.173
-     - 0.278
-     - no figure
+     - 5.26
+     - 6.98
+     - 3.50
+     - 3.40
 
-At the crossing corner the bench's sweep of the codes does not converge, so it gives no figure
-there. These figures miss the lane rows (1%, and a lane off under 0.1 uA at typical), which stand
-in the pending list. A tile should switch or yank a lane only while no other lane needs its exact
-current, and wait the settling time above. Each leg's gates isolated behind about 0.8 Mohm of
-rhigh, with a bypass while ``hold`` is low, moved the other outputs by 0.39% to 0.76% across the
-corners in a whole run of commit 194a09c, but were not landed (design failure notes).
+Every other output stays within 1% (the rows ``lane_isolation`` and ``replica_switch_off``), and a
+lane off draws under 0.1 uA (``lane_off_current``). A lane that is switched on reaches 1% of its
+current within 8 us at every corner (``lane_on_time``; 7.0 us at slow, where its local gates
+charge slowest through the isolation). A tile that needs the other lanes' exact current should
+wait the settling time above after switching or yanking a lane.
 
 Power-down
 ----------
@@ -643,11 +669,12 @@ Power-down
 inputs may stay applied. The logic holds ``done``, ``hold``, ``rep_en`` and the comparator's
 clock low while ``pd`` is high and keeps the code and ``cal_fail``, so the tile may stop ``clk``.
 On release the core restarts through its start-up, and ``nbias`` follows once a copy of the core
-current has charged a small capacitor, so the outputs do not follow the core's own overshoot.
+current has charged a small capacitor, so the outputs do not follow the whole of the core's own
+overshoot.
 ``hold`` and ``done`` rise 20 and 21 clock edges after the release (at least 5 us at 4 MHz), and
 a power-down before ``done`` restarts the search after the same wait. The ``powerdown`` bench
 holds the reset code, drives ``pd`` from logic at 1.14 V, powers the macro down for 3 us and then
-for 1 us, and reads (the CI run):
+for 1 us, and reads (the whole run):
 
 .. list-table::
    :header-rows: 1
@@ -658,25 +685,25 @@ for 1 us, and reads (the CI run):
      - Fast
      - Crossing
    * - Supply current in power-down (nA)
-     - 11.8
-     - 7.58
-     - 140.7
-     - 21.2
+     - 17.5
+     - 8.86
+     - 317.8
+     - 24.8
    * - Largest output in power-down (nA)
      - 10.9
-     - 3.17
+     - 3.31
      - 245
      - 36.8
    * - Release to every output within 1% (us)
-     - 1.76
-     - 2.12
-     - 1.47
-     - 1.74
+     - 1.85
+     - 2.39
+     - 1.45
+     - 1.85
    * - Largest overshoot of an output (%)
-     - 1.67
-     - 1.10
-     - 2.41
-     - 2.75
+     - 13.2
+     - 15.5
+     - 7.0
+     - 9.3
    * - Releases after which an output stays off by 1%
      - 0
      - 0
@@ -684,16 +711,21 @@ for 1 us, and reads (the CI run):
      - 0
 
 At the fast corner an output in power-down leaks about 0.25 uA, through its cascodes and bottom
-units with every gate at ground, against 11 nA at typical, where the limit of 0.1 uA is set.
+units with every gate at ground, against 11 nA at typical, where the limit of 0.1 uA is set. The
+wake's overshoot misses the 10% aimed at, at typical and slow (the pending list); with the legs on
+the shared lines it was 1.1% to 2.8% (CI run of 24905fb). While ``hold`` is low through the wake,
+the legs' bypasses join their gates to the lines, so the outputs follow ``nbias`` as it comes up.
 
 Noise
 -----
 
 The output noise is an estimate from ngspice's ``.noise``, because ngspice has no periodic
 noise analysis and its devices are silent in transient. It is the short-circuit noise current of
-out0 held at 0.8 V, with the comparator idle and the replica off, at the reset code (42), where
-the outputs carry 81 uA (slow) to 133 uA (fast). The figures come from the same run
-of ``psrr`` and ``noise`` at commit 0d9cb65 as the ripple figures above.
+out0 held at 0.8 V, with the comparator idle, the replica off and ``hold`` high, at the reset code
+(42), where the outputs carry 83 uA (slow) to 134 uA (the crossing). The isolation's rhigh strips
+are in it with their own noise, which the legs' gate capacitance filters as it filters the shared
+lines' noise above about 200 kHz. The figures come from the same run of ``psrr`` and ``noise`` at
+commit 099a27a as the ripple figures above.
 
 .. list-table::
    :header-rows: 1
@@ -704,27 +736,30 @@ of ``psrr`` and ``noise`` at commit 0d9cb65 as the ripple figures above.
      - Fast
      - Crossing
    * - Density at 1 kHz (pA per root Hz)
-     - 281.5
-     - 255.4
-     - 332.4
-     - 342.5
+     - 285.3
+     - 267.3
+     - 323.3
+     - 334.0
    * - Density at 1 MHz (pA per root Hz)
-     - 39.8
-     - 35.8
-     - 44.9
-     - 44.0
+     - 16.2
+     - 13.3
+     - 21.1
+     - 21.2
    * - Total from 10 Hz to 1 GHz (nA rms)
-     - 169.4
-     - 153.9
-     - 193.7
-     - 191.6
+     - 156.1
+     - 143.4
+     - 177.0
+     - 175.7
    * - Total from 10 kHz to 1 GHz (nA rms)
-     - 167.7
-     - 152.4
-     - 191.7
-     - 189.5
+     - 154.2
+     - 141.5
+     - 174.9
+     - 173.4
 
-That is about 0.17% rms of the output current. The same bench checks that the kit's rppd
+Before the legs were isolated (commit 0d9cb65) the totals from 10 Hz were 153.9 to 193.7 nA rms
+and the density at 1 MHz 35.8 to 44.9 pA per root Hz.
+
+That is about 0.16% rms of the output current. The same bench checks that the kit's rppd
 resistors make noise. One core unit gives 1.0006 to 1.0010 times the noise power of a plain
 4kT/R resistor of its value at the four corners (``unit_ratio``), so the emitter resistor's noise is in the
 estimate.
@@ -750,8 +785,8 @@ each output.
 The ``model`` bench fits every term from its own block runs at each corner: the npn pair alone at
 0, 27 and 85 C, the core loop over every code at three temperatures and two supplies, the mirror
 with one sink, and two sweeps of the output node. It then compares the model with the whole
-circuit over all 64 codes. In the CI run the largest difference is 0.25% at typical, 0.26% at
-slow, 0.31% at fast and 0.25% at the crossing. The model's defaults are the typical corner's fit (``signoff sim
+circuit over all 64 codes. In the whole run the largest difference is 0.25% at typical, 0.20% at
+slow, 0.43% at fast and 0.32% at the crossing. The model's defaults are the typical corner's fit (``signoff sim
 signoff/umabias.toml model --corner typical`` at commit 0056c79). At 20 uA the pair gives ΔVBE of
 50.11, 55.34 and 66.57 mV at 0, 27 and 85 C, 8% steeper than (kT/q) ln 8.
 
@@ -813,7 +848,7 @@ The search logic passes its bench around the model (126 cases and the Icarus che
 and its reset test in Icarus (no output unknown after reset), and the stock OpenROAD flow places
 and routes it on sg13g2_stdcell with no violation. Its worst setup slack is 123.0 ns and its
 worst hold slack 0.199 ns at the slow and fast Liberty corners with a 5% derate, at 4 MHz, in the
-CI run.
+whole run.
 
 The drawn core:
 
@@ -824,7 +859,8 @@ Sharing the calibration with a later bank
 
 Every current mirrored from the ``nbias`` and ``ncas`` lines carries the trim. A later bank of
 sinks on those lines is calibrated with the outputs and needs no search of its own, but its
-current follows absolute temperature like theirs. Each extra leg adds its gate capacitance to
+current follows absolute temperature like theirs. Its legs need an isolation of their own like the
+legs here, or their switching moves the outputs through the shared lines. Each extra leg adds its gate capacitance to
 ``nbias`` (about 1.2 pF a leg of five bottom units, estimated from the gate area), which slows the settling of each trial
 code, so a large bank should take its lines through its own copy of the mirror.
 

@@ -308,7 +308,8 @@ A review of the whole macro with the core extracted, in the tile's conditions, f
 lanes are not independent, that the macro has no power-down or lane enables fit for a tile, and
 that a supply dip could end the search silently wrong (R28 to R32). The plan for the modes was then
 reviewed on its own (R33 to R38). R29 and R37 concern the drawn sinks and are carried to them.
-"The CI run" below is the run of ``.ci/run`` on a clean clone of commit 0d9cb65.
+"The CI run" below is the run of ``.ci/run`` on a clean clone of commit 0d9cb65, and "the whole
+run of 781ede3" a whole ``signoff run signoff/umabias.toml`` of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -324,17 +325,16 @@ reviewed on its own (R33 to R38). R29 and R37 concern the drawn sinks and are ca
        and pulling out5 to ground and letting it go moves it by 11.1%. Both shared gate lines
        carry the charge.
      - serious
-     - Open after three recorded attempts. Each leg's gates behind an rhigh strip of about
-       0.8 Mohm, bypassed while the code moves, with a stiffer ``nbias`` and a decoupled ``ncas``,
-       met the rows at every corner (0.39% to 0.76%, a whole run of 194a09c), but was taken back
-       out (failure notes, "The isolated legs were not landed"). The third design, with no
-       ``ncas`` capacitors and a keeper on each bottom-gate ground path, met them again (0.41%
-       to 0.89%, a whole run of 0a79893), but its ``output`` bench did not finish at the
-       crossing (failure notes, "The third isolated design was not landed either").
-     - ``lane_step`` at every corner, rows ``lane_isolation`` and ``replica_switch_off``, in the
-       pending list. With today's sinks at typical the worst is 12.0% and the replica's
-       switch-off 7.2% (``signoff sim signoff/umabias.toml lane_step --corner typical`` on
-       0317e4b).
+     - Each leg's bottom and cascode gates behind rhigh strips of about 0.8 Mohm, bypassed while
+       ``hold`` is low, with no ``ncas`` capacitors, a keeper on each bottom-gate ground path and
+       a stiffer ``nbias`` (the third recorded design, commit e9fe093). The earlier designs and
+       the third as first tried were not landed (failure notes, "The isolated legs were not
+       landed" and "The third isolated design was not landed either"); the third landed once the
+       core's dummy npns were drawn without emitter windows (failure notes, "Dummies without an
+       emitter window").
+     - ``lane_step`` at every corner in the whole run of 781ede3 (rows ``lane_isolation`` and
+       ``replica_switch_off``): the other outputs within 0.57%, 0.41%, 0.89% and 0.88% at
+       typical, slow, fast and the crossing, the replica's switch-off within 0.08%.
    * - R30
      - A power-down needs more than a gated core, and releasing every clamp at once overshot the
        outputs by 48%.
@@ -366,14 +366,16 @@ reviewed on its own (R33 to R38). R29 and R37 concern the drawn sinks and are ca
        replica.
      - serious
      - The logic drives ``hold`` low through the search and the wake and raises it two cycles
-       after the final code, before the replica switches off. The legs do not use it yet (R28).
-     - The logic bench's ``hold`` checks on every search case.
+       after the final code, before the replica switches off. While it is low, each leg's bypass
+       joins its gates straight to the shared lines.
+     - The logic bench's ``hold`` checks on every search case, and ``calibrate`` at every corner
+       in the whole run of 781ede3 (39 cycles and 0.11% to 0.92% after calibration).
    * - R34
      - A lane off with its cascode gate grounded leaks about 0.1 uA at typical.
      - serious
-     - Open with R28. The isolated legs pulled the mid node up and reached 0.9 nA, in both
-       designs.
-     - ``lane_step`` at typical, row ``lane_off_current``, in the pending list.
+     - A lane off opens its series path, grounds its local gates and pulls its mid node up.
+     - ``lane_step`` at every corner in the whole run of 781ede3 (row ``lane_off_current``): 0.89
+       nA at typical, 0.76 nA to 1.38 nA at the other corners.
    * - R35
      - A strict final check (c and c + 1) costs 42 edges and fails good dies on the pin's noise.
      - serious

@@ -634,4 +634,31 @@ by one that draws a column of Q2 from the dummy cell, which LVS reports as 13 em
 With the third isolated design on top (commit e9fe093), the ``output`` bench at the crossing ran
 in 3 min 39 s by itself (``signoff sim signoff/umabias.toml output --corner crossing``), where it
 had not finished in 30 minutes with the old dummies, and ``tempco``, ``model`` and ``lane_step``
-at the crossing took 31 s, 72 s and 62 s. WHOLE_RUN_SENTENCE
+at the crossing took 31 s, 72 s and 62 s. A whole ``signoff run signoff/umabias.toml`` of e9fe093
+then met all 43 spec items and caught its three faults (``SIGNOFF PASS``), but took 1480 s for the
+spec items and 593 s for the faults (next note).
+
+Transients twice as long with the isolated legs
+-----------------------------------------------
+
+Each isolated leg carries 53 transistors against 15, and the input stages of the enables,
+``rep_en`` and ``hold`` 115 more, so the macro holds 955 MOS against 495. ngspice spends most of a
+transient loading the devices: the ``calibrate`` deck at typical took 310 s against 119 s with the
+legs on the shared lines, in the same 48,000 iterations, and the whole run of e9fe093 took 1480 s
+for its spec items and 593 s for its faults, more than CI has. ngspice lowers trtol from its
+default of 7 to 1 for the whole circuit whenever an XSPICE device is in it, and the search logic's
+d_cosim is one. ``set xtrtol=7`` keeps the default: the same ``calibrate`` deck then took 170 s,
+with the error, code, cycles, supply current and outputs equal to four digits (0.1066% against
+0.1067%). The logic bench runs four cases at a time instead of two (130 s alone, against 470 s in
+the run of e9fe093), and the project's rows of the longest benches come first, because the run
+starts the benches in the order of the rows that read them. The whole run of 781ede3, with the
+first two changes, took 1269 s for the spec items and 360 s for the faults.
+
+The wake's overshoot above its aim
+----------------------------------
+
+With the isolated legs the outputs overshoot by 13.2% at typical and 15.5% at slow on the release
+of ``pd`` (7.0% at fast, 9.3% at the crossing; the whole run of 781ede3), against an aim of 10%
+and 1.1% to 2.8% with the legs on the shared lines (CI run of 24905fb). ``hold`` is low through the
+wake, so the bypasses join every leg to ``nbias`` as the power cell releases it. The cause of the
+larger overshoot was not taken apart, and it stands in the pending list.

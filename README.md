@@ -52,13 +52,13 @@ restarts the search after that wait.
 
 ```
         vdd                                      vdd
-   MP1 (diode)  MP2 (diode)                  MP3 (copy of MP1)
-        |c1          |c2                          | 20 uA
+   MP1 (diode)  MP2 (diode)                  MP3 (1.5 copies of MP1)
+        |c1          |c2                          | 30 uA
     2 x Q1       16 x Q2         vb <-- OTA(+c1, -c2) <-- start-up
    (all bases on vb)                              v
         |            |                    cascode mirror input --> nbias, ncas
-       vss        R_E(trim[5:0])                  |
-                     |                  9 x leg, gain 5, each with its enable:
+       vss        R_E(trim[5:0])                  |   (to each leg through rhigh, bypassed while hold is low)
+                     |                  9 x leg, 5 units against 1.5, each with its enable:
                     vss                 out0..out7 (en0..en7) and the replica (rep_en) to rext
    pd --> umabias_power: clamps c1, c2, vb, ncas, nbias and the start-up while down        |
    vref_rext 1.2 V -- 5 kohm (off-chip) -- rext -- comparator (vs vref 0.7 V) -- cmp_out -- SAR logic -- trim[5:0], hold
@@ -109,49 +109,50 @@ rules (smallest space beside a wide line: 0.25 um on Metal2, against 0.24 um) on
 
 The datasheet for a lane-tile integrator is `doc/datasheet.rst`.
 
-Every figure below comes from one whole `signoff run signoff/umabias.toml` from a clean clone of
-commit 0d9cb65 on 2026-12-25, the run that `.ci/run` makes with an empty HOME (27 min 52 s on 8
-cores for the whole CI, with umabias.toml ending in SIGNOFF OPEN on the three lane rows of
-`signoff/pending`, umabias_core.toml in SIGNOFF PASS, and the three planted faults of
-umabias.toml caught). The core is simulated from its extracted layout (capacitance only) and the
-other blocks from their schematics. Mismatch rows use 30 fixed-seed samples. The corners are
-typical (tt, 1.2 V, 27 C), slow (ss, wcs passives and HBTs, 1.14 V, 0 C), fast (ff, bcs passives
-and HBTs, 1.32 V, 85 C), and our own crossing (ss, bcs passives and HBTs, 1.14 V, 85 C), where
-every row without a corner list runs. The trim inputs, `pd`, `hold` and the enables come from
-kit buffers on `vdd` in every bench, as from logic on the analog rail.
+Every figure below comes from one whole `signoff run signoff/umabias.toml` of commit 781ede3 on
+2026-12-25 (spec items 1269 s, the three planted faults 360 s, on 8 cores), which ended in
+`SIGNOFF PASS`; the configuration and the design were then the same as in the commit that CI
+last ran, apart from the order of the project's rows. The core is simulated from its extracted
+layout (capacitance only) and the other blocks from their schematics. Mismatch rows use 30
+fixed-seed samples. The corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs passives and HBTs,
+1.14 V, 0 C), fast (ff, bcs passives and HBTs, 1.32 V, 85 C), and our own crossing (ss, bcs
+passives and HBTs, 1.14 V, 85 C), where every row without a corner list runs. The trim inputs,
+`hold` and the enables come from kit buffers on `vdd` in every bench, as from logic on the analog
+rail, and `powerdown` drives `pd`, `hold` and the enables from logic at 1.14 V.
 
 | Row | Limit | Typical | Slow | Fast | Crossing | Status |
 |---|---|---|---|---|---|---|
-| Worst output error after calibration (`calibrate.err_pct`) | at most 3% | 0.41% | 0.32% | 0.14% | 0.26% | met |
+| Worst output error after calibration (`calibrate.err_pct`) | at most 3% | 0.11% | 0.92% | 0.22% | 0.17% | met |
 | Calibration time (`calibrate.cal_cycles`) | at most 40 cycles | 39 | 39 | 39 | 39 | met |
-| Calibrated code (`calibrate.code`) | | 42 | 56 | 15 | 15 | |
+| Calibrated code (`calibrate.code`) | | 42 | 55 | 16 | 15 | |
 | `cal_fail` after a good calibration (`calibrate.cal_fail`) | 0 | 0 | 0 | 0 | 0 | met |
-| Supply current after calibration (`calibrate.idd_ua`) | at most 150 uA at typical | 85.0 uA | 85.0 uA | 85.1 uA | 84.5 uA | met |
-| Worst output error, mismatch run (`trim.err_pct`) | at most 3% | | 0.54% to 1.84% | 0.26% to 1.75% | | met |
+| Supply current after calibration (`calibrate.idd_ua`) | at most 150 uA at typical | 96.1 uA | 94.1 uA | 98.9 uA | 95.7 uA | met |
+| Worst output error, mismatch run (`trim.err_pct`) | at most 3% | | 0.32% to 2.71% | 0.29% to 1.60% | | met, grown (pending) |
 | `cal_fail` of the replayed search, mismatch run (`trim.cal_fail`) | 0 | | 0 in 30 samples | 0 in 30 samples | | met |
-| Error before trim, mismatch run (`trim.untrimmed_pct`) | reported only | | 13.9% to 25.2% | 23.6% to 40.2% | | |
-| Output at code 0, mismatch run (`trim.weakest_ua`) | at most 100 uA | | 48.8 to 57.1 uA | 80.9 to 92.5 uA | | met |
-| Output at code 63, mismatch run (`trim.strongest_ua`) | at least 100 uA | | 102.2 to 117.3 uA | 167.0 to 189.1 uA | | met |
-| Spread of the eight outputs, mismatch run (`trim.spread_pct`) | at most 1.5% (stretch 0.8%) | | 0.23% to 0.91% | 0.16% to 0.72% | | met, stretch missed in 1 sample |
+| Error before trim, mismatch run (`trim.untrimmed_pct`) | reported only | | 12.6% to 25.7% | 20.7% to 41.5% | | |
+| Output at code 0, mismatch run (`trim.weakest_ua`) | at most 100 uA | | 48.9 to 57.7 uA | 79.2 to 93.0 uA | | met |
+| Output at code 63, mismatch run (`trim.strongest_ua`) | at least 100 uA | | 101.6 to 118.6 uA | 163.3 to 190.2 uA | | met |
+| Spread of the eight outputs, mismatch run (`trim.spread_pct`) | at most 1.5% (stretch 0.8%) | | 0.31% to 0.82% | 0.24% to 0.64% | | met, stretch missed in 1 sample |
 | Comparator offset sigma, mismatch run (`comparator.offset_mv`) | at most 2 mV | | 1.11 mV | | | met |
-| Branch current at the end of the settling wait (`startup.core_ua`) | at least 10 uA | 20.2 uA | 16.8 uA (15.0 uA worst sample) | 26.7 uA | 26.9 uA | met |
-| Start-up overshoot of the core current (`startup.overshoot_pct`) | reported only | 17% | 13% | 11% | 0.1% | |
+| Branch current at the end of the settling wait (`startup.core_ua`) | at least 10 uA | 20.2 uA | 16.8 uA (15.1 uA worst sample) | 26.7 uA | 26.9 uA | met |
+| Start-up overshoot of the core current (`startup.overshoot_pct`) | reported only | 25% | 20% | 18% | 3.2% | |
 | Error after release from the collapsed and the zero state (`recovery.error_pct`) | at most 1% | below 1e-6 % | below 1e-6 % | below 1e-6 % | below 1e-6 % | met |
-| I(85 C) / I(0 C) at the reset code (`tempco.ratio`) | 1.20 to 1.42 | 1.352 | 1.343 | 1.358 | 1.354 | met |
-| Output change from 0.5 V to the supply (`output.load_pct`) | at most 1% | 0.53% | 0.50% | 0.59% | 0.50% | met |
+| I(85 C) / I(0 C) at the reset code (`tempco.ratio`) | 1.20 to 1.42 | 1.333 | 1.323 | 1.338 | 1.335 | met |
+| Output change from 0.5 V to the supply (`output.load_pct`) | at most 1% | 0.53% | 0.51% | 0.59% | 0.50% | met |
 | The same at 85 C after a 0 C calibration (`output.load_hot_pct`) | at most 1% | | 0.47% | | | met |
-| Output change from 1.14 V to 1.32 V, worst of code 0, the code found at 0 C and code 63 (`output.line_pct`) | at most 1% | 0.65% | 0.67% | 0.65% | 0.73% | met |
-| Loop phase margin (`loop.pm_deg`) | at least 55 degrees | 69.0 | 72.7 | 64.2 | 63.6 | met |
-| Loop unity-gain frequency (`loop.ugf_hz`) | | 3.02 MHz | 2.46 MHz | 3.74 MHz | 3.77 MHz | |
-| Verilog-A model against the transistors, all 64 codes and every output (`model.err_pct`) | at most 1% | 0.25% | 0.27% | 0.31% | 0.24% | met |
-| Supply current in power-down, `pd` from logic at 1.14 V (`powerdown.idd_pd_ua`) | at most 1 uA at typical | 11.8 nA | 7.6 nA | 141 nA | 21.2 nA | met |
-| Largest output in power-down (`powerdown.out_pd_ua`) | at most 0.1 uA at typical | 10.9 nA | 3.2 nA | 245 nA | 36.8 nA | met |
-| Release of `pd` to every output within 1% (`powerdown.wake_us`) | at most 5 us | 1.76 us | 2.12 us | 1.47 us | 1.74 us | met |
-| Largest output overshoot on the wake (`powerdown.overshoot_pct`) | reported, aim 10% | 1.7% | 1.1% | 2.4% | 2.8% | |
+| Output change from 1.14 V to 1.32 V, worst of code 0, the code found at 0 C and code 63 (`output.line_pct`) | at most 1% | 0.67% | 0.70% | 0.67% | 0.75% | met |
+| Loop phase margin (`loop.pm_deg`) | at least 55 degrees | 67.6 | 71.5 | 62.6 | 62.0 | met |
+| Loop unity-gain frequency (`loop.ugf_hz`) | | 3.01 MHz | 2.46 MHz | 3.73 MHz | 3.76 MHz | |
+| Verilog-A model against the transistors, all 64 codes and every output (`model.err_pct`) | at most 1% | 0.25% | 0.20% | 0.43% | 0.32% | met |
+| Supply current in power-down, `pd` from logic at 1.14 V (`powerdown.idd_pd_ua`) | at most 1 uA at typical | 17.5 nA | 8.9 nA | 318 nA | 24.8 nA | met |
+| Largest output in power-down (`powerdown.out_pd_ua`) | at most 0.1 uA at typical | 10.9 nA | 3.3 nA | 245 nA | 36.8 nA | met |
+| Release of `pd` to every output within 1% (`powerdown.wake_us`) | at most 5 us | 1.85 us | 2.39 us | 1.45 us | 1.85 us | met |
+| Largest output overshoot on the wake (`powerdown.overshoot_pct`) | reported, aim 10% | 13.2% | 15.5% | 7.0% | 9.3% | aim missed at typical and slow |
 | Releases after which an output stays off by 1% (`powerdown.wake_failures`) | 0 | 0 | 0 | 0 | 0 | met |
-| Other outputs during a lane's disable, enable, pull to ground and release (`lane_step.worst_pct`) | at most 1% | 12.0% | 9.1% | 17.5% | no figure | pending |
-| Every output at the replica's switch-off (`lane_step.replica_pct`) | at most 1% | 7.2% | 7.3% | 6.6% | no figure | pending |
-| Current from a disabled lane's output (`lane_step.off_ua`) | at most 0.1 uA at typical | 0.111 uA | 0.007 uA | 2.58 uA | no figure | pending |
+| Other outputs during a lane's disable, enable, pull to ground and release (`lane_step.worst_pct`) | at most 1% | 0.57% | 0.41% | 0.89% | 0.88% | met |
+| Every output at the replica's switch-off (`lane_step.replica_pct`) | at most 1% | 0.007% | 0.077% | 0.013% | 0.002% | met |
+| Current from a disabled lane's output (`lane_step.off_ua`) | at most 0.1 uA at typical | 0.9 nA | 0.8 nA | 1.4 nA | 0.9 nA | met |
+| A lane switched on, to within 1% of its current (`lane_step.on_us`) | stated in the datasheet | 5.3 us | 7.0 us | 3.5 us | 3.4 us | |
 | Supply dip across the first and across bit 2's strobe (`calibrate_dip`) | code within one step, or `cal_fail` | 42 and 42 (the second found by a new search) | | | | met |
 | `cal_fail` with the pin open, and with it shorted to its 1.2 V reference (`pin_fault`) | 1 | 1 and 1 | | | | met |
 | Code held after `done` with the pin open or shorted (`pin_fault`) | the reset code, 42 | 42 and 42 | | | | met |
@@ -164,12 +165,14 @@ kit buffers on `vdd` in every bench, as from logic on the analog rail.
 | Worst hold slack, slow and fast Liberty corners, 5% derate (`flow.hold_slack_ns`) | at least 0 ns | 0.199 ns | | | | met |
 
 The fast-corner mismatch columns are the project row `reach_weak_fast` and the other figures of
-the same 30-sample `trim` run. The worst margins of the trim span are 7.5% at code 0 (fast) and
-2.2% at code 63 (slow). The fixed part of the emitter resistor was moved for code 63 (design
-review R38), which gave 3.1% on the draw of a whole run of 194a09c, but each netlist change gives
-the samples a new draw, and this one keeps 2.2%. Code 63 gives the worst line change at every
-corner; at code 0 it is 0.45% to 0.46%. With the pin open or shorted the outputs carry 99.6 uA,
-the reset code's current at typical. The logic and flow figures come from the model and the RTL,
+the same 30-sample `trim` run. The worst margins of the trim span are 6.95% at code 0 (fast) and
+1.56% at code 63 (slow), short of the 3% that the strong end should keep (`signoff/pending`). The
+fixed part of the emitter resistor was moved for code 63 (design review R38), which gave 3.1% on
+the draw of a whole run of 194a09c, but each netlist change gives the samples a new draw: the CI
+run of 24905fb kept 2.2% and this draw 1.56%. The worst error after trim grew on this draw from
+1.844% (CI run of 24905fb) to 2.708% (slow, sample 6), while the outputs' offset from the replica
+over the 30 samples stayed as it was (`signoff/pending`, and the failure notes). Code 63 gives the
+worst line change at every corner; at code 0 it is 0.47% to 0.49%. The logic and flow figures come from the model and the RTL,
 which no analog corner bears on, so they stand under typical. The flow's KLayout run also reports
 15 chip-level density errors (global density and the 800 um window coverage), which a 160 um
 block cannot meet before the chip's own fill. The flow bench prints their count and leaves them
@@ -177,11 +180,12 @@ out of `violations`, and counts every other rule. The flow's `make lvs` fails as
 not run.
 
 The supply-ripple and noise benches have no row, so the whole run leaves them out. The datasheet
-gives their figures from a run of those two benches alone at commit 0d9cb65.
+gives their figures from a run of those two benches alone at commit 099a27a.
 
 The drawn core's own configuration gives, on its extracted netlist, `core.ratio` (I(85 C) /
 I(0 C) of a core branch at the reset code, limit 1.20 to 1.42) of 1.3341 at typical, 1.3263 at
-slow and 1.3395 at fast, in the same CI run.
+slow and 1.3395 at fast, in a whole `signoff run signoff/umabias_core.toml` of the same commit
+(`SIGNOFF PASS`, its planted layout fault caught by LVS).
 
 The operating point at the reset code (42), 20 us after a 100 us supply ramp, from the same run of
 the `startup` bench (extracted core):
@@ -201,12 +205,14 @@ the largest start-up overshoot of the core 106% (ss, wcs, 1.32 V, 0 C). That rec
 the switch drive, the longer OTA pair, the line change at every code, the power-down and the
 final check of the search, and `make crossings` was not run again for this version.
 
-The calibration transient at the typical corner below is from the CI run of 3f45bcf, before the
-final check and the power cell, and was not redrawn for this version.
-The core starts as the 2 us supply ramp ends and the outputs overshoot to 133 uA 0.24 us later
-(the spike within the first 0.1 ns is the bench's start with every node at zero under `uic`). The replica turns on after the reset synchroniser, and each trial
-code settles before its strobe. The replica turns off with the final code, the outputs recover
-from the dip, and `done` rises two cycles later with `cal_fail` low.
+The calibration transient at the typical corner below is from the same whole run of 781ede3.
+The supply ramps up in 2 us and the core starts; the outputs follow under 1 us later, once
+`nbias` is released, and overshoot to 107.2 uA at 3.08 us (the spike within the first 0.1 ns is the
+bench's start with every node at zero under `uic`). The replica turns on after the reset
+synchroniser, and each trial code settles before its strobe, the last of them the final check's
+c - 1 and c + 2. `hold` rises two cycles after the final code, so the replica's switch-off on
+the next edge leaves no mark on the outputs, and `done` rises two cycles later with `cal_fail`
+low.
 
 ![calibrate at the typical corner](doc/calibrate_typical.png)
 
@@ -225,7 +231,7 @@ make flow       # the OpenROAD flow of the search logic alone, into build/flow
 
 `make plots` redraws `doc/calibrate_typical.png` and the datasheet's curves from the last whole
 signoff run (`RUN=` names another run's spec folder). The supply-ripple curve comes from a run of
-`psrr` alone, which the whole run leaves out: `signoff sim signoff/umabias.toml psrr lane_step
+`psrr` alone, which the whole run leaves out: `signoff sim signoff/umabias.toml psrr noise
 --corner typical,slow,fast,crossing --out build/signoff/doc_ripple` (`PSRR_RUN=` names another).
 `$PYTHON_EXE scripts/plot_layout.py` draws `doc/umabias_core_layout.png` from the GDS.
 
