@@ -152,7 +152,7 @@ rail, and `powerdown` drives `pd`, `hold` and the enables from logic at 1.14 V.
 | Other outputs during a lane's disable, enable, pull to ground and release (`lane_step.worst_pct`) | at most 1% | 0.57% | 0.41% | 0.89% | 0.88% | met |
 | Every output at the replica's switch-off (`lane_step.replica_pct`) | at most 1% | 0.007% | 0.077% | 0.013% | 0.002% | met |
 | Current from a disabled lane's output (`lane_step.off_ua`) | at most 0.1 uA at typical | 0.9 nA | 0.8 nA | 1.4 nA | 0.9 nA | met |
-| A lane switched on, to within 1% of its current (`lane_step.on_us`) | stated in the datasheet | 5.3 us | 7.0 us | 3.5 us | 3.4 us | |
+| A lane switched on, to within 1% of its current (`lane_step.on_us`) | at most 8 us, as the datasheet states | 5.3 us | 7.0 us | 3.5 us | 3.4 us | met |
 | Supply dip across the first and across bit 2's strobe (`calibrate_dip`) | code within one step, or `cal_fail` | 42 and 42 (the second found by a new search) | | | | met |
 | `cal_fail` with the pin open, and with it shorted to its 1.2 V reference (`pin_fault`) | 1 | 1 and 1 | | | | met |
 | Code held after `done` with the pin open or shorted (`pin_fault`) | the reset code, 42 | 42 and 42 | | | | met |
