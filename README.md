@@ -111,8 +111,9 @@ The datasheet for a lane-tile integrator is `doc/datasheet.rst`.
 
 Every figure below comes from one whole `signoff run signoff/umabias.toml` of commit 781ede3 on
 2026-12-25 (spec items 1269 s, the three planted faults 360 s, on 8 cores), which ended in
-`SIGNOFF PASS`; the configuration and the design were then the same as in the commit that CI
-last ran, apart from the order of the project's rows. The core is simulated from its extracted
+`SIGNOFF PASS`. The design is the same in the commits after it; the configuration differs only
+in the order of the project's rows and in the row `lane_on_time`, added later and judged here on
+the same run's figure. The core is simulated from its extracted
 layout (capacitance only) and the other blocks from their schematics. Mismatch rows use 30
 fixed-seed samples. The corners are typical (tt, 1.2 V, 27 C), slow (ss, wcs passives and HBTs,
 1.14 V, 0 C), fast (ff, bcs passives and HBTs, 1.32 V, 85 C), and our own crossing (ss, bcs
