@@ -201,10 +201,12 @@ the `startup` bench (extracted core):
 Every bench was also run once at nine crossings of the ranges (slow and cold at 1.32 V, fast at
 1.14 V cold and hot, and passives and HBTs against the transistors both ways, cold and hot).
 `doc/crossings.rst` records every figure, the command that made it and every failure, from
-commit 40c0968: every row met there, the worst line change was 0.74% (ff, wcs, 1.32 V, 0 C) and
-the largest start-up overshoot of the core 106% (ss, wcs, 1.32 V, 0 C). That record is older than
-the switch drive, the longer OTA pair, the line change at every code, the power-down and the
-final check of the search, and `make crossings` was not run again for this version.
+commit 099a27a (`make crossings`, 36 minutes on 4 cores). Every row was met there but
+`powerdown_outputs`, whose 0.1 uA is set at typical: with ff devices at 85 C an output in
+power-down leaks 0.245 uA at 1.32 V (ff, wcs) as at the fast corner. The other outputs moved by at
+most 0.88% on a lane event (ff, bcs, 1.14 V, 85 C), the worst line change was 0.75% (ss, bcs, 1.14
+V, 0 C), the largest start-up overshoot of the core 79.7% (ff, wcs, 1.32 V, 0 C) and the largest
+overshoot on the wake from power-down 18.8% (ss, bcs, 1.14 V, 0 C).
 
 The calibration transient at the typical corner below is from the same whole run of 781ede3.
 The supply ramps up in 2 us and the core starts; the outputs follow under 1 us later, once
