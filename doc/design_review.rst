@@ -189,7 +189,8 @@ found sound.
      - ``startup`` at every corner and ``doc/crossings.rst`` at every crossing.
 
 Every finding has a run at every corner where its bench runs. The crossings of the ranges are
-recorded in ``doc/crossings.rst`` (from commit 40c0968, before the changes below).
+recorded in ``doc/crossings.rst``, once from commit 40c0968, before the changes below, and
+again from commit 099a27a, with the isolated legs.
 
 
 Review of the switch drive and the pin-fault flag
