@@ -652,7 +652,10 @@ with the error, code, cycles, supply current and outputs equal to four digits (0
 0.1067%). The logic bench runs four cases at a time instead of two (130 s alone, against 470 s in
 the run of e9fe093), and the project's rows of the longest benches come first, because the run
 starts the benches in the order of the rows that read them. The whole run of 781ede3, with the
-first two changes, took 1269 s for the spec items and 360 s for the faults.
+first two changes, took 1269 s for the spec items and 360 s for the faults, and ``.ci/run`` on a
+clean clone of 1015bc9 27 min 58 s on 8 cores, under the 30 minutes but above the 25 aimed at.
+The run starts the locked rows' benches first, so the reordered project rows still start after
+them (``calibrate_dip`` 669 s into the spec items).
 
 The wake's overshoot above its aim
 ----------------------------------

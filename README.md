@@ -111,7 +111,9 @@ The datasheet for a lane-tile integrator is `doc/datasheet.rst`.
 
 Every figure below comes from one whole `signoff run signoff/umabias.toml` of commit 781ede3 on
 2026-12-25 (spec items 1269 s, the three planted faults 360 s, on 8 cores), which ended in
-`SIGNOFF PASS`. The design is the same in the commits after it; the configuration differs only
+`SIGNOFF PASS`. `.ci/run` on a clean clone of commit 1015bc9 with an empty HOME took 27 min 58 s
+on 8 cores, gave the same figures and ended in `SIGNOFF PASS` for both configurations, with
+`lane_on_time` met at 6.98 us (slow). The design is the same in the commits after 781ede3; the configuration differs only
 in the order of the project's rows and in the row `lane_on_time`, added later and judged here on
 the same run's figure. The core is simulated from its extracted
 layout (capacitance only) and the other blocks from their schematics. Mismatch rows use 30
