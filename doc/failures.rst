@@ -644,7 +644,7 @@ Transients twice as long with the isolated legs
 Each isolated leg carries 53 transistors against 15, and the input stages of the enables,
 ``rep_en`` and ``hold`` 115 more, so the macro holds 955 MOS against 495. ngspice spends most of a
 transient loading the devices: the ``calibrate`` deck at typical took 310 s against 119 s with the
-legs on the shared lines, in the same 48,000 iterations, and the whole run of e9fe093 took 1480 s
+legs on the shared lines, in about as many iterations (48,065 against 46,176), and the whole run of e9fe093 took 1480 s
 for its spec items and 593 s for its faults, more than CI has. ngspice lowers trtol from its
 default of 7 to 1 for the whole circuit whenever an XSPICE device is in it, and the search logic's
 d_cosim is one. ``set xtrtol=7`` keeps the default: the same ``calibrate`` deck then took 170 s,
@@ -653,7 +653,8 @@ with the error, code, cycles, supply current and outputs equal to four digits (0
 the run of e9fe093), and the project's rows of the longest benches come first, because the run
 starts the benches in the order of the rows that read them. The whole run of 781ede3, with the
 first two changes, took 1269 s for the spec items and 360 s for the faults, and ``.ci/run`` on a
-clean clone of 1015bc9 27 min 58 s on 8 cores, under the 30 minutes but above the 25 aimed at.
+clean clone of 1015bc9 27 min 58 s on 8 cores (29 min 23 s on 7d5ecdd, with the same design),
+under the 30 minutes but above the 25 aimed at.
 The run starts the locked rows' benches first, so the reordered project rows still start after
 them (``calibrate_dip`` 669 s into the spec items).
 
