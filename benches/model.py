@@ -149,8 +149,9 @@ def sweep_deck(title, lines, first, last, seeds, columns, data, gmin):
 
 
 # A segment is tried at the trim bench's lowered gmin first. At the crossing corner the first
-# point then fails on the drawn core's idle dummies, where a gmin of 1e-14 or the default solves
-# it. There the two sweeps agreed within 1e-5 of the current.
+# point then failed on the drawn core's idle dummies (extracted until the dummies lost their
+# emitter windows), where a gmin of 1e-14 or the default solved it. There the two sweeps agreed
+# within 1e-5 of the current.
 GMIN = (1e-15, 1e-14, None)
 
 

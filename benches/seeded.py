@@ -16,8 +16,9 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # The zero step size in optran turns off ngspice's transient fallback, so an operating point
 # that Newton, gmin stepping and source stepping cannot find stops the run. Newton goes first,
-# from the seeds. The drawn core's shorted dummy npns carry no current, and with self-heating
-# Newton alone fails on them at 85 C, where gmin stepping from the seeds then converges.
+# from the seeds. The drawn core's shorted dummy npns, extracted until the dummies lost their
+# emitter windows, carried no current, and with self-heating Newton alone failed on them at 85 C,
+# where gmin stepping from the seeds then converged.
 NO_FALLBACK = "optran 0 1 1 0 0 0"
 
 FAILED = re.compile(r"^\s*error|simulation interrupted|simulation\(s\) aborted|timestep too small|transient op",
@@ -153,9 +154,9 @@ def settle(folder, name, netlist, temp, stop="10u", bench="bench", free=True):
 ISOLATED = re.compile(r"\bx(out\d|replica|sink\d?)\.(botgate|casgate|bottomfeed|cascodefeed|mid)\)=")
 
 
-# The default gmin first. Where the drawn core's idle dummy npns stop the solution, a lower gmin
-# solves the same state. The tempco
-# operating point at slow and 0 C needed a higher one, which moves the currents of the typical
+# The default gmin first. Where the drawn core's idle dummy npns stopped the solution (before the
+# dummies lost their emitter windows, failure notes), a lower gmin solved the same state. The
+# tempco operating point at slow and 0 C needed a higher one, which moves the currents of the typical
 # corner's tempco points by under 0.01% against the default. The benches check the state they
 # read against the start-up.
 GMIN = (None, 1e-15, 1e-14, 1e-11)

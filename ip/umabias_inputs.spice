@@ -21,6 +21,11 @@ xmrailcap vss rail vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68
 * threshold, with the shifters' NMOS half on against the clear.
 xmrailoff rail down vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* Each shifter: two inverters on the rail for both polarities (0.5 um PMOS, 0.3 um NMOS, minimum
+* length), NMOS pull-downs of 1 um under a cross-coupled pair of weak PMOS (0.15 um by 0.5 um), so
+* that the pull-downs, driven only to the rail, win against the pair, a clear from down, and an
+* output inverter on vdd of minimum devices.
+
 * en0
 xmlane0ap lane0_first_n en0 rail rail sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmlane0an lane0_first_n en0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

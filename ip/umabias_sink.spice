@@ -15,6 +15,9 @@ xmbot3 mid botgate vss vss sg13_lv_nmos w=9u l=3.4u ng=1 as=3.06p ad=3.06p ps=18
 xmbot4 mid botgate vss vss sg13_lv_nmos w=9u l=3.4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xmbot5 mid botgate vss vss sg13_lv_nmos w=9u l=3.4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
+* The lane's logic is of minimum devices (0.3 um by 0.13 um, 0.15 um by 1 um in the delay): each
+* gate drives only a few fF of switch gates, and a lane switches rarely.
+
 * lane on while enabled and powered up
 xmonpa on_n en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmonpb on_n up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

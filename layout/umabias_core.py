@@ -27,8 +27,9 @@ top = layout.create_cell("umabias_core")
 # label, so that the active units see the same base, collector and isolation around them but no
 # transistor is extracted: 22 shorted npns with the kit's self-heating made every operating point
 # at 85 C slow and fragile in ngspice. Without the window the deck checks the cell's contacts as
-# ordinary ones, so the base bar (inside nSD:block, nSDB.e) is left out and Metal1 is widened to
-# enclose the collector bar by 0.05 um (CntB.h1).
+# ordinary ones, so the base bar (inside nSD:block, nSDB.e) is left out and the Metal1 over both
+# bars is widened by 0.01 um, which encloses the collector bar by 0.05 um (CntB.h1); over the base
+# bar's place, which has no contact left, the widening does nothing.
 dummy = layout.create_cell("npn13G2_dummy")
 dummy.copy_tree(npn)
 dummy.flatten(True)
