@@ -664,5 +664,23 @@ The wake's overshoot above its aim
 With the isolated legs the outputs overshoot by 13.2% at typical and 15.5% at slow on the release
 of ``pd`` (7.0% at fast, 9.3% at the crossing; the whole run of 781ede3), against an aim of 10%
 and 1.1% to 2.8% with the legs on the shared lines (CI run of 24905fb). ``hold`` is low through the
-wake, so the bypasses join every leg to ``nbias`` as the power cell releases it. The cause of the
-larger overshoot was not taken apart, and it stands in the pending list.
+wake, so the bypasses join every leg to ``nbias`` as the power cell releases it, and in the
+``powerdown`` transient at typical of that run ``nbias`` itself rises to about 0.44 V before it
+settles near 0.40 V on each release, so the outputs follow the line. Why the line overshoots more
+than with the legs on it was not taken apart, and the overshoot stands in the pending list.
+
+Worst error after trim grown on a new draw
+------------------------------------------
+
+Each netlist change gives the 30 mismatch samples a new draw. With the isolated legs the worst
+output after trim at slow is 2.708% (sample 6, whole run of 781ede3) against 1.844% in the CI run
+of 24905fb, and code 63 at slow gives as little as 101.56 uA against 102.19 uA. Sample 6's replica
+ended 1.1% low on the code below its trip point, and its outputs lie a further 1.6% below its
+replica; over the 30 samples the outputs' offset from the replica at code 56 has a mean of -0.42%
+and a sigma of 0.45%, against -0.36% and 0.41% before, so the legs match as they did. The
+calibrated error at the slow corner without mismatch also grew, from 0.32% to 0.92%: there codes
+55 and 56 give 99.08 uA and 100.68 uA, the replica reads 100.94 uA at code 56, and the search
+rightly keeps 55. The half unit of the mirror's input leg at 4.75 um instead of 5 um (every output
+about 2% higher) gave, on the same draw, 103.55 uA at code 63 at slow and a worst error of 2.348%,
+but was not landed; both figures stand in the pending list.
+
