@@ -108,7 +108,9 @@ The search logic ``umabias_sar`` (``rtl/umabias_sar.sv``):
      - Clock, 1 MHz to 4 MHz
    * - ``rst_n``
      - in
-     - Reset, asserted low asynchronously and released through a two-stage synchroniser
+     - Reset, asserted low asynchronously and released through a two-stage synchroniser. The
+       tile must release it within one period of ``clk`` after ``vdd`` passes 1.14 V: the search
+       takes 39 of the 40 cycles that calibration may take, and a later release adds its delay
    * - ``cmp_out``
      - in
      - Comparator decision from the macro
@@ -180,16 +182,21 @@ at 1 MHz and at 4 MHz, and the analog benches at 4 MHz only.
 Calibration
 -----------
 
-The tile's supply monitor releases ``rst_n`` once ``vdd`` has passed 1.14 V. Two clock cycles
-later the search switches the replica on at the reset code (42) and waits three cycles for the
-core, the loop and the pin to settle. It then tries each bit from the MSB down. The four upper
-bits settle for three cycles and the two lower ones, whose steps are small, for two, and the
-comparator is strobed in the cycle after. A bit is kept while the comparator says the current is
-still too low. The found code c is then checked with a guard band of one code: c - 1 must read
-too low and c + 2 too high, each after two cycles of settling. The final code is applied,
-``hold`` rises two cycles later and isolates every leg's gates from the shared bias lines, the
-replica is switched off on the next edge, and ``done`` rises two cycles after that. The
-comparator's clock then stays low.
+The tile's supply monitor must release ``rst_n`` within one period of ``clk`` after ``vdd``
+passes 1.14 V (250 ns at 4 MHz, 1 us at 1 MHz). The search raises ``done`` on the 39th rising
+clock edge after the release (``sequence``, ``calibrate`` and the logic bench's reset test in
+Icarus, in the whole run of 781ede3), 39 periods after it when ``rst_n`` rises just after an
+edge. The search itself thus takes 39 of the 40 cycles that calibration may take, and a later
+release adds its delay to the calibration time. Two clock cycles after the release the search
+switches the replica on at the reset code (42) and waits three cycles for the core, the loop and
+the pin to settle. It then tries each bit from the MSB down. The four upper bits settle for
+three cycles and the two lower ones, whose steps are small, for two, and the comparator is
+strobed in the cycle after. A bit is kept while the comparator says the current is still too
+low. The found code c is then checked with a guard band of one code: c - 1 must read too low and
+c + 2 too high, each after two cycles of settling. The final code is applied, ``hold`` rises two
+cycles later and isolates every leg's gates from the shared bias lines, the replica is switched
+off on the next edge, and ``done`` rises two cycles after that. The comparator's clock then
+stays low.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +217,12 @@ comparator's clock then stays low.
      - 1
    * - Recovery, then ``done``
      - 2
-   * - Total, with one more for the clock's phase at the release
-     - 39 to 40 (about 10 us at 4 MHz), against 40
+   * - From the release of ``rst_n`` to ``done``
+     - 39 (38 to 39 periods, by the clock's phase at the release)
+   * - From ``vdd`` passing 1.14 V to the release of ``rst_n``, the tile's bound
+     - at most 1
+   * - Total from ``vdd`` passing 1.14 V
+     - at most 40 (10 us at 4 MHz), against 40
 
 A check that fails starts the search once more from the reset code. That search ends with the
 same check, and a second failure raises ``cal_fail`` (below). A supply dip during the first
@@ -229,13 +240,13 @@ times the final value, and the core overshoots at start-up (below).
 
 A reset at any time, ``done`` high or not, puts the reset code (42) back at once and keeps it
 until the search ends again, so the outputs carry the untrimmed current (81 uA to 133 uA across
-the corners) for those 9 us. The tile's supply monitor should therefore assert ``rst_n`` when
-``vdd`` falls below 1.14 V and release it only once ``vdd`` is back above 1.14 V with some
-hysteresis, so that a noisy supply near its minimum does not restart the search again and
-again. A supply that dips and recovers without a reset needs no new search: the code is held,
-and the outputs come back to the same current. The clock must run until ``done``. If it stops
-in the middle of the search, the replica keeps drawing its 100 uA from the pin, ``done`` stays
-low and the code is the trial code of the moment.
+the corners) for those 9 us. The tile's supply monitor should therefore keep its hysteresis
+below 1.14 V: assert ``rst_n`` when ``vdd`` falls some way below 1.14 V, and release it on the
+way up within the one clock period above, so that a noisy supply near its minimum does not
+restart the search again and again. A supply that dips and recovers without a reset needs no new
+search: the code is held, and the outputs come back to the same current. The clock must run
+until ``done``. If it stops in the middle of the search, the replica keeps drawing its 100 uA
+from the pin, ``done`` stays low and the code is the trial code of the moment.
 
 Pin faults
 ----------

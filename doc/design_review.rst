@@ -400,3 +400,9 @@ run of 781ede3" a whole ``signoff run signoff/umabias.toml`` of that commit.
        63 by 1.5% at slow and code 0 by 0.7% at fast.
      - ``trim`` with 30 samples at slow and at fast in the CI run (``reach_strong``,
        ``reach_weak_fast``).
+   * - R39
+     - The datasheet left the release of ``rst_n`` unbounded, though the search takes 39 of the
+       40 cycles.
+     - minor
+     - The tile must release it within one clock period of ``vdd`` passing 1.14 V.
+     - ``sequence`` and ``calibrate``, whole run of 781ede3.
