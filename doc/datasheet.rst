@@ -109,8 +109,9 @@ The search logic ``umabias_sar`` (``rtl/umabias_sar.sv``):
    * - ``rst_n``
      - in
      - Reset, asserted low asynchronously and released through a two-stage synchroniser. The
-       tile must release it within one period of ``clk`` after ``vdd`` passes 1.14 V: the search
-       takes 39 of the 40 cycles that calibration may take, and a later release adds its delay
+       tile must release it within one period of ``clk`` after ``vdd`` passes 1.14 V, because the
+       search takes 39 of the 40 cycles that calibration may take and a later release adds its
+       delay
    * - ``cmp_out``
      - in
      - Comparator decision from the macro
@@ -241,8 +242,8 @@ times the final value, and the core overshoots at start-up (below).
 A reset at any time, ``done`` high or not, puts the reset code (42) back at once and keeps it
 until the search ends again, so the outputs carry the untrimmed current (81 uA to 133 uA across
 the corners) for those 9 us. The tile's supply monitor should therefore keep its hysteresis
-below 1.14 V: assert ``rst_n`` when ``vdd`` falls some way below 1.14 V, and release it on the
-way up within the one clock period above, so that a noisy supply near its minimum does not
+below 1.14 V. It asserts ``rst_n`` when ``vdd`` falls some way below 1.14 V and releases it on
+the way up within the one clock period above, so that a noisy supply near its minimum does not
 restart the search again and again. A supply that dips and recovers without a reset needs no new
 search: the code is held, and the outputs come back to the same current. The clock must run
 until ``done``. If it stops in the middle of the search, the replica keeps drawing its 100 uA
