@@ -239,15 +239,15 @@ times the final value, and the core overshoots at start-up (below).
 
 .. image:: calibrate_typical.png
 
-A reset at any time, ``done`` high or not, puts the reset code (42) back at once and keeps it
-until the search ends again, so the outputs carry the untrimmed current (81 uA to 133 uA across
-the corners) for those 9 us. The tile's supply monitor should therefore keep its hysteresis
-below 1.14 V. It asserts ``rst_n`` when ``vdd`` falls some way below 1.14 V and releases it on
-the way up within the one clock period above, so that a noisy supply near its minimum does not
-restart the search again and again. A supply that dips and recovers without a reset needs no new
-search: the code is held, and the outputs come back to the same current. The clock must run
-until ``done``. If it stops in the middle of the search, the replica keeps drawing its 100 uA
-from the pin, ``done`` stays low and the code is the trial code of the moment.
+A reset at any time, ``done`` high or not, puts the reset code (42) back at once and keeps it until
+the search ends again, so the outputs carry the untrimmed current (81 uA to 133 uA across the
+corners) for those 39 cycles (about 10 us at 4 MHz). The tile's supply monitor should therefore
+keep its hysteresis below 1.14 V. It asserts ``rst_n`` when ``vdd`` falls some way below 1.14 V and
+releases it on the way up within the one clock period above, so that a noisy supply near its
+minimum does not restart the search again and again. A supply that dips and recovers without a
+reset needs no new search: the code is held, and the outputs come back to the same current. The
+clock must run until ``done``. If it stops in the middle of the search, the replica keeps drawing
+its 100 uA from the pin, ``done`` stays low and the code is the trial code of the moment.
 
 Pin faults
 ----------

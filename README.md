@@ -81,15 +81,15 @@ restarts the search after that wait.
 | `cmp_out` | digital out | High while the pin is above the trip point (current still too low) |
 
 The search logic `umabias_sar` takes `clk`, `rst_n`, `pd` and `cmp_out`, and drives `trim[5:0]`,
-`rep_en`, `cmp_clk`, `hold`, `done` and `cal_fail`. The tile drives `pd` to both, and its
-supply monitor must release `rst_n` within one clock period of `vdd` passing 1.14 V (250 ns at
-4 MHz), because the search takes 39 of the 40 cycles that calibration may take and a later
-release adds its delay. Every digital input of the macro may come from logic on any rail from 1.14 V to 1.32 V, the analog rail
-included, and every bench drives them from kit buffers on `vdd`, except `powerdown`, which
-drives `pd`, `hold` and the enables from logic at 1.14 V. The trim inputs and `pd` have input
-stages below the lowest logic high, and the enables, `rep_en` and `hold` first stages on a rail
-of two NMOS diodes fed from `vdd` through rhigh (`umabias_inputs`), below the lowest logic high, so
-no input draws static current from a logic high below `vdd`.
+`rep_en`, `cmp_clk`, `hold`, `done` and `cal_fail`. The tile drives `pd` to both, and its supply
+monitor must release `rst_n` within one clock period of `vdd` passing 1.14 V (250 ns at 4 MHz),
+because the search takes 39 of the 40 cycles that calibration may take and a later release adds its
+delay. Every digital input of the macro may come from logic on any rail from 1.14 V to 1.32 V, the
+analog rail included, and every bench drives them from kit buffers on `vdd`, except `powerdown`,
+which drives `pd`, `hold` and the enables from logic at 1.14 V. The trim inputs and `pd` have input
+stages below the lowest logic high, and the enables, `rep_en` and `hold` first stages on a rail of
+two NMOS diodes fed from `vdd` through rhigh (`umabias_inputs`), below the lowest logic high, so no
+input draws static current from a logic high below `vdd`.
 
 ## The drawn core
 
